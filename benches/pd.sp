@@ -1,0 +1,82 @@
+* pd: supply current in power-down, from a stated state
+.include cells/wattsi.sp
+
+* supplies: the loads have their own
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+
+* PD high from power-on; 40 CLK periods take the sequencer to its off state, then the
+* clock stops low; every request, address and data input is held low by its driver
+vpd spd 0 {vdd}
+rpd spd pd 2k
+vclk sclk 0 pulse(0 {vdd} 1n 200p 200p 31.05n 62.5n 40)
+rclk sclk clk 2k
+vlow slow 0 0
+rrr slow rr 2k
+rwr slow wr 2k
+ra0 slow a0 2k
+ra1 slow a1 2k
+ra2 slow a2 2k
+ra3 slow a3 2k
+rd0 slow d0 2k
+rd1 slow d1 2k
+rd2 slow d2 2k
+rd3 slow d3 2k
+rd4 slow d4 2k
+rd5 slow d5 2k
+rd6 slow d6 2k
+rd7 slow d7 2k
+rd8 slow d8 2k
+rd9 slow d9 2k
+rd10 slow d10 2k
+rd11 slow d11 2k
+rd12 slow d12 2k
+rd13 slow d13 2k
+rd14 slow d14 2k
+rd15 slow d15 2k
+
+xw q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ra wa ready
++ a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 rr wr pd clk vdd 0 wattsi
+
+* loads: one logic gate on every output
+xloadq0 loadq0 q0 vload 0 sg13g2_inv_1
+xloadq1 loadq1 q1 vload 0 sg13g2_inv_1
+xloadq2 loadq2 q2 vload 0 sg13g2_inv_1
+xloadq3 loadq3 q3 vload 0 sg13g2_inv_1
+xloadq4 loadq4 q4 vload 0 sg13g2_inv_1
+xloadq5 loadq5 q5 vload 0 sg13g2_inv_1
+xloadq6 loadq6 q6 vload 0 sg13g2_inv_1
+xloadq7 loadq7 q7 vload 0 sg13g2_inv_1
+xloadq8 loadq8 q8 vload 0 sg13g2_inv_1
+xloadq9 loadq9 q9 vload 0 sg13g2_inv_1
+xloadq10 loadq10 q10 vload 0 sg13g2_inv_1
+xloadq11 loadq11 q11 vload 0 sg13g2_inv_1
+xloadq12 loadq12 q12 vload 0 sg13g2_inv_1
+xloadq13 loadq13 q13 vload 0 sg13g2_inv_1
+xloadq14 loadq14 q14 vload 0 sg13g2_inv_1
+xloadq15 loadq15 q15 vload 0 sg13g2_inv_1
+xloadra loadra ra vload 0 sg13g2_inv_1
+xloadwa loadwa wa vload 0 sg13g2_inv_1
+xloadready loadready ready vload 0 sg13g2_inv_1
+
+* stated state: array checkerboard, VDDP and every bitline fully decayed to 0 V, the
+* state of longest power-down and the worst for the header, whose full VDD then stands
+* across it, and for the pass gates
+.include build/programs/pd/preload.ic
+.ic v(xw.vddp)=0 v(xw.bl0)=0 v(xw.blb0)=0 v(xw.bl1)=0 v(xw.blb1)=0 v(xw.bl2)=0 v(xw.blb2)=0 v(xw.bl3)=0 v(xw.blb3)=0 v(xw.bl4)=0 v(xw.blb4)=0 v(xw.bl5)=0 v(xw.blb5)=0 v(xw.bl6)=0 v(xw.blb6)=0 v(xw.bl7)=0 v(xw.blb7)=0
+.ic v(xw.bl8)=0 v(xw.blb8)=0 v(xw.bl9)=0 v(xw.blb9)=0 v(xw.bl10)=0 v(xw.blb10)=0 v(xw.bl11)=0 v(xw.blb11)=0 v(xw.bl12)=0 v(xw.blb12)=0 v(xw.bl13)=0 v(xw.blb13)=0 v(xw.bl14)=0 v(xw.blb14)=0 v(xw.bl15)=0 v(xw.blb15)=0
+
+.option method=gear reltol=1e-3
+.tran 50p 3u 0 2n
+.save i(vdd) v(vdd)
+
+.control
+set xtrtol=7
+run
+let ivdd = i(vdd)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata pd.dat vdd ivdd
+rusage time
+.endc

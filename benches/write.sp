@@ -1,0 +1,35 @@
+* write: write time, energy and the directed words
+.include cells/wattsi.sp
+.include benches/harness.sp
+.model client d_cosim simulation="$ROOT/build/client/write/client.so" delay=1p irreversible=2
+
+* directed words over their complements, then words that flip every bit; all read back
+.include build/programs/write/preload.ic
+
+.option method=gear reltol=1e-3
+.tran 50p 5u 0 0.5n
+.save v(rr) v(ra) v(wr) v(wa) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
++ v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd) v(vdd) v(xw.wl0) v(xw.wl1) v(xw.wl2)
++ v(xw.wl3) v(xw.wl4) v(xw.wl5) v(xw.wl6) v(xw.wl7) v(xw.xcore.xprerow.precharge_bar) v(xw.xwdriver.write)
+
+.control
+set xtrtol=7
+stop when v(done) > 0.5
+run
+let wl0 = v(xw.wl0)
+let wl1 = v(xw.wl1)
+let wl2 = v(xw.wl2)
+let wl3 = v(xw.wl3)
+let wl4 = v(xw.wl4)
+let wl5 = v(xw.wl5)
+let wl6 = v(xw.wl6)
+let wl7 = v(xw.wl7)
+let ivdd = i(vdd)
+let vdd = v(vdd)
+let pre15 = v(xw.xcore.xprerow.precharge_bar)
+let we0 = v(xw.xwdriver.write)
+set wr_singlescale
+set wr_vecnames
+wrdata write.dat rr ra wr wa vdd ivdd pre15 we0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
+rusage time
+.endc

@@ -1,0 +1,260 @@
+# Bench figures tests
+#
+# Signals with known answers, written as waveforms in a temporary folder and read back
+# through figures.tcl. Each test prints "ok NAME" or "not ok NAME - reason".
+
+source [file join [file dirname [info script]] .. benches figures.tcl]
+
+set folder [file join [file dirname [info script]] .. build tests figures]
+file mkdir $folder
+
+proc check {name script} {
+  if {[catch {uplevel 1 $script} message]} {
+    puts "not ok $name - $message"
+  } else {
+    puts "ok $name"
+  }
+}
+
+proc near {got want tolerance} {
+  if {abs($got - $want) > $tolerance} { error "got $got, want $want" }
+}
+
+proc equal {got want} {
+  if {$got != $want} { error "got $got, want $want" }
+}
+
+proc fails {script pattern} {
+  if {![catch {uplevel 1 $script} message]} { error "no error, where one was due" }
+  if {![string match $pattern $message]} { error "error '$message' is not '$pattern'" }
+}
+
+# Piecewise-linear vector on a common time grid: points is a list of {time value}
+proc pwl {times points} {
+  set out {}
+  foreach t $times { lappend out [figures::value_at [lmap p $points {lindex $p 0}] [lmap p $points {lindex $p 1}] $t] }
+  return $out
+}
+
+proc write_dump {path names columns} {
+  set channel [open $path w]
+  puts $channel [join $names " "]
+  set n [llength [lindex $columns 0]]
+  for {set i 0} {$i < $n} {incr i} {
+    puts $channel [join [lmap column $columns {format %.9e [lindex $column $i]}] " "]
+  }
+  close $channel
+}
+
+proc grid {from to step} {
+  set times {}
+  for {set i 0} {$from + $i * $step <= $to + 1e-18} {incr i} { lappend times [expr {$from + $i * $step}] }
+  return $times
+}
+
+set vdd 1.2
+set ns 1e-9
+set times [grid 0 [expr {40 * $ns}] [expr {0.05 * $ns}]]
+
+# A ramp from 0 to 1.2 V between 1 and 2 ns crosses 0.6 V at 1.5 ns, rising only
+check crossing_known_time {
+  set ramp [pwl $times [list {0 0} [list 1e-9 0] [list 2e-9 1.2] [list 40e-9 1.2]]]
+  set found [figures::crossings $times $ramp 0.6 rise]
+  equal [llength $found] 1
+  near [lindex $found 0] 1.5e-9 1e-13
+  equal [llength [figures::crossings $times $ramp 0.6 fall]] 0
+}
+
+# Two reads of 2 ns and 1 ns access, in both orders: the worst is 2 ns
+foreach {name first second} {access_worst_first 2 1 access_worst_second 1 2} {
+  check $name {
+    set rr [pwl $times [list {0 0} {5e-9 0} {5.1e-9 1.2} {9e-9 1.2} {9.1e-9 0} {20e-9 0} {20.1e-9 1.2} {25e-9 1.2} {25.1e-9 0}]]
+    set ra_points [list {0 0} [list [expr {(5.0 + $first) * 1e-9}] 0] [list [expr {(5.1 + $first) * 1e-9}] 1.2] {12e-9 1.2} {12.1e-9 0}]
+    lappend ra_points [list [expr {(20.0 + $second) * 1e-9}] 0] [list [expr {(20.1 + $second) * 1e-9}] 1.2] {30e-9 1.2} {30.1e-9 0}
+    set ra [pwl $times $ra_points]
+    set dump [dict create time $times rr $rr ra $ra]
+    lassign [figures::worst_delay $dump rr ra $vdd] worst unanswered
+    near $worst 2.0 0.01
+    equal $unanswered 0
+  }
+}
+
+# A request with no acknowledge counts up to the end of the run
+check access_unanswered {
+  set rr [pwl $times [list {0 0} {5e-9 0} {5.1e-9 1.2} {40e-9 1.2}]]
+  set ra [pwl $times [list {0 0} {40e-9 0}]]
+  lassign [figures::worst_delay [dict create time $times rr $rr ra $ra] rr ra $vdd] worst unanswered
+  near $worst [expr {40 - 5.05}] 0.01
+  equal $unanswered 1
+}
+
+# Read data: two reads; the second has bit 0 wrong
+proc read_dump {times acknowledges words} {
+  global vdd
+  set ra_points {{0 0}}
+  foreach t $acknowledges { lappend ra_points [list [expr {$t - 0.05e-9}] 0] [list [expr {$t + 0.05e-9}] $vdd] [list [expr {$t + 2e-9}] $vdd] [list [expr {$t + 2.1e-9}] 0] }
+  lappend ra_points [list 40e-9 0]
+  set dump [dict create time $times ra [pwl $times $ra_points]]
+  for {set bit 0} {$bit < 16} {incr bit} {
+    set points {{0 0}}
+    foreach t $acknowledges word $words {
+      set level [expr {(($word >> $bit) & 1) ? $vdd : 0}]
+      lappend points [list [expr {$t - 1e-9}] [lindex $points end 1]] [list [expr {$t - 0.9e-9}] $level]
+    }
+    lappend points [list 40e-9 [lindex $points end 1]]
+    dict set dump q$bit [pwl $times $points]
+  }
+  return $dump
+}
+
+set two_reads {{read 0 0x5555 0} {read 1 0xAAAA 0}}
+
+check read_errors_one_bit {
+  set dump [read_dump $times {10e-9 20e-9} {0x5555 0xAAAB}]
+  set result [figures::read_errors $dump $two_reads $vdd]
+  equal [dict get $result bit_errors] 1
+  equal [dict get $result bits_read] 32
+}
+
+check read_errors_clean {
+  set dump [read_dump $times {10e-9 20e-9} {0x5555 0xAAAA}]
+  equal [dict get [figures::read_errors $dump $two_reads $vdd] bit_errors] 0
+}
+
+check read_errors_missing_read {
+  set dump [read_dump $times {10e-9} {0x5555}]
+  set result [figures::read_errors $dump $two_reads $vdd]
+  equal [dict get $result bit_errors] 16
+  equal [dict get $result bits_read] 16
+}
+
+check read_errors_spurious_acknowledge {
+  set dump [read_dump $times {10e-9 20e-9 30e-9} {0x5555 0xAAAA 0x0000}]
+  set result [figures::read_errors $dump $two_reads $vdd]
+  equal [dict get $result bit_errors] 16
+  equal [dict get $result spurious_acknowledges] 1
+}
+
+check read_errors_after_powerdown_only {
+  set dump [read_dump $times {10e-9 20e-9} {0x0000 0xAAAA}]
+  set result [figures::read_errors $dump {{read 0 0x5555 0} {powerdown 2} {read 1 0xAAAA 0}} $vdd]
+  equal [dict get $result bit_errors] 0
+  equal [dict get $result bits_read] 16
+}
+
+# Read margin: the bitline falls 0.6 V/ns from 1 ns, its inverter rises 1.2 V/ns from
+# 1.5 ns; they cross at 2 ns and 0.6 V. RA rises at 2.5 ns with the bitline at 0.3 V:
+# 300 mV. Column 7 is given 120 mV, in BL or in BLB, and must be the worst.
+proc margin_dump {weak_column weak_side} {
+  global times vdd
+  set dump [dict create time $times]
+  dict set dump rr [pwl $times {{0 0} {0.5e-9 0} {0.6e-9 1.2} {40e-9 1.2}}]
+  dict set dump ra [pwl $times {{0 0} {2.45e-9 0} {2.55e-9 1.2} {40e-9 1.2}}]
+  for {set column 0} {$column < 16} {incr column} {
+    set falling [pwl $times {{0 1.2} {1e-9 1.2} {3e-9 0} {40e-9 0}}]
+    set sense [pwl $times {{0 0} {1.5e-9 0} {2.5e-9 1.2} {40e-9 1.2}}]
+    if {$column == $weak_column} {
+      # same inverter, a bitline that has fallen 100 mV less by 2.5 ns (it crosses 0.6 V later)
+      set falling [pwl $times {{0 1.2} {1e-9 1.2} {3.4e-9 0} {40e-9 0}}]
+      set sense [pwl $times {{0 0} {1.5e-9 0} {2.5e-9 0.75} {3e-9 1.2} {40e-9 1.2}}]
+    }
+    set steady [pwl $times {{0 1.2} {40e-9 1.2}}]
+    set low [pwl $times {{0 0} {40e-9 0}}]
+    if {$column == $weak_column && $weak_side eq "blb"} {
+      dict set dump bl$column $steady
+      dict set dump sbl$column $low
+      dict set dump blb$column $falling
+      dict set dump sblb$column $sense
+    } else {
+      dict set dump bl$column $falling
+      dict set dump sbl$column $sense
+      dict set dump blb$column $steady
+      dict set dump sblb$column $low
+    }
+  }
+  return $dump
+}
+
+check margin_known {
+  set result [figures::read_margin [margin_dump -1 bl] $vdd]
+  near [dict get $result margin_mv] 300 1
+  equal [dict get $result untripped_columns] 0
+}
+
+foreach side {bl blb} {
+  check margin_worst_column_$side {
+    set result [figures::read_margin [margin_dump 7 $side] $vdd]
+    equal [dict get $result margin_column] 7
+    # the weak bitline: 1.2 - 0.5 * (t - 1); the weak inverter: 0.75 * (t - 1.5), ns
+    # cross at t = 2.26 ns, 0.57 V; at 2.5 ns the bitline is at 0.45 V: margin 120 mV
+    near [dict get $result margin_mv] 120 1
+  }
+}
+
+check margin_untripped_column {
+  set dump [margin_dump -1 bl]
+  dict set dump sbl3 [pwl $times {{0 0} {40e-9 0}}]
+  set result [figures::read_margin $dump $vdd]
+  equal [dict get $result untripped_columns] 1
+  near [dict get $result margin_mv] 0 1e-9
+}
+
+# Energy: 1 mA from 1.2 V for the 2 ns handshake is 2.4 pJ; the other write draws 2 mA
+check energy_known {
+  set dump [dict create time $times]
+  dict set dump vdd [pwl $times {{0 1.2} {40e-9 1.2}}]
+  dict set dump ivdd [pwl $times {{0 0} {4.99e-9 0} {5e-9 -1e-3} {7e-9 -1e-3} {7.01e-9 0} {14.99e-9 0} {15e-9 -2e-3} {17e-9 -2e-3} {17.01e-9 0} {40e-9 0}}]
+  dict set dump wr [pwl $times {{0 0} {4.95e-9 0} {5.05e-9 1.2} {6e-9 1.2} {6.1e-9 0} {14.95e-9 0} {15.05e-9 1.2} {16e-9 1.2} {16.1e-9 0} {40e-9 0}}]
+  dict set dump wa [pwl $times {{0 0} {5.5e-9 0} {5.6e-9 1.2} {6.95e-9 1.2} {7.05e-9 0} {15.5e-9 0} {15.6e-9 1.2} {16.95e-9 1.2} {17.05e-9 0} {40e-9 0}}]
+  near [figures::write_energy $dump 1.2 {0}] 2.4 0.02
+  near [figures::write_energy $dump 1.2 {0 1}] 4.8 0.04
+  near [figures::write_energy $dump 1.2 {1 0}] 4.8 0.04
+}
+
+check overlap_known {
+  set a [figures::above [pwl $times {{0 0} {10e-9 0} {10.001e-9 1} {20e-9 1} {20.001e-9 0} {40e-9 0}}] 0.5]
+  set b [figures::above [pwl $times {{0 0} {15e-9 0} {15.001e-9 1} {40e-9 1}}] 0.5]
+  near [figures::overlap $times $a $b] 5000 60
+}
+
+# Inputs that must fail
+check missing_dump {
+  fails {figures::read_dump [file join $folder absent.dat]} "*no waveform file*"
+}
+
+check garbled_dump {
+  fails {figures::read_dump [file join [file dirname [info script]] cases garbled.dat]} "*is not a number*"
+}
+
+check short_row_dump {
+  fails {figures::read_dump [file join [file dirname [info script]] cases short_row.dat]} "*fields where the header names*"
+}
+
+check missing_vector {
+  set dump [dict create time $times rr $times]
+  fails {figures::worst_delay $dump rr ra 1.2} "*no vector ra*"
+}
+
+check program_without_end {
+  fails {figures::read_program [file join [file dirname [info script]] cases no_end.txt]} "*no end line*"
+}
+
+check program_unknown_operation {
+  fails {figures::read_program [file join [file dirname [info script]] cases bad_operation.txt]} "*unknown operation*"
+}
+
+check round_trip_through_file {
+  set path [file join $folder round.dat]
+  set ramp [pwl $times [list {0 0} [list 1e-9 0] [list 2e-9 1.2] [list 40e-9 1.2]]]
+  write_dump $path {time rr} [list $times $ramp]
+  set dump [figures::read_dump $path]
+  near [lindex [figures::crossings [dict get $dump time] [dict get $dump rr] 0.6 rise] 0] 1.5e-9 1e-13
+}
+
+check command_line_bad_bench {
+  set path [file join $folder round.dat]
+  set program [file join [file dirname [info script]] cases no_end.txt]
+  set script [file join [file dirname [info script]] .. benches figures.tcl]
+  if {![catch {exec tclsh $script nobench $path $program 1.2} message]} { error "exit status 0" }
+  if {![string match "*no bench named nobench*" $message]} { error "said '$message'" }
+}

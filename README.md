@@ -1,0 +1,76 @@
+# wattsi
+
+wattsi is a 256-bit (16 words of 16 bits) speed-independent SRAM hard macro on IHP SG13G2,
+built from sg13_lv devices for an always-on domain whose supply wanders between 0.75 and
+1.32 V over 0 to 70 C. No delay line sets any of its timing. Every internal event follows a
+sensed state: column 15's bitlines for precharge completion, every column's bitlines for read
+completion and for the write read-back, and the far end of the wordlines for the wordline
+pulse. A four-phase handshake (RR/RA for reads, WR/WA for writes) therefore completes as fast
+as the array allows at whatever supply it has. A SystemVerilog power sequencer gates the
+periphery behind a PMOS header while the array keeps its data.
+
+The technique follows "Self-Timed SRAM for Energy Harvesting Systems" (A. Baz, D. Shang,
+F. Xia, A. Yakovlev, Newcastle University), whose controller drives and then reads back, in
+precharge, write, read order. wattsi reads back every column against its data bit and
+retries a write whose read-back is wrong.
+
+## Block diagram
+
+```
+ VDD (always on) --+-- array cells, wordline clamps, isolation gates, header drivers, sequencer
+                   +-- header (weak + strong PMOS) --> VDDP (gated periphery) + decap
+ PD, CLK --> seq (rtl/seq.sv through d_cosim) --> HW_EN HS_EN ISO INIT READY
+                  +---------+----------------------------------------------+
+ A[3:0] --------> | decoder | precharge row (PREN from the left)  [PDONE: column 15]
+ RR WR --> ctrl ->| + WL    | 16 x 16 array of 6T cells           [WLUP, WLDN: far end]
+ RA WA <-- ctrl <-| drivers | write drivers (WE from the left)             |
+ D[15:0] -------> | + WL    | output latches + per-column detectors --> ctree
+ Q[15:0] <-- iso  | clamps  |   (RD, GOOD, BAD)       RDONE, WOK, WBAD --> ctrl
+                  +---------+----------------------------------------------+
+```
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | 0.75 to 1.32 V; the array is always on it |
+| A[3:0] | in | word address, stable from before RR+/WR+ until RA-/WA- |
+| D[15:0] | in | write data, stable from before WR+ until WA- |
+| RR, RA | in, out | four-phase read handshake; Q is valid from RA+ until the next RR+ or PD |
+| WR, WA | in, out | four-phase write handshake |
+| Q[15:0] | out | read data, held low in power-down |
+| PD | in | power-down request, asynchronous to CLK; high for at least 40 CLK periods from power-on |
+| CLK | in | 16 MHz clock of the sequencer only |
+| READY | out | powered, precharged and accepting requests |
+
+RR and WR rise only while READY is high and PD low, and never both at once.
+
+## Results
+
+RESULTS-TABLE
+
+## Building and checking
+
+You need the tools that the sign-off runs: ngspice with its XSPICE code models and d_cosim,
+Verilator, Tcl 8.6, GNU make and a C++ compiler, with the IHP SG13G2 kit under `$PDK_ROOT`,
+and **`signoff`**, the project's sign-off command. Only a `signoff run` whose last line reads
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the
+open list, `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | builds every view from source (the sequencer's and the bench clients' co-simulation libraries, the bench programs) and runs the march at the typical corner, printing its figures |
+| `make check` | the whole sign-off: `signoff run` on each configuration in `signoff/`, the open list, and the project's own tests, which end in `N passed, N failed` |
+| `make tests` | the project's own tests alone |
+| `.ci/run` | what CI runs on every landing: installs what it uses, then `make check` |
+
+## Files
+
+| folder | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `wattsi.sp` holds the hierarchy |
+| `rtl/` | the power sequencer and its co-simulation wrapper |
+| `benches/` | whole-macro benches, their client and programs, and `figures.tcl`, which turns their waveforms into figures; `benches/blocks/` holds block benches |
+| `signoff/` | the sign-off configuration, the locked limits and the open list |
+| `tests/` | the project's own tests and their inputs (`cases/`), and deliberate test bugs (`faults/`) |
+| `doc/` | blocks and ports, the controller, the design review and its status, design notes |
