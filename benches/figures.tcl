@@ -137,7 +137,7 @@ proc figures::read_program {path} {
         lappend operations [list [lindex $words 0] [lindex $words 1] [expr {[lindex $words 2]}] [expr {$flag eq "flip"}]]
       }
       idle - powerdown {
-        if {[llength $words] != 2 || ![string is integer -strict [lindex $words 1]]} {
+        if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]} {
           close $channel
           fail "$path: cannot read '$line'"
         }
@@ -372,9 +372,11 @@ proc figures::wake {dump operations vdd} {
   set times [vector $dump time]
   set falls [crossings $times [vector $dump pd] [expr {$vdd / 2}] fall]
   set readies [crossings $times [vector $dump ready] [expr {$vdd / 2}] rise]
-  if {[llength $falls] < 4} { fail "[llength $falls] PD falls where the program has three power-down cycles" }
+  set cycles 0
+  foreach operation $operations { if {[lindex $operation 0] eq "powerdown"} { incr cycles } }
+  if {[llength $falls] < $cycles || $cycles == 0} { fail "[llength $falls] PD falls where the program has $cycles power-down cycles" }
   set worst -Inf
-  foreach fall [lrange $falls 1 end] {
+  foreach fall $falls {
     set ready ""
     foreach r $readies { if {$r > $fall} { set ready $r; break } }
     if {$ready eq ""} { set ready [lindex $times end] }

@@ -1,24 +1,58 @@
 * bench harness
 
-* supplies (the loads have their own, so that VDD is the macro's alone) and free-running
-* clocks; the client gates CLK and counts TICK for long waits
+* supplies: the loads have their own, so that VDD is the macro's alone
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-vclk clkraw 0 pulse(0 {vdd} 1n 200p 200p 31.05n 62.5n)
-vtick tick 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 
-* client: a four-phase requester run by its program
-aclientin [ready ra wa clkraw tick] [dready dra dwa dclk dtick] clientin
-.model clientin adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)
-aclient [dready dra dwa dclk dtick] [drr dwr dpd dclken ddone da3 da2 da1 da0 dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] client
+* client: the control section of the deck runs the program (build/programs/NAME/client.ctl),
+* setting these sources with alter and waiting for the macro's answers; each setting
+* passes through a bridge that gives it a 100 ps edge and its delay
+vsetrr setrr 0 0
+vsetwr setwr 0 0
+vsetpd setpd 0 0
+vsetclken setclken 0 {vdd}
+vseta3 seta3 0 0
+vseta2 seta2 0 0
+vseta1 seta1 0 0
+vseta0 seta0 0 0
+vsetd15 setd15 0 0
+vsetd14 setd14 0 0
+vsetd13 setd13 0 0
+vsetd12 setd12 0 0
+vsetd11 setd11 0 0
+vsetd10 setd10 0 0
+vsetd9 setd9 0 0
+vsetd8 setd8 0 0
+vsetd7 setd7 0 0
+vsetd6 setd6 0 0
+vsetd5 setd5 0 0
+vsetd4 setd4 0 0
+vsetd3 setd3 0 0
+vsetd2 setd2 0 0
+vsetd1 setd1 0 0
+vsetd0 setd0 0 0
+aclientin [setrr setwr setpd setclken seta3 seta2 seta1 seta0 setd15 setd14 setd13 setd12 setd11 setd10 setd9 setd8 setd7 setd6 setd5 setd4 setd3 setd2 setd1 setd0]
++ [drr dwr dpd dclken da3 da2 da1 da0 dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] clientin
+.model clientin adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 
-* requests follow address and data by 0.3 ns; PD falls 1 ns after a CLK edge
+* requests follow address and data by 0.3 ns; PD falls 1 ns after the CLK edge it waits for
 arrdelay drr drrd requestdelay
 awrdelay dwr dwrd requestdelay
 .model requestdelay d_buffer(rise_delay=0.3n fall_delay=0.3n)
 apddelay dpd dpdd pddelay
 .model pddelay d_buffer(rise_delay=1n fall_delay=1n)
-aclkgate [dclk dclken] dclkg clockgate
+
+* free-running 16 MHz clock, digital so that it sets no analog breakpoints while it is
+* gated off; the enable passes only while the clock is low, so the gate gives no runt
+vclockcontrol clockcontrol 0 0
+aclock clockcontrol dclk clockoscillator
+.model clockoscillator d_osc(cntl_array=[-1 1] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1p fall_delay=1p)
+aclockinvert dclk dclkb clockinverter
+.model clockinverter d_inverter(rise_delay=1p fall_delay=1p)
+aclocklatch dclken dclkb null null dclkenl null clocklatch
+.model clocklatch d_dlatch(data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+aclockgate [dclk dclkenl] dclkg clockgate
 .model clockgate d_and(rise_delay=1p fall_delay=1p)
 
 * drivers: 100 ps edges behind 2 kohm, about a small logic gate's output
@@ -49,11 +83,11 @@ rd3 sd3 d3 2k
 rd2 sd2 d2 2k
 rd1 sd1 d1 2k
 rd0 sd0 d0 2k
-adone [ddone] [done] donedac
-.model donedac dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
 
-* the macro, at power-on with its gated periphery discharged
-.ic v(xw.vddp)=0
+* the macro, powered: the operating point has the sequencer off (header off, INIT and ISO
+* high), so VDDP is set to VDD here; PD is low, so the sequencer wakes at once. The wake
+* bench powers the periphery down and up again
+.ic v(xw.vddp)={vdd}
 xw q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ra wa ready
 + a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 rr wr pd clk vdd 0 wattsi
 

@@ -5,11 +5,12 @@
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
-* PD high from power-on; 40 CLK periods take the sequencer to its off state, then the
-* clock stops low; every request, address and data input is held low by its driver
+* PD high throughout; the sequencer starts in its off state and must stay there through
+* twelve CLK periods, after which the clock stops low; every request, address and data
+* input is held low by its driver
 vpd spd 0 {vdd}
 rpd spd pd 2k
-vclk sclk 0 pulse(0 {vdd} 1n 200p 200p 31.05n 62.5n 40)
+vclk sclk 0 pulse(0 {vdd} 1n 200p 200p 31.05n 62.5n 12)
 rclk sclk clk 2k
 vlow slow 0 0
 rrr slow rr 2k
@@ -59,15 +60,13 @@ xloadra loadra ra vload 0 sg13g2_inv_1
 xloadwa loadwa wa vload 0 sg13g2_inv_1
 xloadready loadready ready vload 0 sg13g2_inv_1
 
-* stated state: array checkerboard, VDDP and every bitline fully decayed to 0 V, the
-* state of longest power-down and the worst for the header, whose full VDD then stands
-* across it, and for the pass gates
-.include build/programs/pd/preload.ic
-.ic v(xw.vddp)=0 v(xw.bl0)=0 v(xw.blb0)=0 v(xw.bl1)=0 v(xw.blb1)=0 v(xw.bl2)=0 v(xw.blb2)=0 v(xw.bl3)=0 v(xw.blb3)=0 v(xw.bl4)=0 v(xw.blb4)=0 v(xw.bl5)=0 v(xw.blb5)=0 v(xw.bl6)=0 v(xw.blb6)=0 v(xw.bl7)=0 v(xw.blb7)=0
-.ic v(xw.bl8)=0 v(xw.blb8)=0 v(xw.bl9)=0 v(xw.blb9)=0 v(xw.bl10)=0 v(xw.blb10)=0 v(xw.bl11)=0 v(xw.blb11)=0 v(xw.bl12)=0 v(xw.blb12)=0 v(xw.bl13)=0 v(xw.blb13)=0 v(xw.bl14)=0 v(xw.blb14)=0 v(xw.bl15)=0 v(xw.blb15)=0
+* stated state: the operating point with PD high and the sequencer off (its outputs read
+* off before its first evaluation, rtl/seq_cosim.sv): header off, VDDP and the bitlines
+* where leakage leaves them after a long power-down, array checkerboard
+.include build/programs/pd/preload.sp
 
 .option method=gear reltol=1e-3
-.tran 50p 3u 0 2n
+.tran 0.1n 1u 0 5n
 .save i(vdd) v(vdd)
 
 .control

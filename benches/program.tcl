@@ -1,7 +1,8 @@
 # Bench programs
 #
-# Writes, for one bench, the client's program (program.svh), the same program as text with
-# the expected data (program.txt, read by figures.tcl) and the array preload (preload.ic).
+# Writes, for one bench, the client's program as ngspice control commands (client.ctl), the
+# same program as text with the expected data (program.txt, read by figures.tcl) and the
+# array preload (preload.sp).
 # Usage: tclsh benches/program.tcl NAME FOLDER
 
 set words 16
@@ -9,57 +10,55 @@ set words 16
 proc checkerboard {word} { expr {$word % 2 ? 0xAAAA : 0x5555} }
 proc inverse {value} { expr {~$value & 0xFFFF} }
 
-# Each program is a list of operations {write A D} {read A D} {idle TICKS} {powerdown TICKS},
-# and a preload, a list of 16 words.
+# Each program is a list of operations {write A D} {read A D} {idle US} {powerdown US},
+# and a preload, a list of 16 words. Programs are as short as their rows allow: every run
+# of the whole macro costs about 20 CPU-s an access at tt (doc/design-notes.md), and the
+# rows expand to some 70 runs.
+
+# March: checkerboard preloaded and read, inverse written and read: 512 bits read, every
+# word written once
 proc program_march {} {
   global words
   set preload {}
-  for {set w 0} {$w < $words} {incr w} { lappend preload [inverse [checkerboard $w]] }
+  for {set w 0} {$w < $words} {incr w} { lappend preload [checkerboard $w] }
   set ops {}
-  foreach pattern {0 1} {
-    for {set w 0} {$w < $words} {incr w} {
-      set value [checkerboard $w]
-      if {$pattern} { set value [inverse $value] }
-      lappend ops [list write $w $value]
-    }
-    for {set w 0} {$w < $words} {incr w} {
-      set value [checkerboard $w]
-      if {$pattern} { set value [inverse $value] }
-      lappend ops [list read $w $value]
-    }
-  }
+  for {set w 0} {$w < $words} {incr w} { lappend ops [list read $w [checkerboard $w]] }
+  for {set w 0} {$w < $words} {incr w} { lappend ops [list write $w [inverse [checkerboard $w]]] }
+  for {set w 0} {$w < $words} {incr w} { lappend ops [list read $w [inverse [checkerboard $w]]] }
   list $preload $ops
 }
 
-# Reads of opposite data back to back, at both ends of the decoder
+# Two reads of opposite data back to back, at both ends of the decoder: every column
+# reads a 0 and a 1, and the second read follows the first at once
 proc program_read {} {
   set preload {0x5555 0xAAAA 0xFFFF 0x0000 0x5555 0xAAAA 0xFFFF 0x0000
-               0x5555 0xAAAA 0xFFFF 0x0000 0x5555 0xAAAA 0xFFFF 0x0000}
+               0x5555 0xAAAA 0xFFFF 0x0000 0x5555 0xAAAA 0xFFFF 0xAAAA}
   set ops {}
-  foreach w {0 1 2 3 15 14 13 12} { lappend ops [list read $w [lindex $preload $w]] }
+  foreach w {0 15} { lappend ops [list read $w [lindex $preload $w]] }
   list $preload $ops
 }
 
-# Directed words first (a drive that must not end early), then writes that flip every bit
+# The four directed words, where column 15 already holds D15 and every other column must
+# flip (a drive that must not end early), then two writes that flip all 16 bits, then the
+# directed words read back
 proc program_write {} {
-  set preload {0x0000 0xFFFF 0x7FFF 0x8000 0x5555 0xAAAA 0x5555 0xAAAA
+  set preload {0x0000 0xFFFF 0x7FFF 0x8000 0x5555 0xAAAA 0x0000 0x0000
                0x0000 0x0000 0x0000 0x0000 0x0000 0x0000 0x0000 0x0000}
-  set writes {{0 0x7FFF} {1 0x8000} {2 0x0000} {3 0xFFFF} {4 0xAAAA} {5 0x5555} {6 0xAAAA} {7 0x5555}}
+  set writes {{0 0x7FFF} {1 0x8000} {2 0x0000} {3 0xFFFF} {4 0xAAAA} {5 0x5555}}
   set ops {}
   foreach item $writes { lappend ops [list write {*}$item] }
-  foreach item $writes { lappend ops [list read {*}$item] }
+  foreach item [lrange $writes 0 3] { lappend ops [list read {*}$item] }
   list $preload $ops
 }
 
-# Three power-down cycles with 0xFFFF read before each, a late first read, then every word
+# 0xFFFF read (output latches at 1), three power-down cycles, a late first read, then
+# every word
 proc program_wake {} {
   set preload {}
   for {set w 0} {$w < 16} {incr w} { lappend preload [expr {$w == 0 ? 0xFFFF : [checkerboard $w]}] }
-  set ops {}
-  for {set cycle 0} {$cycle < 3} {incr cycle} {
-    lappend ops [list read 0 0xFFFF] [list powerdown 2]
-  }
-  lappend ops [list idle 5]
+  set ops [list [list read 0 0xFFFF]]
+  for {set cycle 0} {$cycle < 3} {incr cycle} { lappend ops [list powerdown 0.2] }
+  lappend ops [list idle 2]
   for {set w 0} {$w < 16} {incr w} { lappend ops [list read $w [lindex $preload $w]] }
   list $preload $ops
 }
@@ -71,29 +70,118 @@ proc program_pd {} {
   list $preload {}
 }
 
-proc write_program {name folder} {
-  lassign [program_$name] preload ops
-  file mkdir $folder
-  set codes {write 1 read 2 idle 3 powerdown 4}
+# One operation of the client, as ngspice control commands. The client sets its sources
+# with alter and resumes the transient until the macro answers, or until a bound on the
+# simulated time of that step, sized for the slowest corner (ss, 0.75 V, 0 C) with room to
+# spare: a macro that stops answering, or retries a write without end, costs a bounded
+# stretch of simulation. Once a step has no answer within its bound, the run reaches its
+# stop time, or the transient stops short of its condition (a failed time step ends the
+# analysis, and a further resume would start it again from the operating point), every
+# later step is skipped.
+set bound(handshake) 100e-9
+set bound(sequencer) 2e-6
 
-  set svh [open [file join $folder program.svh] w]
-  set text [open [file join $folder program.txt] w]
-  puts $svh "// Generated by benches/program.tcl for the $name bench; do not edit."
-  puts $text "# Generated by benches/program.tcl for the $name bench; do not edit."
-  set n [expr {[llength $ops] + 1}]
-  puts $svh "localparam int PROGRAM_LENGTH = $n;"
-  foreach {array width} {program_op 4 program_address 4 program_data 16 program_count 16} {
-    puts $svh "logic \[[expr {$width - 1}]:0\] $array \[0:[expr {$n - 1}]\];"
+proc wait_for {condition {within ""}} {
+  # the condition again, tested on the last point reached
+  if {![regexp {^(\S+) ([<>]) \$&(\S+)$} $condition -> vector relation bound]} {
+    error "wait_for: cannot read condition '$condition'"
   }
-  puts $svh "initial begin"
-  set contents $preload
-  set i 0
+  set met "${vector}\[last\] [expr {$relation eq ">" ? "gt" : "lt"}] $bound"
+  set lines [list "if running > 0" "  stop when $condition"]
+  if {$within ne ""} {
+    lappend lines "  let deadline = time\[length(time)-1\] + $within" "  stop when time > \$&deadline"
+  }
+  return [concat $lines [list \
+    "  resume" \
+    "  delete all" \
+    "  let last = length(time) - 1" \
+    "  if time\[last\] > tlimit" \
+    "    let running = 0" \
+    "  else" \
+    "    if $met" \
+    "    else" \
+    "      echo \"client: no $vector $relation $bound within the step's bound, or the transient ended\"" \
+    "      let running = 0" \
+    "    end" \
+    "  end" \
+    "end"]]
+}
+
+proc wait_time {seconds} {
+  return [concat [list "let until = time\[length(time)-1\] + $seconds"] [wait_for {time > $&until}]]
+}
+
+proc set_source {name level} {
+  return "alter vset$name dc = [expr {$level ? {$&benchvdd} : 0}]"
+}
+
+proc client_lines {ops} {
+  set lines {}
+  lappend lines "* start: the macro is powered (VDDP at VDD), the sequencer's model starts in its"
+  lappend lines "* off state and PD is low, so it wakes at once: weak step, E2 strong step, Ready"
+  lappend lines "stop when time > 1n"
+  lappend lines "run"
+  lappend lines "delete all"
+  lappend lines "let half = benchvdd / 2"
+  lappend lines "let tlimit = 0.999 * benchstop"
+  lappend lines "let running = 1"
+  set lines [concat $lines [wait_for "v(ready) > \$&half" $::bound(sequencer)]]
   foreach op $ops {
     lassign $op kind first second
     switch $kind {
       write - read {
-        puts $svh [format "  program_op\[%d\] = %d; program_address\[%d\] = %d; program_data\[%d\] = 16'h%04X; program_count\[%d\] = 0;" \
-          $i [dict get $codes $kind] $i $first $i $second $i]
+        set request [expr {$kind eq "write" ? "wr" : "rr"}]
+        set acknowledge [expr {$kind eq "write" ? "wa" : "ra"}]
+        lappend lines [format "* %s %d 0x%04X" $kind $first $second]
+        for {set bit 0} {$bit < 4} {incr bit} { lappend lines [set_source a$bit [expr {($first >> $bit) & 1}]] }
+        if {$kind eq "write"} {
+          for {set bit 0} {$bit < 16} {incr bit} { lappend lines [set_source d$bit [expr {($second >> $bit) & 1}]] }
+        }
+        lappend lines [set_source $request 1]
+        set lines [concat $lines [wait_for "v($acknowledge) > \$&half" $::bound(handshake)]]
+        lappend lines [set_source $request 0]
+        set lines [concat $lines [wait_for "v($acknowledge) < \$&half" $::bound(handshake)]]
+      }
+      idle {
+        lappend lines "* idle $first us, clock stopped"
+        lappend lines [set_source clken 0]
+        set lines [concat $lines [wait_time ${first}e-6]]
+        lappend lines [set_source clken 1]
+      }
+      powerdown {
+        lappend lines "* power-down: PD rises after a CLK edge; once the sequencer is off the clock"
+        lappend lines "* stops for $first us, then PD falls 1 ns after the first edge of the restarted clock"
+        set lines [concat $lines [wait_for "v(clk) > \$&half" $::bound(sequencer)]]
+        lappend lines [set_source pd 1]
+        set lines [concat $lines [wait_for "v(ready) < \$&half" $::bound(sequencer)]]
+        set lines [concat $lines [wait_time 250e-9]]
+        lappend lines [set_source clken 0]
+        set lines [concat $lines [wait_time ${first}e-6]]
+        lappend lines [set_source clken 1]
+        set lines [concat $lines [wake_lines]]
+      }
+    }
+  }
+  return $lines
+}
+
+proc wake_lines {} {
+  set lines [wait_for "v(clk) > \$&half" $::bound(sequencer)]
+  lappend lines [set_source pd 0]
+  return [concat $lines [wait_for "v(ready) > \$&half" $::bound(sequencer)]]
+}
+
+proc write_program {name folder} {
+  lassign [program_$name] preload ops
+  file mkdir $folder
+
+  set text [open [file join $folder program.txt] w]
+  puts $text "# Generated by benches/program.tcl for the $name bench; do not edit."
+  set contents $preload
+  foreach op $ops {
+    lassign $op kind first second
+    switch $kind {
+      write - read {
         set line [format "%s %d 0x%04X" $kind $first $second]
         if {$kind eq "write"} {
           if {$second == [inverse [lindex $contents $first]]} { append line " flip" }
@@ -101,33 +189,33 @@ proc write_program {name folder} {
         }
         puts $text $line
       }
-      idle - powerdown {
-        puts $svh [format "  program_op\[%d\] = %d; program_address\[%d\] = 0; program_data\[%d\] = 0; program_count\[%d\] = %d;" \
-          $i [dict get $codes $kind] $i $i $i $first]
-        puts $text "$kind $first"
-      }
+      idle - powerdown { puts $text "$kind $first" }
     }
-    incr i
   }
-  puts $svh "  program_op\[$i\] = 5; program_address\[$i\] = 0; program_data\[$i\] = 0; program_count\[$i\] = 0;"
-  puts $svh "end"
   puts $text "end"
-  close $svh
   close $text
 
-  set ic [open [file join $folder preload.ic] w]
-  puts $ic "* Generated by benches/program.tcl for the $name bench; do not edit."
+  set control [open [file join $folder client.ctl] w]
+  puts $control "* Generated by benches/program.tcl for the $name bench; do not edit."
+  puts $control [join [client_lines $ops] "\n"]
+  close $control
+
+  # The preload: a 10 kohm conductance to ground on the node of every cell that holds 0,
+  # through the operating point and the first nanosecond, fading out by 2 ns. An .ic on
+  # the 512 cell nodes would cost more than the run, and current sources drive the
+  # operating point's first iterations far off (doc/design-notes.md).
+  set preload_file [open [file join $folder preload.sp] w]
+  puts $preload_file "* Generated by benches/program.tcl for the $name bench; do not edit."
+  puts $preload_file "* 10 kohm beats a cell's pull-up (tens of uA at most) by a wide margin"
+  puts $preload_file "vpreloadgate preloadgate 0 pwl(0 1 1n 1 2n 0)"
   for {set w 0} {$w < 16} {incr w} {
     set value [lindex $preload $w]
-    set line ".ic"
     for {set b 0} {$b < 16} {incr b} {
-      set bit [expr {($value >> $b) & 1}]
-      append line [format " v(xw.xcore.xarray.xr%dc%d.q)={%s} v(xw.xcore.xarray.xr%dc%d.qb)={%s}" \
-        $w $b [expr {$bit ? "vdd" : "0"}] $w $b [expr {$bit ? "0" : "vdd"}]]
+      set node [format "xw.xcore.xarray.xr%dc%d.%s" $w $b [expr {(($value >> $b) & 1) ? "qb" : "q"}]]
+      puts $preload_file [format "bpreload%dc%d %s 0 i = v(%s) * v(preloadgate) * 1e-4" $w $b $node $node]
     }
-    puts $ic $line
   }
-  close $ic
+  close $preload_file
 }
 
 if {[info script] eq $argv0} {

@@ -1,28 +1,32 @@
 * wake: three power-down cycles, then every word read back
 .include cells/wattsi.sp
 .include benches/harness.sp
-.model client d_cosim simulation="$ROOT/build/client/wake/client.so" delay=1p irreversible=2
 
 * 0xFFFF read before each power-down leaves the output latches at 1, and the first read
 * after the last wake comes 5 us after Ready, with the bitlines held only by the precharge
-.include build/programs/wake/preload.ic
+.include build/programs/wake/preload.sp
 
 .option method=gear reltol=1e-3
-.tran 50p 20u 0 0.5n
-.save v(rr) v(ra) v(wr) v(wa) v(ready) v(pd) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+.param tstop=8u
+.csparam benchvdd={vdd}
+.csparam benchstop={tstop}
+.tran 0.1n {tstop} 0 5n
+.save v(clk) v(rr) v(ra) v(wr) v(wa) v(ready) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 + v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd) v(vdd) v(xw.hs_en)
 + v(xw.vddp)
 
 .control
-set xtrtol=7
-stop when v(done) > 0.5
-run
+* reads and power-down cycles only: a looser truncation tolerance than the analog default
+* of 7 (the march, whose writes stopped with a timestep too small at 15, and the read and
+* write benches, for their timing, margin and energy figures, keep 7)
+set xtrtol=15
+.include build/programs/wake/client.ctl
 let ivdd = i(vdd)
 let vdd = v(vdd)
 let hs_en = v(xw.hs_en)
 let vddp = v(xw.vddp)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat rr ra ready pd done vdd ivdd hs_en vddp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+wrdata wake.dat rr ra ready pd vdd ivdd hs_en vddp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 rusage time
 .endc

@@ -1,21 +1,22 @@
 * write: write time, energy and the directed words
 .include cells/wattsi.sp
 .include benches/harness.sp
-.model client d_cosim simulation="$ROOT/build/client/write/client.so" delay=1p irreversible=2
 
 * directed words over their complements, then words that flip every bit; all read back
-.include build/programs/write/preload.ic
+.include build/programs/write/preload.sp
 
 .option method=gear reltol=1e-3
-.tran 50p 5u 0 0.5n
-.save v(rr) v(ra) v(wr) v(wa) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
+.param tstop=3u
+.csparam benchvdd={vdd}
+.csparam benchstop={tstop}
+.tran 0.1n {tstop} 0 5n
+.save v(clk) v(pd) v(ready) v(rr) v(ra) v(wr) v(wa) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd) v(vdd) v(xw.wl0) v(xw.wl1) v(xw.wl2)
 + v(xw.wl3) v(xw.wl4) v(xw.wl5) v(xw.wl6) v(xw.wl7) v(xw.xcore.xprerow.precharge_bar) v(xw.xwdriver.write)
 
 .control
 set xtrtol=7
-stop when v(done) > 0.5
-run
+.include build/programs/write/client.ctl
 let wl0 = v(xw.wl0)
 let wl1 = v(xw.wl1)
 let wl2 = v(xw.wl2)

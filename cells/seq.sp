@@ -16,10 +16,16 @@ XBWA wa_buf WA VDD VSS sg13g2_buf_1
 * rtl/seq.sv through its one-vector wrapper; the first node of each vector is
 * its most significant bit. The bridges switch at VDD/2 with 20 ps of delay,
 * the logic adds 10 ps and the outputs have 50 ps edges; XSPICE's 1 ns
-* defaults would add 3 ns to every path.
+* defaults would add 3 ns to every path. The model takes the first place among
+* irreversible models, so that ngspice advances it only on accepted time points.
 ABRIDGEIN [clk_buf pd_buf pdone_buf rr_buf wr_buf ra_buf wa_buf]
 + [clk_d pd_d pdone_d rr_d wr_d ra_d wa_d] seq_adc
-ALOGIC [clk_d pd_d pdone_d rr_d wr_d ra_d wa_d] [hw_en_d hs_en_d iso_d init_d ready_d] seq_logic
+ALOGIC [clk_d pd_d pdone_d rr_d wr_d ra_d wa_d] [hw_en_d hs_en_d iso_n_d init_n_d ready_d] seq_logic
+* ISO and INIT leave the wrapper inverted (rtl/seq_cosim.sv), so that the model's
+* all-zero outputs before its first evaluation are the off state
+AISOINV iso_n_d iso_d seq_inv
+AINITINV init_n_d init_d seq_inv
+.model seq_inv d_inverter(rise_delay=1p fall_delay=1p)
 ABRIDGEOUT [hw_en_d hs_en_d iso_d init_d ready_d] [hw_en_a hs_en_a iso_a init_a ready_a] seq_dac
 .model seq_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
 .model seq_logic d_cosim simulation="$ROOT/build/seq_cosim.so" delay=10p irreversible=1

@@ -5,12 +5,16 @@
 # SystemVerilog). Verilator's own compiler flags are used, without -march=native.
 COSIM_SOURCES := rtl/seq_cosim.sv rtl/seq.sv
 COSIM_WORK    := build/cosim
+COSIM_OBJECTS := verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a
+
+# vlnggen links every symbol global; the library is linked again with rtl/cosim.map so
+# that only its entry point is seen outside it.
 COSIM_LIBRARY := build/seq_cosim.so
 
 .PHONY: cosim
 cosim: $(COSIM_LIBRARY)
 
-$(COSIM_LIBRARY): $(COSIM_SOURCES) rtl/cosim.mk
+$(COSIM_LIBRARY): $(COSIM_SOURCES) rtl/cosim.mk rtl/cosim.map
 	rm -rf $(COSIM_WORK)
 	mkdir -p $(COSIM_WORK)
 	ln -s $(CURDIR)/rtl/seq_cosim.sv $(COSIM_WORK)/seq_cosim.v
@@ -18,4 +22,5 @@ $(COSIM_LIBRARY): $(COSIM_SOURCES) rtl/cosim.mk
 	  ngspice -b vlnggen -- --top-module seq_cosim seq_cosim.v $(CURDIR)/rtl/seq.sv \
 	  > vlnggen.log 2>&1
 	test -f $(COSIM_WORK)/seq_cosim.so || { cat $(COSIM_WORK)/vlnggen.log; exit 1; }
-	cp $(COSIM_WORK)/seq_cosim.so $@
+	g++ --shared $(addprefix $(COSIM_WORK)/seq_cosim_obj_dir/,$(COSIM_OBJECTS)) -pthread \
+	  -Wl,--version-script=rtl/cosim.map -o $@

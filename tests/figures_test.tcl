@@ -46,6 +46,18 @@ proc write_dump {path names columns} {
   close $channel
 }
 
+# Figures that a bench procedure prints, as "name = value" lines
+proc capture {script} {
+  set ::captured ""
+  rename figures::say figures::say_original
+  proc figures::say {name value} { append ::captured "$name = $value\n" }
+  set status [catch {uplevel 1 $script} message]
+  rename figures::say ""
+  rename figures::say_original figures::say
+  if {$status} { error $message }
+  return $::captured
+}
+
 proc grid {from to step} {
   set times {}
   for {set i 0} {$from + $i * $step <= $to + 1e-18} {incr i} { lappend times [expr {$from + $i * $step}] }
@@ -257,4 +269,73 @@ check command_line_bad_bench {
   set script [file join [file dirname [info script]] .. benches figures.tcl]
   if {![catch {exec tclsh $script nobench $path $program 1.2} message]} { error "exit status 0" }
   if {![string match "*no bench named nobench*" $message]} { error "said '$message'" }
+}
+
+# Wake: PD falls at 10, 20 and 30 ns; Ready rises 3, 5 and 4 ns later (and in the other
+# order): the worst is 5 ns either way. A program with three power-down cycles.
+set three_cycles {{powerdown 0.2} {powerdown 0.2} {powerdown 0.2}}
+proc wake_dump {delays} {
+  global times
+  set pd_points {{0 0}}
+  set ready_points {{0 1.2}}
+  foreach start {5e-9 15e-9 25e-9} fall {10e-9 20e-9 30e-9} delay $delays {
+    lappend pd_points [list [expr {$start - 0.05e-9}] 0] [list [expr {$start + 0.05e-9}] 1.2] [list [expr {$fall - 0.05e-9}] 1.2] [list [expr {$fall + 0.05e-9}] 0]
+    set up [expr {$fall + $delay * 1e-9}]
+    lappend ready_points [list [expr {$start + 0.95e-9}] 1.2] [list [expr {$start + 1.05e-9}] 0] [list [expr {$up - 0.05e-9}] 0] [list [expr {$up + 0.05e-9}] 1.2]
+  }
+  lappend pd_points {40e-9 0}
+  lappend ready_points {40e-9 1.2}
+  dict create time $times pd [pwl $times $pd_points] ready [pwl $times $ready_points]
+}
+proc full_wake_dump {delays} {
+  global times
+  set dump [wake_dump $delays]
+  set hs_points {{0 0}}
+  foreach fall {10e-9 20e-9 30e-9} {
+    lappend hs_points [list [expr {$fall - 4.05e-9}] 0] [list [expr {$fall - 3.95e-9}] 0] [list [expr {$fall + 0.95e-9}] 0] [list [expr {$fall + 1.05e-9}] 1.2] [list [expr {$fall + 2.9e-9}] 1.2] [list [expr {$fall + 3e-9}] 0]
+  }
+  lappend hs_points {40e-9 0}
+  dict set dump hs_en [pwl $times $hs_points]
+  dict set dump vddp [pwl $times {{0 1.1} {40e-9 1.1}}]
+  dict set dump ivdd [pwl $times {{0 -1e-3} {40e-9 -1e-3}}]
+  dict set dump ra [pwl $times {{0 0} {40e-9 0}}]
+  for {set bit 0} {$bit < 16} {incr bit} { dict set dump q$bit [pwl $times {{0 0} {40e-9 0}}] }
+  return $dump
+}
+
+foreach {name delays} {wake_worst_middle {3 5 4} wake_worst_last {3 4 5} wake_worst_first {5 3 4}} {
+  check $name {
+    set output [capture {figures::wake [full_wake_dump $delays] $::three_cycles 1.2}]
+    if {![regexp {t_wake_ns = (\S+)} $output -> value]} { error "no figure in '$output'" }
+    near $value 5.0 0.01
+    regexp {vddp_weak_end_v = (\S+)} $output -> level
+    near $level 1.1 0.001
+    regexp {i_strong_peak_ma = (\S+)} $output -> peak
+    near $peak 1.0 0.001
+  }
+}
+
+check wake_no_strong_step {
+  set dump [full_wake_dump {3 5 4}]
+  dict set dump hs_en [pwl $times {{0 0} {40e-9 0}}]
+  fails {figures::wake $dump $::three_cycles 1.2} "*strong header step never came*"
+}
+
+check wake_too_few_cycles {
+  set dump [wake_dump {3 5 4}]
+  fails {figures::wake $dump {{powerdown 0.2} {powerdown 0.2} {powerdown 0.2} {powerdown 0.2}} 1.2} "*PD falls where the program has 4*"
+}
+
+# Power-down current: 0.5 uA drawn for the last 200 ns, after 2 uA before: mean 0.5 uA
+check pd_current_known {
+  set long [grid 0 1e-6 5e-9]
+  set current [pwl $long {{0 -2e-6} {0.79e-6 -2e-6} {0.8e-6 -0.5e-6} {1e-6 -0.5e-6}}]
+  set output [capture {figures::pd [dict create time $long ivdd $current] {} 1.32}]
+  if {![regexp {i_pd_ua = (\S+)} $output -> value]} { error "no figure in '$output'" }
+  near $value 0.5 0.01
+}
+
+check pd_window_too_short {
+  set short [grid 0 100e-9 5e-9]
+  fails {figures::pd [dict create time $short ivdd [lrepeat [llength $short] -1e-6]] {} 1.32} "*shorter than 200 ns*"
 }

@@ -48,6 +48,8 @@ set high = "$&supply"
 let low = 0.4 * supply
 set low = "$&low"
 set level = "$&supply"
+* the first try is a full-supply pulse; a cell that it does not write has no margin to give
+set written = 0
 repeat 9
   alter @vwl[pulse] = [ 0 $level 2.5n 100p 100p 1n 100n ]
   run
@@ -55,11 +57,16 @@ repeat 9
   let flipped = ((v(xc0.qb)[last] - v(xc0.q)[last]) gt 0.5 * $supply) and ((v(xc1.q)[last] - v(xc1.qb)[last]) gt 0.5 * $supply)
   if flipped
     set high = "$level"
+    set written = 1
   else
     set low = "$level"
   end
   let level = ($low + $high) / 2
   set level = "$&level"
+end
+if $written = 0
+  echo "write_trip: a full-supply wordline pulse does not write the cell; no figure"
+  quit 1
 end
 let margin = ($supply - $high) * 1000
 let least = $high * 1000

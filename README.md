@@ -59,9 +59,10 @@ open list, `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (the sequencer's and the bench clients' co-simulation libraries, the bench programs) and runs the march at the typical corner, printing its figures |
+| `make` | builds every view from source (the sequencer's co-simulation library and the bench programs: each bench's client, expected data and array preload) and runs the march at the typical corner, printing its figures |
 | `make check` | the whole sign-off: `signoff run` on each configuration in `signoff/`, the open list, and the project's own tests, which end in `N passed, N failed` |
 | `make tests` | the project's own tests alone |
+| `make review` | the design-review block decks (trip points, write trip) at the locked corners, as a table |
 | `.ci/run` | what CI runs on every landing: installs what it uses, then `make check` |
 
 ## Files
@@ -70,7 +71,7 @@ open list, `signoff/pending`.
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `wattsi.sp` holds the hierarchy |
 | `rtl/` | the power sequencer and its co-simulation wrapper |
-| `benches/` | whole-macro benches, their client and programs, and `figures.tcl`, which turns their waveforms into figures; `benches/blocks/` holds block benches |
+| `benches/` | whole-macro benches, the harness and `program.tcl`, which writes each bench's client, and `figures.tcl`, which turns their waveforms into figures; `benches/blocks/` holds block benches, and `review.mk` runs the design-review ones |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `tests/` | the project's own tests and their inputs (`cases/`), and deliberate test bugs (`faults/`) |
 | `doc/` | blocks and ports, the controller, the design review and its status, design notes |

@@ -23,6 +23,40 @@ for a 1 ns pulse.
 capacitance slowed it, so upsizing did not help. The first stage is now NOR2: 302 ps at tt
 and 1.1 to 1.2 ns at sf and fs.
 
+## Controller and detectors
+
+**Precharge ended with the wordline still up.** The exhaustive check of the controller
+equations (`tests/ctrl_explore.tcl`) found WE falling and PRE rising while the wordline was
+still high: a slow WLDN that had not yet fallen was read as "wordline down", and a stale WLUP
+could raise RB at the next WE+. The wordline senses are now used as a pair: WLEN falls only
+on WLUP and not WLDN, and PRE rises and WE falls only on WLDN and not WLUP.
+
+**Acknowledge fell before column 15 was precharged.** PQ (the array precharged and quiet)
+was a plain gate, so PDONE's fall was never waited for, and an acknowledge could fall, or a
+precharge end, on a PDONE left high from before. PQ is now a C-element, set by PDONE with
+RDONE, WOK and WBAD low and reset by PDONE low with RDONE high, and every completion waits
+for PQ to have fallen.
+
+**Read acknowledged on a stale RDONE.** RDONE's rise was not waited for in the drive or in
+a good read-back, so a late RDONE from a write could complete the next read. The drive's
+wordline term and WA's set term now wait for PQ low.
+
+**Read wordline withdrawn before it reached column 15.** WLEN's reset in a read did not wait
+for WLUP. It now does.
+
+**Exhaustive check ran out of time.** The first equations made the state space explode past
+2.4 million states (over 14 minutes, 3 GB). With the faults fixed and each column kept in a
+canonical form (D=0, a change of D swapping the bitlines) it covers 9298 states in 3 s.
+
+**RD 1.1 ns after the bitline crossed Vr.** One skewed detector with a weak long PMOS drove
+the data mux, the NOR and the wire. The detector is now two stages, with the mux on the
+active-low side and RD = NAND of the two: 0.22 ns at tt.
+
+**C-element reset of 6.6 ns at ss 0.75 V.** The keepers (L = 1 um) fought the deep PMOS
+stacks of the four-input C-elements. Keepers of L = 2 um bring it to 2.2 ns, for about 0.1
+ns more read time at tt. PMOS stacks of four and five (PQ set, PRE reset, WLEN reset) remain
+slow at 0.75 V.
+
 ## Sequencer and co-simulation
 
 **Co-simulation library with no name.** ngspice's `vlnggen` names its output after the first
@@ -44,7 +78,74 @@ the first PD sample, be judged idle at the drain's first edge, and see INIT in t
 its access (found by reasoning). The drain now counts idle only from its second edge;
 power-down reaches OFF one period later (edge 6).
 
+**Sequencer silent when not irreversible.** Declared with `irreversible=0`, the sequencer's
+model never changed an output: d_cosim advances its model only in the extra call that
+ngspice gives irreversible models. It keeps `irreversible=1`.
+
+**Two co-simulations crash ngspice.** A bench client written as a second d_cosim model
+beside the sequencer's stopped ngspice with a segmentation fault right after the operating
+point; so did any two d_cosim instances, even of a two-gate model, while both asked for the
+same place among the irreversible models. With distinct places the second model fell out
+of step (its outputs never moved, or it reported "XSPICE time is behind vtime" and the run
+stopped with a timestep too small), and a client in Icarus reported time reversal whenever
+ngspice rejected a timestep. The client is now the deck's own control section
+(`build/programs/NAME/client.ctl`, written by `benches/program.tcl`): it sets DC sources
+with `alter` and resumes the transient until the macro answers, and bridges give every
+setting its edge and delay.
+
+**Timestep too small at every wake and at the first read.** The whole-macro transient
+stopped with "timestep too small, cause unrecorded" a few nanoseconds after PD fell, as the
+periphery powered up, whenever the largest step was 1 ns or more, and at the first read even
+with 0.5 ns steps. With chgtol at 1e-15 C the steps followed the edges and the runs went
+through, at 280 accepted time points a read. Part of the trouble was the start itself (next
+note); with a clean start the typical corner runs at the default chgtol (1e-14 C) with about
+105 points a read (the read deck at tt, schematic). At ss 0.75 V 0 C the first read still
+stops with the same message (the read deck at ss, schematic, with the clean start and the
+current preload of the next notes): open, listed with the rows at 0.75 V.
+
+**Controller metastable at the operating point.** The deck's operating point had WLEN at
+0.57 V, WE high and INIT low: before its first evaluation d_cosim drives every output bit
+low, and low INIT is "run", so the controller's C-elements and latches settled in the
+middle. The transient then began with a wordline half up and the write drivers on. The
+wrapper (`rtl/seq_cosim.sv`) now hands out ISO and INIT inverted and `cells/seq.sp` inverts
+them back, so that all-zero outputs are the sequencer's off state: header off, ISO and INIT
+high, Ready low. The operating point starts with the controller reset and the precharge on.
+
+**Preload by .ic dearer than the run.** With the 512 cell nodes in `.ic`, the operating
+point alone ran for more than four minutes: at every Newton iteration of the operating
+point ngspice clears each `.ic` node's matrix row by looking up every other node in it
+(`ZeroNoncurRow`), 512 x 10,631 look-ups, and profiling showed 60 to 70 % of the time
+there. `uic` is no way out: it skips the operating point, and the kit's MOS devices (OSDI)
+take no initial condition from `.ic`, so every cell started balanced near 0.14 V. A 10 uA
+current source on each cell's low node set the cells, but from the operating point's
+all-zero start such sources drive unloaded nodes far off, and the march's, read's and
+write's operating points all failed at tt (gmin and source stepping alike). The benches now
+preload with a 10 kohm conductance to ground on each cell's low node (a behavioural source,
+linear in the node voltage), held through the operating point and the first nanosecond and
+faded out by 2 ns (`build/programs/NAME/preload.sp`). The operating point takes about 500
+iterations (20 s) and a read about 30 CPU-s at tt.
+
+**KLU no faster.** The sparse solver takes under 15 % of a run; 85 % is the PSP model's own
+evaluation (perf). KLU was tried and dropped: it changed nothing that mattered and is one
+more thing that can differ between runs.
+
+**Libraries binding to each other's code.** Two Verilator libraries in one process share
+class names (vlnggen fixes the prefix), and with global symbols one library's calls bound
+to the other's code. Every d_cosim library is linked again with `rtl/cosim.map`, which
+exports its entry point alone.
+
 ## Benches
+
+**Whole-macro transient with 7 times finer steps.** With any XSPICE device in the circuit,
+ngspice lowers the truncation tolerance for the whole circuit from 7 to 1. The benches set
+`xtrtol=7` in their control section, which keeps the analog default.
+
+**Idle time as dear as activity.** A whole-macro Newton iteration costs about 45 ms alone and
+60 to 80 ms with other runs beside it (3,000 PSP devices), and the benches first ran with 0.5 ns steps at most, so every
+nanosecond of idle time cost about half a second, and 40 CLK periods of power-on took 17
+minutes. The client now holds PD high for 4 periods (the sequencer's model starts off), the
+clock is digital and gated off wherever the sequencer has nothing to do, and the largest
+step is 5 ns.
 
 **Figures empty in control scripts.** Vectors made with `let` are lost when a new analysis
 plot starts, `>` inside `let` is read as output redirection, and nested `max()` in `let` hung
