@@ -63,6 +63,22 @@ proc figures::vector {dump name} {
   dict get $dump $key
 }
 
+# The waveforms from the first rise of Ready on. Before it the supply is still ramping up
+# from 0 V and the client makes no request, so nothing earlier is an answer: an output
+# that moves with the ramp is not taken for an acknowledge. The rows' figures are all
+# taken after it.
+proc figures::from_ready {dump vdd} {
+  set times [vector $dump time]
+  set rises [crossings $times [vector $dump ready] [expr {$vdd / 2}] rise]
+  if {[llength $rises] == 0} { fail "Ready never rises" }
+  set start [lindex $rises 0]
+  set first 0
+  while {[lindex $times $first] < $start} { incr first }
+  set cut {}
+  dict for {name values} $dump { dict set cut $name [lrange $values $first end] }
+  return $cut
+}
+
 # Times at which values cross level in the given direction (rise or fall), interpolated
 proc figures::crossings {times values level direction} {
   set found {}
@@ -287,6 +303,12 @@ proc figures::write_energy {dump vdd flips} {
   return $worst
 }
 
+# Drive pulses: rises of the buffered write enable. One a write that reads back right the
+# first time; each retry after a wrong read-back adds one.
+proc figures::drive_pulses {dump vdd} {
+  llength [crossings [vector $dump time] [vector $dump we0] [expr {$vdd / 2}] rise]
+}
+
 # Total time during which two conditions hold at once, in ps
 proc figures::overlap {times first second} {
   set total 0.0
@@ -366,6 +388,7 @@ proc figures::write {dump operations vdd} {
   say wl_precharge_overlap_ps [overlap $times $wordline_up $precharge_on]
   set drive_on [above [vector $dump we0] [expr {0.5 * $vdd}]]
   say wl_we_overlap_ps [overlap $times $wordline_up $drive_on]
+  say drive_pulses [drive_pulses $dump $vdd]
 }
 
 proc figures::wake {dump operations vdd} {
@@ -423,6 +446,7 @@ proc figures::main {arguments} {
   if {![string is double -strict $vdd] || $vdd <= 0} { fail "VDD '$vdd' is not a supply voltage" }
   set dump [read_dump $dump_path]
   set operations [read_program $program_path]
+  if {$bench ne "pd"} { set dump [from_ready $dump $vdd] }
   $bench $dump $operations $vdd
 }
 

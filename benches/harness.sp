@@ -84,10 +84,9 @@ rd2 sd2 d2 2k
 rd1 sd1 d1 2k
 rd0 sd0 d0 2k
 
-* the macro, powered: the operating point has the sequencer off (header off, INIT and ISO
-* high), so VDDP is set to VDD here; PD is low, so the sequencer wakes at once. The wake
-* bench powers the periphery down and up again
-.ic v(xw.vddp)={vdd}
+* the macro: at the operating point the sequencer's outputs read as a state of its wake
+* (header on, INIT and ISO high, rtl/seq_cosim.sv); from the first time point its model
+* runs from its off state and, with PD low, wakes at once: weak step, E2 strong step, Ready
 xw q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ra wa ready
 + a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 rr wr pd clk vdd 0 wattsi
 

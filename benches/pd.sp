@@ -2,8 +2,8 @@
 .include cells/wattsi.sp
 
 * supplies: the loads have their own
-vdd vdd 0 {vdd}
-vload vload 0 {vdd}
+vdd vdd 0 pwl(0 0 5n {vdd})
+vload vload 0 pwl(0 0 5n {vdd})
 
 * PD high throughout; the sequencer starts in its off state and must stay there through
 * twelve CLK periods, after which the clock stops low; every request, address and data
@@ -60,18 +60,28 @@ xloadra loadra ra vload 0 sg13g2_inv_1
 xloadwa loadwa wa vload 0 sg13g2_inv_1
 xloadready loadready ready vload 0 sg13g2_inv_1
 
-* stated state: the operating point with PD high and the sequencer off (its outputs read
-* off before its first evaluation, rtl/seq_cosim.sv): header off, VDDP and the bitlines
-* where leakage leaves them after a long power-down, array checkerboard
+* stated state: power-on with PD high, so the sequencer stays off (its outputs read off
+* before its first evaluation, rtl/seq_cosim.sv) and the header never turns on: VDDP and
+* the bitlines start at 0 V and stay where leakage holds them, the state of a long
+* power-down; array checkerboard
 .include build/programs/pd/preload.sp
 
-.option method=gear reltol=1e-3
+* rshunt: 1 pS from every node to ground gives the floating nodes of the operating point
+* (internal nodes of off stacks, cold) a path; at most about 10 nA in all, on the safe
+* side for the power-down current (doc/design-notes.md)
+.option method=gear reltol=1e-3 rshunt=1e12
 .tran 0.1n 1u 0 5n
 .save i(vdd) v(vdd)
 
 .control
 set xtrtol=7
+* the power-on ramp at a tighter charge tolerance, then the default (doc/design-notes.md)
+option chgtol=1e-15
+stop when time > 20n
 run
+delete all
+option chgtol=1e-14
+resume
 let ivdd = i(vdd)
 let vdd = v(vdd)
 set wr_singlescale

@@ -117,8 +117,9 @@ proc set_source {name level} {
 
 proc client_lines {ops} {
   set lines {}
-  lappend lines "* start: the macro is powered (VDDP at VDD), the sequencer's model starts in its"
-  lappend lines "* off state and PD is low, so it wakes at once: weak step, E2 strong step, Ready"
+  lappend lines "* start: the operating point has the periphery powered and the controller reset;"
+  lappend lines "* the sequencer's model starts in its off state and, PD being low, wakes at once:"
+  lappend lines "* weak step, E2 strong step, E5 Ready"
   lappend lines "stop when time > 1n"
   lappend lines "run"
   lappend lines "delete all"

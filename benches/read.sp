@@ -5,7 +5,10 @@
 * words of opposite data at both ends of the decoder, read back to back
 .include build/programs/read/preload.sp
 
-.option method=gear reltol=1e-3
+* rshunt: 1 pS from every node to ground gives the floating nodes of the operating point
+* (internal nodes of off stacks, cold) a path; at most about 10 nA in all, on the safe
+* side for the power-down current (doc/design-notes.md)
+.option method=gear reltol=1e-3 rshunt=1e12
 .param tstop=2u
 .csparam benchvdd={vdd}
 .csparam benchstop={tstop}
@@ -94,6 +97,6 @@ let sblb14 = v(xw.xoutlatch.xc14.sblb)
 let sblb15 = v(xw.xoutlatch.xc15.sblb)
 set wr_singlescale
 set wr_vecnames
-wrdata read.dat rr ra q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bl0 blb0 sbl0 sblb0 bl1 blb1 sbl1 sblb1 bl2 blb2 sbl2 sblb2 bl3 blb3 sbl3 sblb3 bl4 blb4 sbl4 sblb4 bl5 blb5 sbl5 sblb5 bl6 blb6 sbl6 sblb6 bl7 blb7 sbl7 sblb7 bl8 blb8 sbl8 sblb8 bl9 blb9 sbl9 sblb9 bl10 blb10 sbl10 sblb10 bl11 blb11 sbl11 sblb11 bl12 blb12 sbl12 sblb12 bl13 blb13 sbl13 sblb13 bl14 blb14 sbl14 sblb14 bl15 blb15 sbl15 sblb15
+wrdata read.dat rr ra ready q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bl0 blb0 sbl0 sblb0 bl1 blb1 sbl1 sblb1 bl2 blb2 sbl2 sblb2 bl3 blb3 sbl3 sblb3 bl4 blb4 sbl4 sblb4 bl5 blb5 sbl5 sblb5 bl6 blb6 sbl6 sblb6 bl7 blb7 sbl7 sblb7 bl8 blb8 sbl8 sblb8 bl9 blb9 sbl9 sblb9 bl10 blb10 sbl10 sblb10 bl11 blb11 sbl11 sblb11 bl12 blb12 sbl12 sblb12 bl13 blb13 sbl13 sblb13 bl14 blb14 sbl14 sblb14 bl15 blb15 sbl15 sblb15
 rusage time
 .endc

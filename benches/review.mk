@@ -53,3 +53,17 @@ $(REVIEW_DIR)/%/ok: $(REVIEW_SOURCES)
 	  || { echo "review: ngspice failed in $*, see $(@D)/ngspice.log"; exit 1; }
 	@tclsh benches/review_table.tcl $(REVIEW_DIR) $* > /dev/null
 	@touch $@
+
+# DR-6: a copy of the project with column 15 made hard to write (a deliberate test bug,
+# tests/faults/column15_hard_to_write.patch), whose write bench at tt must show the retry:
+# more drive pulses than writes. The copy holds the tracked files only.
+REVIEW_RETRY := $(REVIEW_DIR)/dr6-retry
+.PHONY: review-retry
+review-retry:
+	rm -rf $(REVIEW_RETRY) && mkdir -p $(REVIEW_RETRY)/tree
+	git ls-files -z | xargs -0 cp --parents -t $(REVIEW_RETRY)/tree
+	cd $(REVIEW_RETRY)/tree && patch -p1 < tests/faults/column15_hard_to_write.patch
+	$(MAKE) --no-print-directory -C $(REVIEW_RETRY)/tree views
+	cd $(REVIEW_RETRY)/tree && signoff sim signoff/wattsi.toml write --corner tt --samples 0 \
+	  --at vdd=1.2 --at temp=27 --out $(CURDIR)/$(REVIEW_RETRY)/signoff | tee $(CURDIR)/$(REVIEW_RETRY)/sim.log
+	@grep -q "drive_pulses=" $(REVIEW_RETRY)/sim.log || { echo "review-retry: no drive_pulses figure"; exit 1; }

@@ -5,7 +5,10 @@
 * directed words over their complements, then words that flip every bit; all read back
 .include build/programs/write/preload.sp
 
-.option method=gear reltol=1e-3
+* rshunt: 1 pS from every node to ground gives the floating nodes of the operating point
+* (internal nodes of off stacks, cold) a path; at most about 10 nA in all, on the safe
+* side for the power-down current (doc/design-notes.md)
+.option method=gear reltol=1e-3 rshunt=1e12
 .param tstop=3u
 .csparam benchvdd={vdd}
 .csparam benchstop={tstop}
@@ -31,6 +34,6 @@ let pre15 = v(xw.xcore.xprerow.precharge_bar)
 let we0 = v(xw.xwdriver.write)
 set wr_singlescale
 set wr_vecnames
-wrdata write.dat rr ra wr wa vdd ivdd pre15 we0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
+wrdata write.dat rr ra wr wa ready vdd ivdd pre15 we0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 rusage time
 .endc

@@ -20,9 +20,12 @@ XBWA wa_buf WA VDD VSS sg13g2_buf_1
 * irreversible models, so that ngspice advances it only on accepted time points.
 ABRIDGEIN [clk_buf pd_buf pdone_buf rr_buf wr_buf ra_buf wa_buf]
 + [clk_d pd_d pdone_d rr_d wr_d ra_d wa_d] seq_adc
-ALOGIC [clk_d pd_d pdone_d rr_d wr_d ra_d wa_d] [hw_en_d hs_en_d iso_n_d init_n_d ready_d] seq_logic
-* ISO and INIT leave the wrapper inverted (rtl/seq_cosim.sv), so that the model's
-* all-zero outputs before its first evaluation are the off state
+ALOGIC [clk_d pd_d pdone_d rr_d wr_d ra_d wa_d] [hw_en_n_d hs_en_n_d iso_n_d init_n_d ready_d] seq_logic
+* the header enables, ISO and INIT leave the wrapper inverted (rtl/seq_cosim.sv), so that
+* the model's all-zero outputs before its first evaluation are a state of its wake:
+* header on, ISO and INIT high, Ready low
+AHWENINV hw_en_n_d hw_en_d seq_inv
+AHSENINV hs_en_n_d hs_en_d seq_inv
 AISOINV iso_n_d iso_d seq_inv
 AINITINV init_n_d init_d seq_inv
 .model seq_inv d_inverter(rise_delay=1p fall_delay=1p)

@@ -85,7 +85,7 @@ Second review
        the next request skips its precharge and reads a low bitline.
      - Wrong data, cell upset
      - The precharge stays on in idle, after INIT- and after every handshake; a request
-       releases it only while PDONE is high. The wake bench reads first 5 us after Ready.
+       releases it only while PDONE is high. The wake bench reads first 2 us after Ready, with the clock stopped.
    * - R2-2
      - RDONE of the previous read is still high when the next read raises RE, because
        nothing waited for it to fall; RA then rises at once with the old word.

@@ -223,6 +223,35 @@ check energy_known {
   near [figures::write_energy $dump 1.2 {1 0}] 4.8 0.04
 }
 
+# From Ready: an RA glitch at 3 ns, during the ramp, is cut off; Ready rises at 10 ns
+check from_ready_cuts_ramp {
+  set dump [dict create time $times]
+  dict set dump ready [pwl $times {{0 0} {9.95e-9 0} {10.05e-9 1.2} {40e-9 1.2}}]
+  dict set dump ra [pwl $times {{0 0} {2.9e-9 0} {3e-9 1.0} {3.5e-9 1.0} {3.6e-9 0} {20e-9 0} {20.1e-9 1.2} {40e-9 1.2}}]
+  set cut [figures::from_ready $dump 1.2]
+  equal [llength [figures::crossings [dict get $cut time] [dict get $cut ra] 0.6 rise]] 1
+  near [lindex [dict get $cut time] 0] 10e-9 1.1e-9
+  equal [llength [figures::crossings [dict get $dump time] [dict get $dump ra] 0.6 rise]] 2
+}
+
+check from_ready_never {
+  set dump [dict create time $times ready [pwl $times {{0 0} {40e-9 0}}]]
+  fails {figures::from_ready $dump 1.2} "*Ready never rises*"
+}
+
+# Drive pulses: three rises of WE, the last one short, and none in a flat line
+check drive_pulses_known {
+  set dump [dict create time $times]
+  dict set dump we0 [pwl $times {{0 0} {5e-9 0} {5.1e-9 1.2} {8e-9 1.2} {8.1e-9 0} {12e-9 0} {12.1e-9 1.2} {20e-9 1.2} {20.1e-9 0} {30e-9 0} {30.05e-9 1.2} {30.4e-9 1.2} {30.45e-9 0} {40e-9 0}}]
+  equal [figures::drive_pulses $dump 1.2] 3
+  dict set dump we0 [pwl $times {{0 1.2} {40e-9 1.2}}]
+  equal [figures::drive_pulses $dump 1.2] 0
+}
+
+check drive_pulses_missing {
+  fails {figures::drive_pulses [dict create time $times] 1.2} "*we0*"
+}
+
 check overlap_known {
   set a [figures::above [pwl $times {{0 0} {10e-9 0} {10.001e-9 1} {20e-9 1} {20.001e-9 0} {40e-9 0}}] 0.5]
   set b [figures::above [pwl $times {{0 0} {15e-9 0} {15.001e-9 1} {40e-9 1}}] 0.5]

@@ -1,0 +1,107 @@
+# Bench program tests
+#
+# The programs that benches/program.tcl writes: operation counts, expected data, the
+# preload and the client's control commands, each against a known answer. Each test prints
+# "ok NAME" or "not ok NAME - reason".
+
+source [file join [file dirname [info script]] .. benches program.tcl]
+
+set folder [file join [file dirname [info script]] .. build tests program]
+file mkdir $folder
+
+proc check {name script} {
+  if {[catch {uplevel 1 $script} message]} {
+    puts "not ok $name - $message"
+  } else {
+    puts "ok $name"
+  }
+}
+
+proc equal {got want} {
+  if {$got ne $want} { error "got '$got', want '$want'" }
+}
+
+proc fails {script pattern} {
+  if {![catch {uplevel 1 $script} message]} { error "no error, where one was due" }
+  if {![string match $pattern $message]} { error "error '$message' is not '$pattern'" }
+}
+
+proc read_lines {path} {
+  set channel [open $path r]
+  set text [read $channel]
+  close $channel
+  split [string trim $text] "\n"
+}
+
+proc count_kind {ops kind} {
+  llength [lsearch -all -index 0 $ops $kind]
+}
+
+# March: 32 reads (512 bits) and 16 writes, the checkerboard preloaded and its inverse
+# written to every word
+check march_counts {
+  lassign [program_march] preload ops
+  equal [count_kind $ops read] 32
+  equal [count_kind $ops write] 16
+  equal [format 0x%04X [lindex $preload 0]] 0x5555
+  equal [format 0x%04X [lindex $preload 1]] 0xAAAA
+}
+
+check march_writes_invert {
+  lassign [program_march] preload ops
+  foreach op $ops {
+    lassign $op kind word value
+    if {$kind eq "write" && $value != [inverse [lindex $preload $word]]} {
+      error "word $word written with [format 0x%04X $value]"
+    }
+  }
+}
+
+# Write: the four directed words where column 15 keeps its bit and the rest flip, and
+# exactly the two all-flip writes marked as such
+check write_directed_and_flips {
+  write_program write $folder
+  set lines [read_lines [file join $folder program.txt]]
+  foreach want {{write 0 0x7FFF} {write 1 0x8000} {write 2 0x0000} {write 3 0xFFFF}} {
+    if {[lsearch -exact $lines [join $want " "]] < 0} { error "no '$want' in the program" }
+  }
+  equal [llength [lsearch -all $lines "* flip"]] 2
+}
+
+# Preload: a 0 bit pulls q, a 1 bit pulls qb; word 0 of the march holds 0x5555
+check preload_nodes {
+  write_program march $folder
+  set lines [read_lines [file join $folder preload.sp]]
+  equal [llength [lsearch -all $lines "bpreload*"]] 256
+  equal [lindex [lsearch -inline $lines "bpreload0c0 *"] 1] xw.xcore.xarray.xr0c0.qb
+  equal [lindex [lsearch -inline $lines "bpreload0c1 *"] 1] xw.xcore.xarray.xr0c1.q
+  equal [lindex [lsearch -inline $lines "bpreload1c0 *"] 1] xw.xcore.xarray.xr1c0.q
+}
+
+# Client: a read of word 5 (0101) sets A0 and A2 high, A1 and A3 low, then raises RR
+check client_address_bits {
+  set lines [client_lines {{read 5 0xAAAA}}]
+  set start [lsearch $lines "* read 5 0xAAAA"]
+  equal [lrange $lines [expr {$start + 1}] [expr {$start + 5}]] [list \
+    {alter vseta0 dc = $&benchvdd} {alter vseta1 dc = 0} {alter vseta2 dc = $&benchvdd} \
+    {alter vseta3 dc = 0} {alter vsetrr dc = $&benchvdd}]
+}
+
+# Client: every handshake wait carries the step's bound and tests its own condition
+check client_handshake_bound {
+  set lines [wait_for {v(ra) > $&half} 100e-9]
+  if {[lsearch -exact $lines {  let deadline = time[length(time)-1] + 100e-9}] < 0} { error "no bound in '$lines'" }
+  if {[lsearch -exact $lines {    if v(ra)[last] gt half}] < 0} { error "no test of v(ra) rising in '$lines'" }
+  set lines [wait_for {v(ra) < $&half} 100e-9]
+  if {[lsearch -exact $lines {    if v(ra)[last] lt half}] < 0} { error "no test of v(ra) falling in '$lines'" }
+}
+
+check client_garbled_condition {
+  fails {wait_for {v(ra) >= half}} "*cannot read condition*"
+}
+
+check program_unknown_bench {
+  set script [file join [file dirname [info script]] .. benches program.tcl]
+  if {![catch {exec tclsh $script nobench $folder} message]} { error "exit status 0" }
+  if {![string match "*no program named nobench*" $message]} { error "said '$message'" }
+}

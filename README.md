@@ -47,7 +47,32 @@ RR and WR rise only while READY is high and PD low, and never both at once.
 
 ## Results
 
-RESULTS-TABLE
+Every row of the locked limits (`signoff/wattsi.limits.toml`). All figures are from the
+schematic: no block is drawn yet, so nothing here is extracted. "tt run" is
+`signoff sim signoff/wattsi.toml BENCH --corner tt --samples 0 --at vdd=1.2` of 2026-12-20;
+"CI" is the sign-off run of `.ci/run` on a clean clone of 2026-12-20. Rows not met, or not
+yet measured, stand on `signoff/pending` with their reasons.
+
+| row | limit | figure | corner | view | run |
+|---|---|---|---|---|---|
+| function_typical | 0 bit errors | CI-FT | tt 1.2 V | schematic | CI |
+| function_typical_reads | at least 512 bits | CI-FTR | tt 1.2 V | schematic | CI |
+| bit_errors | 0 bits at 0.75 and 1.32 V | CI-BE | all five | schematic | CI |
+| bits_read | at least 512 bits at 0.75 and 1.32 V | CI-BR | all five | schematic | CI |
+| read_access | at most 6 ns at 1.08 V, 0 and 70 C | 2.45 ns at 1.2 V; CI-RA | tt; all five | schematic | tt run; CI |
+| read_margin | at least 150 mV | 515 mV (column 15); CI-RM | tt; all five | schematic | tt run; CI |
+| read_margin_mismatch | at least 150 mV, 20 samples | CI-RMM | tt | schematic | CI |
+| wake_time | at most 400 ns at 1.08 V | 311.3 ns at 1.2 V, 70 C; CI-WT | tt; all five | schematic | tt run; CI |
+| wake_retention | 0 bits at 1.08 V | 0 at 1.2 V, 70 C; CI-WRET | tt; all five | schematic | tt run; CI |
+| wake_reads | at least 256 bits at 1.08 V | 256 at 1.2 V, 70 C; CI-WR | tt; all five | schematic | tt run; CI |
+| pd_current | at most 1 uA at 1.32 V, 70 C | 0.445 uA (ff); 0.010 to 0.118 uA elsewhere | all five | schematic | `signoff sim ... pd --samples 0` |
+| write_energy | at most 4 pJ at 1.2 V | 4.12 pJ (not met) | tt | schematic | tt run |
+| write_time (stretch) | at most 10 ns at 1.08 V | 9.31 ns at 1.2 V; CI-WTI | tt; all five | schematic | tt run; CI |
+| sine_supply, sine_reads | 0 bits, at least 64 bits | no bench yet | | | |
+| model_agreement | at most 15 % | no model yet | | | |
+| logic_bench, logic_checks, logic_reset | 0 failures, at least 20 checks, 0 unknowns | no bench yet (the Icarus reset test runs in `make tests`) | | | |
+| flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | 0 violations, slack at least 0, derate at least 5 % | no flow yet | | | |
+| read_snm (stretch) | mean - 3 sigma at least 100 mV at 1.08 V | no bench yet | | | |
 
 ## Building and checking
 

@@ -108,8 +108,22 @@ current preload of the next notes): open, listed with the rows at 0.75 V.
 low, and low INIT is "run", so the controller's C-elements and latches settled in the
 middle. The transient then began with a wordline half up and the write drivers on. The
 wrapper (`rtl/seq_cosim.sv`) now hands out ISO and INIT inverted and `cells/seq.sp` inverts
-them back, so that all-zero outputs are the sequencer's off state: header off, ISO and INIT
-high, Ready low. The operating point starts with the controller reset and the precharge on.
+them back, so that all-zero outputs hold the controller reset.
+
+**Operating point lost on a floating VDDP.** With the header off at the operating point,
+VDDP hung on a single `.ic` and the operating point failed in one run in five or so (gmin
+stepping, source stepping and the transient operating point all gave up), more often cold:
+the read deck at tt 1.08 V 0 C, the march at sf 1.32 V, and a copy with one driver changed.
+The final state of one such failure had VDDP at 0.43 V and the periphery in between. The
+wrapper now inverts the header enables too, so that all-zero outputs are a state of the
+sequencer's wake: header on, ISO and INIT high, Ready low. The periphery is then powered
+at the operating point, with no `.ic` on VDDP, and the model takes over from its own off
+state at the first time point and wakes. One case still failed, the read deck at tt 1.08 V
+0 C; `rshunt=1e12` (1 pS from every node to ground, about 10 nA in all at most) gave the
+floating nodes of off stacks a path and it converged. A power-on ramp from 0 V, which makes
+the operating point trivial, was tried: the ramp and the wake from an empty VDDP need
+chgtol 1e-15 C up to Ready (with 1e-14 C from 20 ns on the run stopped at 65 ns), about
+80 CPU-s more a run. Only the pd deck, which must start from an unpowered periphery, ramps.
 
 **Preload by .ic dearer than the run.** With the 512 cell nodes in `.ic`, the operating
 point alone ran for more than four minutes: at every Newton iteration of the operating
@@ -151,3 +165,28 @@ step is 5 ns.
 plot starts, `>` inside `let` is read as output redirection, and nested `max()` in `let` hung
 ngspice. Block benches carry values in `set` variables and compare with `gt`; the
 whole-macro benches write waveforms and leave every figure to `benches/figures.tcl`.
+
+**March writes stopped at a truncation tolerance of 15.** With `xtrtol=15` a two-read deck
+ran at tt with 68 time points a read against 105, but the march at tt stopped at its first
+write with a timestep too small (tt run of `march`, 2026-12-20). The march, read and write
+benches keep 7; the wake bench, which only reads and powers down, runs at 15 and went
+through at tt. `method=trap` and `reltol=2e-3` stopped at the first read; `abstol=1e-10
+vntol=1e-5` and `newtrunc` changed nothing.
+
+**A run with no end.** A macro that stops answering, or a write that retries without end,
+kept a run going until the deck's stop time, at about a minute of CPU for every ten
+nanoseconds of activity. Each step of a bench's client now carries a bound on its simulated
+time (100 ns for a handshake phase, 2 us for a sequencer step, room for ss at 0.75 V), and
+a step without its answer ends the program; the figures then count the unanswered reads.
+
+**Whole-macro runs dear.** A read costs about 30 CPU-s at tt alone and about 40 with seven
+other runs beside it, a write about 2.4 times a read, and every run about a minute for its
+operating point and the sequencer's wake. The tt runs of 2026-12-20 took 144 s (read, two
+reads), about 16 min (wake) and about 15 min (write) with five runs side by side, against
+the plan's 1.5 to 4 CPU-min. The march (48 operations) is the dearest run.
+
+**Write energy over its limit.** The write bench at tt 1.2 V gives 4.12 pJ per write that
+flips all 16 bits, against 4 pJ (tt run of `write`, 2026-12-20; the plan budgeted 3 pJ).
+The energy is taken over the whole handshake, WR+ to WA-, which holds two precharges, the
+drive, two wordline pulses and the read-back of all 16 columns. Not yet broken down by
+block; open.
