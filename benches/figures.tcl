@@ -361,16 +361,6 @@ proc figures::write {dump operations vdd} {
   say t_write_ns $access
   say unanswered_writes $unanswered
 
-  # the writes that flip all 16 bits, as the program marks them
-  set flips {}
-  set index 0
-  foreach operation $operations {
-    if {[lindex $operation 0] eq "write" && [lindex $operation 3]} { lappend flips $index }
-    if {[lindex $operation 0] eq "write"} { incr index }
-  }
-  if {[llength $flips] == 0} { fail "the program has no write that flips every bit" }
-  say e_write_pj [write_energy $dump $vdd $flips]
-
   set result [read_errors $dump $operations $vdd]
   say bit_errors [dict get $result bit_errors]
   say bits_read [dict get $result bits_read]
@@ -389,6 +379,17 @@ proc figures::write {dump operations vdd} {
   set drive_on [above [vector $dump we0] [expr {0.5 * $vdd}]]
   say wl_we_overlap_ps [overlap $times $wordline_up $drive_on]
   say drive_pulses [drive_pulses $dump $vdd]
+
+  # the writes that flip all 16 bits, as the program marks them; last, as a write that
+  # never completed leaves no energy to give and fails the run after the other figures
+  set flips {}
+  set index 0
+  foreach operation $operations {
+    if {[lindex $operation 0] eq "write" && [lindex $operation 3]} { lappend flips $index }
+    if {[lindex $operation 0] eq "write"} { incr index }
+  }
+  if {[llength $flips] == 0} { fail "the program has no write that flips every bit" }
+  say e_write_pj [write_energy $dump $vdd $flips]
 }
 
 proc figures::wake {dump operations vdd} {

@@ -1,8 +1,10 @@
 * bench harness
 
 * supplies: the loads have their own, so that VDD is the macro's alone
-vdd vdd 0 {vdd}
-vload vload 0 {vdd}
+* power-on: both ramp up from 0 V in 5 ns, so that the operating point is that of an
+* unpowered circuit, which always converges (doc/design-notes.md)
+vdd vdd 0 pwl(0 0 5n {vdd})
+vload vload 0 pwl(0 0 5n {vdd})
 
 * client: the control section of the deck runs the program (build/programs/NAME/client.ctl),
 * setting these sources with alter and waiting for the macro's answers; each setting
@@ -84,9 +86,8 @@ rd2 sd2 d2 2k
 rd1 sd1 d1 2k
 rd0 sd0 d0 2k
 
-* the macro: at the operating point the sequencer's outputs read as a state of its wake
-* (header on, INIT and ISO high, rtl/seq_cosim.sv); from the first time point its model
-* runs from its off state and, with PD low, wakes at once: weak step, E2 strong step, Ready
+* the macro: its sequencer's model starts in its off state and, with PD low, wakes as the
+* supply comes up: weak step, E2 strong step, E5 Ready
 xw q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ra wa ready
 + a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 rr wr pd clk vdd 0 wattsi
 

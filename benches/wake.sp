@@ -19,10 +19,9 @@
 + v(xw.vddp)
 
 .control
-* reads and power-down cycles only: a looser truncation tolerance than the analog default
-* of 7 (the march, whose writes stopped with a timestep too small at 15, and the read and
-* write benches, for their timing, margin and energy figures, keep 7)
-set xtrtol=15
+* the analog default through power-on; the client loosens it to 15 once Ready has risen
+* (benches/program.tcl)
+set xtrtol=7
 .include build/programs/wake/client.ctl
 let ivdd = i(vdd)
 let vdd = v(vdd)

@@ -88,6 +88,7 @@ open list, `signoff/pending`.
 | `make check` | the whole sign-off: `signoff run` on each configuration in `signoff/`, the open list, and the project's own tests, which end in `N passed, N failed` |
 | `make tests` | the project's own tests alone |
 | `make review` | the design-review block decks (trip points, write trip) at the locked corners, as a table |
+| `make review-retry` | the write bench at tt on a copy with column 15 made hard to write (a deliberate test bug), to show the write retry |
 | `.ci/run` | what CI runs on every landing: installs what it uses, then `make check` |
 
 ## Files

@@ -120,10 +120,15 @@ sequencer's wake: header on, ISO and INIT high, Ready low. The periphery is then
 at the operating point, with no `.ic` on VDDP, and the model takes over from its own off
 state at the first time point and wakes. One case still failed, the read deck at tt 1.08 V
 0 C; `rshunt=1e12` (1 pS from every node to ground, about 10 nA in all at most) gave the
-floating nodes of off stacks a path and it converged. A power-on ramp from 0 V, which makes
-the operating point trivial, was tried: the ramp and the wake from an empty VDDP need
-chgtol 1e-15 C up to Ready (with 1e-14 C from 20 ns on the run stopped at 65 ns), about
-80 CPU-s more a run. Only the pd deck, which must start from an unpowered periphery, ramps.
+floating nodes of off stacks a path and it converged. But in the next sign-off run the
+operating points of the march at ss, 0.75 and 1.32 V, were still in gmin stepping after 17
+minutes. Every bench now ramps VDD up from 0 V in 5 ns: the operating point is that of an
+unpowered circuit and converges at once, and the macro powers on and wakes in the
+transient. The ramp and the wake from an empty VDDP need chgtol 1e-15 C (with 1e-14 C from
+20 ns on, the read deck at tt 1.08 V 0 C stopped at 65 ns); the client keeps 1e-15 C up to
+Ready and then returns to the default, about 80 CPU-s more a run than a converging
+operating point. Tried at tt 1.08 V 0 C (read) and ss 1.32 V 0 C (march), where the
+operating point had failed or hung, and in the pd deck at ff: all power on, wake and read.
 
 **Preload by .ic dearer than the run.** With the 512 cell nodes in `.ic`, the operating
 point alone ran for more than four minutes: at every Newton iteration of the operating
@@ -190,3 +195,9 @@ flips all 16 bits, against 4 pJ (tt run of `write`, 2026-12-20; the plan budgete
 The energy is taken over the whole handshake, WR+ to WA-, which holds two precharges, the
 drive, two wordline pulses and the read-back of all 16 columns. Not yet broken down by
 block; open.
+
+**The retry's second drive stops the run.** On a copy whose column-15 write foot is drawn
+0.15/1.30 um (`make review-retry`, tt 1.2 V 27 C), the first write drove at 189.2 ns, read
+back wrong and drove again at 204.5 ns, as the controller's equations say, and the run
+then stopped with a timestep too small at 206.5 ns, inside the second drive. Not yet
+looked into; the same message as at 0.75 V (above). Open.

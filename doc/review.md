@@ -18,7 +18,7 @@ the locked corners. Cases whose test is not built yet stand on `signoff/pending`
 | DR-4 | `benches/write.sp` reports `wl_precharge_overlap_ps`, any wordline above 0.3 VDD while column 15's precharge gate is below 0.7 VDD | 0 ps | tt run of `write` (1.2 V), 2026-12-20 |
 | DR-5 | `benches/blocks/write_trip.sp`: least level of a 1 ns wordline pulse that writes the cell through the real driver | wordline to spare: 500.6 mV (tt), 124.8 mV (sf 0.75 V 0 C), 110.7 mV (ss 0.75 V 0 C) | make review, 2026-12-20 |
 | DR-5, march at sf | `bit_errors` at sf 0.75 V in CI | pending with the rows at 0.75 V | CI |
-| DR-6, retry | a deliberate-test-bug copy that makes column 15 hard to write | not built | pending `review-dr6-retry` |
+| DR-6, retry | `make review-retry`: the write bench at tt on a copy whose column-15 write foot is 0.15/1.30 um (`tests/faults/column15_hard_to_write.patch`) | the first write drives at 189.2 ns, reads back wrong and drives again at 204.5 ns: 2 drive pulses, no WA; the run then stops with a timestep too small at 206.5 ns, inside the second drive | `make review-retry`, tt 1.2 V 27 C, 2026-12-20 (figures from the waveform the run left) |
 | DR-6, power-on | `tests/seq_reset.sv` in Icarus: from unknown registers and inputs, 40 periods of PD high reach off with no unknown output | passes | `make tests`, 2026-12-20 |
 | DR-6, drain bound | `tests/seq_reset.sv`: RR held high through a power-down; INIT after 32 periods of draining, off four edges later | passes | `make tests`, 2026-12-20 |
 | DR-6, drain bound on the model | the sequencer's self-checking bench around the model, holding WR with WA never rising | not built | pending `logic-bench` |
@@ -29,7 +29,7 @@ the locked corners. Cases whose test is not built yet stand on `signoff/pending`
 | DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | RESULT-DR9 | RUN-DR9 |
 | R2-1 | `benches/wake.sp`: first read 2 us after the last wake, clock stopped | 0 bit errors, 256 bits read | tt run of `wake` (1.2 V, 70 C), 2026-12-20 |
 | R2-2 | `benches/read.sp`: words of opposite data (word 0, 0x5555; word 15, 0xAAAA) read back to back | 0 bit errors; t_access 2.45 ns; margin 515 mV (column 15) | tt run of `read` (1.2 V), 2026-12-20 |
-| R2-3 | the retry path in the controller's equations, checked by `tests/ctrl_explore.tcl` over every reachable state; a bench with a forced failed write | equations: passes; bench: not built | `make tests`; pending `review-dr6-retry` |
+| R2-3 | the retry path in the controller's equations, checked by `tests/ctrl_explore.tcl` over every reachable state; the DR-6 copy above forces a failed write | equations: passes; the copy shows the second drive after a wrong read-back, but its run stops inside that drive, so the repair is not yet shown | `make tests`; `make review-retry`; pending `review-dr6-retry` |
 | R2-4 | `tests/seq_reset.sv`: a wake with RR still high holds INIT high and Ready low until RR falls | passes | `make tests`, 2026-12-20 |
 | R2-4, logic bench | the same sequence in the sequencer's self-checking bench | not built | pending `logic-bench` |
 | R2-5 | 16-bit read-back compare (WOK, WBAD) built; the write deck with mismatch at sf 0.75 V | not run | pending `review-r2-5-write-mismatch` |
