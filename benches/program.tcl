@@ -81,9 +81,8 @@ proc program_pd {} {
 set bound(handshake) 100e-9
 set bound(sequencer) 2e-6
 
-# Settings that a bench takes once Ready has risen. The wake bench, which only reads and
-# powers down, takes a looser truncation tolerance (the march's writes stopped at 15).
-set after_ready(wake) "set xtrtol=15"
+# Settings that a bench takes once Ready has risen (none at present: a looser truncation
+# tolerance there stopped every wake run at 1.08 V, doc/design-notes.md)
 set program_name ""
 
 proc wait_for {condition {within ""}} {
@@ -91,7 +90,14 @@ proc wait_for {condition {within ""}} {
   if {![regexp {^(\S+) ([<>]) \$&(\S+)$} $condition -> vector relation bound]} {
     error "wait_for: cannot read condition '$condition'"
   }
-  set met "${vector}\[last\] [expr {$relation eq ">" ? "gt" : "lt"}] $bound"
+  # A stop is set with the bound as $& prints it, to six digits, so a time is tested
+  # against the bound less 1 ns; a level's bound (VDD/2) prints exactly
+  set test [expr {$relation eq ">" ? "gt" : "lt"}]
+  if {$vector eq "time"} {
+    set met "time\[last\] $test $bound - 1e-9"
+  } else {
+    set met "${vector}\[last\] $test $bound"
+  }
   set lines [list "if running > 0" "  stop when $condition"]
   if {$within ne ""} {
     lappend lines "  let deadline = time\[length(time)-1\] + $within" "  stop when time > \$&deadline"

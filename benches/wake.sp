@@ -19,8 +19,6 @@
 + v(xw.vddp)
 
 .control
-* the analog default through power-on; the client loosens it to 15 once Ready has risen
-* (benches/program.tcl)
 set xtrtol=7
 .include build/programs/wake/client.ctl
 let ivdd = i(vdd)

@@ -96,6 +96,12 @@ check client_handshake_bound {
   if {[lsearch -exact $lines {    if v(ra)[last] lt half}] < 0} { error "no test of v(ra) falling in '$lines'" }
 }
 
+# A time wait is tested against its bound less 1 ns: the stop itself is set to six digits
+check client_time_wait {
+  set lines [wait_time 250e-9]
+  if {[lsearch -exact $lines {    if time[last] gt until - 1e-9}] < 0} { error "no tolerant test in '$lines'" }
+}
+
 check client_garbled_condition {
   fails {wait_for {v(ra) >= half}} "*cannot read condition*"
 }

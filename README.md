@@ -48,26 +48,27 @@ RR and WR rise only while READY is high and PD low, and never both at once.
 ## Results
 
 Every row of the locked limits (`signoff/wattsi.limits.toml`). All figures are from the
-schematic: no block is drawn yet, so nothing here is extracted. "tt run" is
-`signoff sim signoff/wattsi.toml BENCH --corner tt --samples 0 --at vdd=1.2` of 2026-12-20;
-"CI" is the sign-off run of `.ci/run` on a clean clone of 2026-12-20. Rows not met, or not
-yet measured, stand on `signoff/pending` with their reasons.
+schematic: no block is drawn yet, so nothing here is extracted. "CI" is the sign-off run of
+`.ci/run` on a clean clone, 2026-12-20 (commit 438c5b9); "wake run" is
+`signoff sim signoff/wattsi.toml wake --samples 0` of the same day, with the wake bench at
+the analog truncation tolerance and the client's time waits as they now stand. Rows not met, or not yet measured, stand on
+`signoff/pending` with their reasons.
 
-| row | limit | figure | corner | view | run |
+| row | limit | figure | corners | view | run |
 |---|---|---|---|---|---|
-| function_typical | 0 bit errors | CI-FT | tt 1.2 V | schematic | CI |
-| function_typical_reads | at least 512 bits | CI-FTR | tt 1.2 V | schematic | CI |
-| bit_errors | 0 bits at 0.75 and 1.32 V | CI-BE | all five | schematic | CI |
-| bits_read | at least 512 bits at 0.75 and 1.32 V | CI-BR | all five | schematic | CI |
-| read_access | at most 6 ns at 1.08 V, 0 and 70 C | 2.45 ns at 1.2 V; CI-RA | tt; all five | schematic | tt run; CI |
-| read_margin | at least 150 mV | 515 mV (column 15); CI-RM | tt; all five | schematic | tt run; CI |
-| read_margin_mismatch | at least 150 mV, 20 samples | CI-RMM | tt | schematic | CI |
-| wake_time | at most 400 ns at 1.08 V | 311.3 ns at 1.2 V, 70 C; CI-WT | tt; all five | schematic | tt run; CI |
-| wake_retention | 0 bits at 1.08 V | 0 at 1.2 V, 70 C; CI-WRET | tt; all five | schematic | tt run; CI |
-| wake_reads | at least 256 bits at 1.08 V | 256 at 1.2 V, 70 C; CI-WR | tt; all five | schematic | tt run; CI |
-| pd_current | at most 1 uA at 1.32 V, 70 C | 0.445 uA (ff); 0.010 to 0.118 uA elsewhere | all five | schematic | `signoff sim ... pd --samples 0` |
-| write_energy | at most 4 pJ at 1.2 V | 4.12 pJ (not met) | tt | schematic | tt run |
-| write_time (stretch) | at most 10 ns at 1.08 V | 9.31 ns at 1.2 V; CI-WTI | tt; all five | schematic | tt run; CI |
+| function_typical | 0 bit errors | 0 | tt 1.2 V | schematic | CI |
+| function_typical_reads | at least 512 bits | 512 | tt 1.2 V | schematic | CI |
+| bit_errors | 0 bits at 0.75 and 1.32 V | 0 at 1.32 V (all five); none at 0.75 V: every corner stops with a timestep too small | all five | schematic | CI |
+| bits_read | at least 512 bits at 0.75 and 1.32 V | 512 at 1.32 V (all five); none at 0.75 V | all five | schematic | CI |
+| read_access | at most 6 ns at 1.08 V, 0 and 70 C | 3.81 ns worst (ss, 0 C); 2.43 to 3.81 ns | all five | schematic | CI |
+| read_margin | at least 150 mV | 278 mV at sf 0.75 V, 512 mV tt, 599 mV ff; none at ss and fs 0.75 V (timestep too small) | all five | schematic | CI |
+| read_margin_mismatch | at least 150 mV, 20 samples | 492 mV worst of 20 | tt 1.2 V | schematic | CI |
+| wake_time | at most 400 ns at 1.08 V | 311.3 to 311.5 ns at eight runs; none at ff (0 and 70 C): the first read after the 2 us idle stops with a timestep too small | all five | schematic | wake run |
+| wake_retention | 0 bits at 1.08 V | 0 at eight runs; none at ff | all five | schematic | wake run |
+| wake_reads | at least 256 bits at 1.08 V | 256 at eight runs; none at ff | all five | schematic | wake run |
+| pd_current | at most 1 uA at 1.32 V, 70 C | 0.449 uA worst (ff); 0.012 to 0.126 uA elsewhere | all five | schematic | CI |
+| write_energy | at most 4 pJ at 1.2 V | 4.12 pJ (not met) | tt | schematic | CI |
+| write_time (stretch) | at most 10 ns at 1.08 V | 9.42 (ff) to 15.05 ns (ss), nine of ten runs; sf 0 C stops with a timestep too small at power-on; 9.33 ns at tt 1.2 V | all five | schematic | CI |
 | sine_supply, sine_reads | 0 bits, at least 64 bits | no bench yet | | | |
 | model_agreement | at most 15 % | no model yet | | | |
 | logic_bench, logic_checks, logic_reset | 0 failures, at least 20 checks, 0 unknowns | no bench yet (the Icarus reset test runs in `make tests`) | | | |

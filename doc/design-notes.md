@@ -100,8 +100,12 @@ with 0.5 ns steps. With chgtol at 1e-15 C the steps followed the edges and the r
 through, at 280 accepted time points a read. Part of the trouble was the start itself (next
 note); with a clean start the typical corner runs at the default chgtol (1e-14 C) with about
 105 points a read (the read deck at tt, schematic). At ss 0.75 V 0 C the first read still
-stops with the same message (the read deck at ss, schematic, with the clean start and the
-current preload of the next notes): open, listed with the rows at 0.75 V.
+stops with the same message (the read deck at ss, schematic): the step before it was 0.7 ns
+long, across the fall of the controller's PRE, and left a node of the controller 0.14 V
+above VDD, from which no step converged. With chgtol 1e-15 C throughout, the same two-read
+deck ran through at ss and read both words right. Every run at 0.75 V still stops so in the
+sign-off (listed with the rows at 0.75 V): 1e-15 C throughout would take about 2.7 times
+the time points, which the CI budget cannot take yet.
 
 **Controller metastable at the operating point.** The deck's operating point had WLEN at
 0.57 V, WE high and INIT low: before its first evaluation d_cosim drives every output bit
@@ -201,3 +205,15 @@ block; open.
 back wrong and drove again at 204.5 ns, as the controller's equations say, and the run
 then stopped with a timestep too small at 206.5 ns, inside the second drive. Not yet
 looked into; the same message as at 0.75 V (above). Open.
+
+**Every wake run stopped at 1.08 V.** With the client loosening the truncation tolerance to
+15 once Ready had risen, all ten runs of the wake bench at 1.08 V stopped with a timestep
+too small, at a read after a power-down or after the 2 us idle (CI of 2026-12-20, commit
+438c5b9), although the same reads ran through in the read bench at 7 at every corner. The
+wake bench now keeps 7 throughout.
+
+**A wait that ended on time and was taken for a miss.** A wake run at ff 1.08 V 0 C ended its
+program after the 250 ns wait that follows Ready's fall: the stop was set with the bound as
+ngspice prints it, to six digits (1.62521e-06), and the transient stopped there, a few
+picoseconds short of the full-precision bound that the client then tested, so the client
+read the wait as unanswered. A time wait is now tested against its bound less 1 ns.
