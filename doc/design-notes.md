@@ -15,8 +15,9 @@ starting from precharged bitlines.
 pull-up 0.15/0.26 and pull-down 0.50/0.13, the margin at ss 0.75 V 0 C was 96.7 mV
 (`benches/blocks/write_trip.sp`). With about 0.1 V of pass-gate overdrive the flip is slow,
 so the margin depends on the pulse length (a 20 ns pulse gave 139 mV). The cell is now pass
-gate 0.40/0.13, pull-down 0.60/0.13 and pull-up 0.15/0.30: 112.5 mV at ss and 124.8 mV at sf
-for a 1 ns pulse.
+gate 0.40/0.13, pull-down 0.60/0.13 and pull-up 0.15/0.30: 112.5 mV at ss (with typical resistors and
+capacitors) and 124.8 mV at sf for a 1 ns pulse; at the locked ss corner, with worst-case
+resistors and capacitors, 110.7 mV (make review, 2026-12-20).
 
 **WLDN slow.** WLDN rose 381 ps after the wordline at tt and 1.6 to 1.7 ns at sf and fs
 0.75 V. The low trip needed a weak four-PMOS stack lifting wide NMOS drains, whose own drain
