@@ -4,30 +4,9 @@
 # through figures.tcl. Each test prints "ok NAME" or "not ok NAME - reason".
 
 source [file join [file dirname [info script]] .. benches figures.tcl]
+source [file join [file dirname [info script]] testlib.tcl]
 
-set folder [file join [file dirname [info script]] .. build tests figures]
-file mkdir $folder
-
-proc check {name script} {
-  if {[catch {uplevel 1 $script} message]} {
-    puts "not ok $name - $message"
-  } else {
-    puts "ok $name"
-  }
-}
-
-proc near {got want tolerance} {
-  if {abs($got - $want) > $tolerance} { error "got $got, want $want" }
-}
-
-proc equal {got want} {
-  if {$got != $want} { error "got $got, want $want" }
-}
-
-proc fails {script pattern} {
-  if {![catch {uplevel 1 $script} message]} { error "no error, where one was due" }
-  if {![string match $pattern $message]} { error "error '$message' is not '$pattern'" }
-}
+set folder [test_folder figures]
 
 # Piecewise-linear vector on a common time grid: points is a list of {time value}
 proc pwl {times points} {

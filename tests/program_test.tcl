@@ -5,26 +5,9 @@
 # "ok NAME" or "not ok NAME - reason".
 
 source [file join [file dirname [info script]] .. benches program.tcl]
+source [file join [file dirname [info script]] testlib.tcl]
 
-set folder [file join [file dirname [info script]] .. build tests program]
-file mkdir $folder
-
-proc check {name script} {
-  if {[catch {uplevel 1 $script} message]} {
-    puts "not ok $name - $message"
-  } else {
-    puts "ok $name"
-  }
-}
-
-proc equal {got want} {
-  if {$got ne $want} { error "got '$got', want '$want'" }
-}
-
-proc fails {script pattern} {
-  if {![catch {uplevel 1 $script} message]} { error "no error, where one was due" }
-  if {![string match $pattern $message]} { error "error '$message' is not '$pattern'" }
-}
+set folder [test_folder program]
 
 proc read_lines {path} {
   set channel [open $path r]

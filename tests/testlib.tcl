@@ -1,0 +1,31 @@
+# Helpers shared by the Tcl tests: each check prints "ok NAME" or "not ok NAME - reason",
+# which tests/run.tcl counts. Not a test itself (its name does not end in _test.tcl).
+
+proc check {name script} {
+  if {[catch {uplevel 1 $script} message]} {
+    puts "not ok $name - $message"
+  } else {
+    puts "ok $name"
+  }
+}
+
+proc near {got want tolerance} {
+  if {abs($got - $want) > $tolerance} { error "got $got, want $want" }
+}
+
+# numbers compare as numbers, anything else as strings
+proc equal {got want} {
+  if {$got != $want} { error "got '$got', want '$want'" }
+}
+
+proc fails {script pattern} {
+  if {![catch {uplevel 1 $script} message]} { error "no error, where one was due" }
+  if {![string match $pattern $message]} { error "error '$message' is not '$pattern'" }
+}
+
+# a scratch folder under build/tests for one test file
+proc test_folder {name} {
+  set folder [file join [file dirname [info script]] .. build tests $name]
+  file mkdir $folder
+  return $folder
+}
