@@ -66,9 +66,9 @@ xloadready loadready ready vload 0 sg13g2_inv_1
 * power-down; array checkerboard
 .include build/programs/pd/preload.sp
 
-* rshunt: 1 pS from every node to ground gives the floating nodes of the operating point
-* (internal nodes of off stacks, cold) a path; at most about 10 nA in all, on the safe
-* side for the power-down current (doc/design-notes.md)
+* rshunt: 1 pS from every node to ground gives floating nodes (internal nodes of off
+* stacks, cold) a path; at most about 10 nA in all, on the safe side for the power-down
+* current (doc/design-notes.md)
 .option method=gear reltol=1e-3 rshunt=1e12
 .tran 0.1n 1u 0 5n
 .save i(vdd) v(vdd)

@@ -5,9 +5,9 @@
 * directed words over their complements, then words that flip every bit; all read back
 .include build/programs/write/preload.sp
 
-* rshunt: 1 pS from every node to ground gives the floating nodes of the operating point
-* (internal nodes of off stacks, cold) a path; at most about 10 nA in all, on the safe
-* side for the power-down current (doc/design-notes.md)
+* rshunt: 1 pS from every node to ground gives floating nodes (internal nodes of off
+* stacks, cold) a path; at most about 10 nA in all, on the safe side for the power-down
+* current (doc/design-notes.md)
 .option method=gear reltol=1e-3 rshunt=1e12
 .param tstop=3u
 .csparam benchvdd={vdd}
