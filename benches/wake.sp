@@ -2,8 +2,9 @@
 .include cells/wattsi.sp
 .include benches/harness.sp
 
-* 0xFFFF read before each power-down leaves the output latches at 1, and the first read
-* after the last wake comes 5 us after Ready, with the bitlines held only by the precharge
+* 0xFFFF read before the first power-down leaves the output latches at 1, and the first
+* read after the last wake comes 2 us after Ready, clock stopped, with the bitlines held
+* only by the precharge (benches/program.tcl)
 .include build/programs/wake/preload.sp
 
 * rshunt: 1 pS from every node to ground gives floating nodes (internal nodes of off

@@ -2,7 +2,8 @@
 .include cells/wattsi.sp
 .include benches/harness.sp
 
-* directed words over their complements, then words that flip every bit; all read back
+* the four directed words (column 15 keeps its bit, every other column flips), then two
+* words that flip all 16 bits; the directed words read back (benches/program.tcl)
 .include build/programs/write/preload.sp
 
 * rshunt: 1 pS from every node to ground gives floating nodes (internal nodes of off
