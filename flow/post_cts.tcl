@@ -1,0 +1,11 @@
+# repair after the clock tree
+
+# time the built tree with the SDC's derate
+set ::clock_tree_built 1
+source $::env(WATTSI_SDC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
