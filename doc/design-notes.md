@@ -158,6 +158,27 @@ class names (vlnggen fixes the prefix), and with global symbols one library's ca
 to the other's code. Every d_cosim library is linked again with `rtl/cosim.map`, which
 exports its entry point alone.
 
+**PD to HW_EN 11 ns late in the flow.** The first constraints gave every output a fifth of
+the period as its output budget, HW_EN too, so the 2 ns bound on PD to HW_EN (the weak header
+step starts at once) came out at -11 ns of setup slack at the slow corner. HW_EN now has no
+output budget of its own; the bound holds with 0.92 ns to spare (flow run, 2026-12-20).
+
+**Synthesis mapped against a zero clock period.** The platform reads the clock period for
+ABC from a `set clk_period` line or a numeric `-period` in the SDC; the first SDC named its
+period otherwise, and the flow took 0 ps. The SDC now sets `clk_period`.
+
+**Timing script stopped with signal 11.** OpenSTA frees the path ends of one search when the
+next search runs, so reading the setup path's figures after the hold search crashed
+openroad. `flow/sta.tcl` reads every figure of a path before it searches again.
+
+**Q taken for a leak under ISO at power-on.** The logic bench's isolation monitor ran in the
+same time step as ISO's rise from unknown, before the isolation gates had followed it, and
+counted one leak. The monitor now judges 1 ps after each change.
+
+**Bounded waits aborted Icarus 13.** A wait written with `fork`, `join_any` and `disable
+fork` ran in Icarus 12 but aborted Icarus 13 with an assertion at the end of the run, and
+Icarus 12 rejects `continue`. The bench waits by polling every 10 ps and uses neither.
+
 ## Benches
 
 **Whole-macro transient with 7 times finer steps.** With any XSPICE device in the circuit,
