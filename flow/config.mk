@@ -1,4 +1,4 @@
-# sequencer: the kit's stock flow on rtl/seq.sv
+# sequencer flow
 
 WATTSI_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 WATTSI_ROOT := $(patsubst %/,%,$(dir $(WATTSI_FLOW)))

@@ -1,9 +1,6 @@
 # sequencer timing at one corner
 
-# Read the routed design, one corner's Liberty, the extracted parasitics and the
-# SDC, and write the worst setup and hold slack with their paths. The derate
-# is measured, not echoed: the worst paths' data delays are timed again with
-# the derate removed.
+# inputs
 foreach name {WATTSI_ODB WATTSI_SPEF WATTSI_SDC WATTSI_LIB WATTSI_CORNER} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "sta: $name is not set" }
 }
@@ -62,6 +59,8 @@ report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 
 # derate
+# Measured, not echoed: the worst paths' data delays are timed again with the
+# derate removed.
 unset_timing_derate
 set late [dict get [same_path $setup max] delay]
 set early [dict get [same_path $hold min] delay]

@@ -1,10 +1,8 @@
 # Model parameter fit
 
-# The figures below are typed in from schematic runs (doc/model.md names each run). The
-# script prints the parameters of model/wattsi_model.sv and how the model then compares
-# with the runs it was not fitted to. Usage: tclsh model/fit.tcl
-
 namespace eval fit {}
+
+# Every figure here is typed in from a schematic run that doc/model.md names.
 
 # read access at tt, 27 C (1.08 V: the slower of 0 and 70 C), ns
 set fit::tt_read {0.90 5.03807 1.08 3.06915 1.20 2.39054 1.32 1.97637}
