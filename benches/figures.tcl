@@ -440,6 +440,77 @@ proc figures::pd {dump operations vdd} {
   say i_pd_ua [expr {[integral $times $current $from $to] / ($to - $from) * 1e6}]
 }
 
+# Sinusoidal supply: every level is judged against half the supply at the macro's VDD pin at
+# that instant, so each vector is divided by that supply and judged at 0.5. The supply
+# must be that of a powered macro (over 0.5 V) at every point from Ready on.
+proc figures::per_supply {dump} {
+  set times [vector $dump time]
+  set supply [vector $dump vdd]
+  foreach t $times s $supply {
+    if {$s < 0.5} { fail "the supply at the macro is at $s V at $t s" }
+  }
+  set relative {}
+  dict for {name values} $dump {
+    if {$name in {time vdd}} {
+      dict set relative $name $values
+      continue
+    }
+    dict set relative $name [lmap v $values s $supply { expr {$v / $s} }]
+  }
+  return $relative
+}
+
+# The supply swings between the specification's 0.75 and 1.32 V. The dump starts at Ready's
+# rise, before the sine starts, where the supply is the VDD given. Each access is printed
+# with the supply at its request and its time to acknowledge; a read or write that never
+# completes is counted, and so are Ready's falls.
+proc figures::sine {dump operations vdd} {
+  set times [vector $dump time]
+  set supply [vector $dump vdd]
+  if {abs([lindex $supply 0] - $vdd) > 0.02 * $vdd} {
+    fail "the supply at Ready's rise is [lindex $supply 0] V, not the $vdd V given"
+  }
+  set relative [per_supply $dump]
+
+  set result [read_errors $relative $operations 1.0]
+  dict for {name value} $result { say $name $value }
+
+  set unanswered(read) 0
+  set unanswered(write) 0
+  foreach kind {read write} request {rr wr} acknowledge {ra wa} {
+    set requests($kind) [crossings $times [vector $relative $request] 0.5 rise]
+    set acknowledges($kind) [crossings $times [vector $relative $acknowledge] 0.5 rise]
+    set count($kind) 0
+  }
+  foreach operation $operations {
+    set kind [lindex $operation 0]
+    if {$kind ni {read write}} { fail "the sine bench has no $kind operation" }
+    set index $count($kind)
+    incr count($kind)
+    set label $kind$count($kind)
+    set start [lindex $requests($kind) $index]
+    set end [lindex $acknowledges($kind) $index]
+    if {$start ne ""} { say ${label}_vdd_v [value_at $times $supply $start] }
+    if {$start ne "" && $end ne ""} {
+      if {$end < $start} { fail "$label is acknowledged before its request" }
+      say ${label}_ns [expr {($end - $start) * 1e9}]
+    } else {
+      incr unanswered($kind)
+    }
+  }
+  say unanswered_reads $unanswered(read)
+  say unanswered_writes $unanswered(write)
+  say ready_falls [llength [crossings $times [vector $relative ready] 0.5 fall]]
+
+  set lowest [tcl::mathfunc::min {*}$supply]
+  set highest [tcl::mathfunc::max {*}$supply]
+  say vdd_min_v $lowest
+  say vdd_max_v $highest
+  if {$unanswered(read) == 0 && $unanswered(write) == 0 && ($lowest > 0.765 || $highest < 1.305)} {
+    fail "the supply at the macro spans $lowest to $highest V, short of 0.75 to 1.32 V"
+  }
+}
+
 proc figures::main {arguments} {
   if {[llength $arguments] != 4} { fail "usage: tclsh benches/figures.tcl BENCH DUMP PROGRAM VDD" }
   lassign $arguments bench dump_path program_path vdd

@@ -71,6 +71,28 @@ proc program_pd {} {
   list $preload {}
 }
 
+# Sinusoidal supply: both polarities of words 3 and 12, every write flipping all 16 bits and
+# read back before the next write. The patterns differ from every other word, so a read of
+# the wrong word shows. The sine bench's own client (benches/sine_client.tcl) spreads the
+# operations over one period of the supply.
+proc program_sine {} {
+  global words
+  set pattern(3) 0x0FF0
+  set pattern(12) 0x33CC
+  set preload {}
+  for {set w 0} {$w < $words} {incr w} {
+    lappend preload [expr {[info exists pattern($w)] ? [inverse $pattern($w)] : [checkerboard $w]}]
+  }
+  set ops {}
+  foreach value {first second} {
+    foreach w {3 12} {
+      set data [expr {$value eq "first" ? $pattern($w) : [inverse $pattern($w)]}]
+      lappend ops [list write $w $data] [list read $w $data]
+    }
+  }
+  list $preload $ops
+}
+
 # One operation of the client, as ngspice control commands. The client sets its sources
 # with alter and resumes the transient until the macro answers, or until a bound on the
 # simulated time of that step, sized for the slowest corner (ss, 0.75 V, 0 C) with room to

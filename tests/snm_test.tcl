@@ -127,6 +127,13 @@ check rising_response {
   fails {snm::eyes $points [curve 0.4 0.6]} "*not a half cell*"
 }
 
+# The forced node written in place of the free one: its response is its sweep
+check forced_node_copy {
+  set points {}
+  for {set step 0} {$step <= 1000} {incr step} { lappend points [list [expr {$step / 1000.0}] [expr {$step / 1000.0}]] }
+  fails {snm::eyes [curve 0.4 0.6] $points} "*not a half cell*"
+}
+
 check command_line_missing_file {
   if {![catch {exec tclsh $script [file join $folder absent.dat] [file join $folder absent.dat] 1.0} message]} {
     error "exit status 0"

@@ -218,3 +218,56 @@ program after the 250 ns wait that follows Ready's fall: the stop was set with t
 ngspice prints it, to six digits (1.62521e-06), and the transient stopped there, a few
 picoseconds short of the full-precision bound that the client then tested, so the client
 read the wait as unanswered. A time wait is now tested against its bound less 1 ns.
+
+**Second SNM curve a copy of the first.** The first SNM deck wrote the same half cell twice:
+the sweep limits, made with `let` in the plot of an operating point, were not in the first
+sweep's plot, so the second `dc` was refused and `wrdata` wrote the first sweep again. The
+limits now come from `.csparam` (VDD and VDD/1000), which every plot sees, and the
+post-processor refuses a response that rises with its sweep, which no half cell gives.
+
+**Both halves of the SNM cell from one instance.** Two bitcell instances, one a half,
+would take two mismatch draws, and the butterfly would pair halves of different cells. The
+deck breaks the loop of one instance from outside: a 1 mohm path forces q while qb is read,
+then the paths are swapped with `alter` (the open one is 1 Tohm) and qb is forced. A run
+keeps its draw across both sweeps.
+
+**Read SNM at 1.08 V.** The read_snm row gives 166.0 mV, mean less three sigma of 50
+samples at tt 1.08 V (nominal 199.9 mV, sigma 8.8 mV; `signoff sim signoff/wattsi.toml snm
+--corner tt --at vdd=1.08 --samples 50`, schematic, 2026-12-20). The row is held at tt
+alone. The same 50 samples give 113.3 mV at ff and 122.6 mV at fs, at 1.08 V and 70 C.
+Nominal at each corner's own supply, the least is 129.1 mV, at fs 0.75 V 70 C.
+
+**Sine slot times lost with every node saved.** Rerun with `.save all` to find a failing
+node, the sine bench stopped placing its operations: the second slot's wait failed with
+"Syntax error parsing breakpoint specification" and the transient ran on to its stop time.
+The client's vector for the sine's start and the node that carries it to the supply source
+had the same name, `sinestart`, and with every node saved the node's waveform took the
+vector's place. The client's vector is now `sineorigin`.
+
+**Sine bench stops in its fourth write.** At tt (`signoff sim signoff/wattsi.toml sine
+--corner tt --samples 0`, schematic, 2026-12-20) the run stops with a timestep too small at
+1.5338 us, 21 ns into the fourth write (word 12, 0xCC33, requested at 0.927 V on the rising
+side of the sine, 0.950 V at the stop). WR had fallen and WA was high; in the last 0.25 ns
+step WLEN fell from 0.86 to 0.34 V and the controller's RBB rose from 0.02 to 0.57 V, with
+row 12's wordline still up. The six operations before it completed and read back 48 bits
+with no error; the write at 0.771 V took 35.6 ns. At the stop, nodes that float between
+events stood up to 0.24 V above the 0.95 V supply: internal nodes of the controller's PMOS
+stacks (q1, q2, f3, up to 1.19 V), its keeper-held PRE node (1.09 V), the C-element tree's
+stacks (1.16 to 1.19 V), the decoder's stacks (1.05 V, and -0.15 V in NMOS stacks) and
+bitline 15 (1.01 V). They keep the charge of the 1.2 to 1.32 V half of the period while the
+supply falls at up to 1.25 mV/ns. With chgtol at 1e-15 C through the sine, the run stopped
+earlier, at 621.6 ns, in the first read (1.30 V). The macro left idle on the sine (a run
+whose client stalled after its first write) ran 2.5 periods to 4 us without stopping. Open,
+with the controller.
+
+**The sequencer's bridges at the corner's VDD.** The sequencer's input bridges switch at
+half the corner's VDD and its output bridges drive the output buffers at that VDD (1.2 V
+at tt), whatever the supply is at the moment (`cells/seq.sp`). On the sine the kit buffers
+on either side restore the levels, so the sequencer still works, but its buffer inputs sit
+up to 0.45 V above their supply near 0.75 V, and its thresholds do not follow the supply.
+
+**Cost of the two benches.** The SNM run is two DC sweeps of 1001 points: about 0.3 s and
+4,142 Newton iterations a sample, 10 s for the 50 samples on two cores. The sine run, up
+to its stop at 1.53 us, took 401 CPU-s alone, with 2,153 accepted and 733 rejected time
+points and 16,613 transient Newton iterations (`rusage all`), for six operations, power-on
+and wake.
