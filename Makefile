@@ -1,7 +1,7 @@
 # wattsi
 
 SIGNOFF ?= signoff
-BENCHES := march read write wake pd
+BENCHES := march read write wake pd sine
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -20,6 +20,10 @@ views: build/seq_cosim.so $(BENCHES:%=build/programs/%/program.txt)
 
 build/programs/%/program.txt: benches/program.tcl
 	tclsh benches/program.tcl $* build/programs/$*
+
+# the sine bench's client times its operations on the swinging supply
+build/programs/sine/program.txt: benches/program.tcl benches/sine_client.tcl
+	tclsh benches/sine_client.tcl build/programs/sine
 
 
 # the whole sign-off: every configuration, the open list, the project's own tests

@@ -1,66 +1,118 @@
-* completion tree
+* completion trees
 
-.include celem.sp
+* Static trees of two- and three-input gates, no stack deeper than three. Each column's
+* detector outputs rise once in an access and fall once in the precharge, so the trees
+* see monotonic inputs in each phase and need no C-elements: the controller's PQ holds
+* the state between the two phases.
 
-* four-input NAND, stack of four
-.subckt ctree_nand4 Y A B C D VDDP VSS
+* two-input NAND
+.subckt ctree_nand2 Y A B VDDP VSS
+XP0 Y A VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XP1 Y B VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XN0 Y A y1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ two in series
+XN1 y1 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+.ends ctree_nand2
+
+* three-input NAND
+.subckt ctree_nand3 Y A B C VDDP VSS
 XP0 Y A VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XP1 Y B VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XP2 Y C VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XP3 Y D VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XN0 Y A y1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XN1 y1 B y2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XN2 y2 C y3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XN3 y3 D VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-.ends ctree_nand4
+XN0 Y A y1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ three in series
+XN1 y1 B y2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XN2 y2 C VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+.ends ctree_nand3
 
-* four-input NOR, stack of four
-.subckt ctree_nor4 Y A B C D VDDP VSS
-XP0 Y A y1 VDDP sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* two-input NOR
+.subckt ctree_nor2 Y A B VDDP VSS
+XP0 Y A y1 VDDP sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ two in series
+XP1 y1 B VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XN0 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XN1 Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.ends ctree_nor2
+
+* three-input NOR
+.subckt ctree_nor3 Y A B C VDDP VSS
+XP0 Y A y1 VDDP sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ three in series
 XP1 y1 B y2 VDDP sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XP2 y2 C y3 VDDP sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XP3 y3 D VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XN0 Y A VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-XN1 Y B VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-XN2 Y C VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-XN3 Y D VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-.ends ctree_nor4
+XP2 y2 C VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XN0 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XN1 Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XN2 Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.ends ctree_nor3
 
-.subckt ctree RDONE WOK WBAD RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
+* inverter
+.subckt ctree_inv Y A VDDP VSS
+XP0 Y A VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XN0 Y A VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+.ends ctree_inv
+
+* Sixteen inputs in three levels: pairs, then groups of three, three and two pairs, then
+* one three-input gate. With NAND2, NOR3, NAND3 the output is the complement of the AND;
+* with NOR2, NAND3, NOR3 the complement of the OR.
+.subckt ctree_nand16 Y I0 I1 I2 I3 I4 I5 I6 I7 I8 I9 I10 I11 I12 I13 I14 I15 VDDP VSS
+XA0 a0 I0 I1 VDDP VSS ctree_nand2
+XA1 a1 I2 I3 VDDP VSS ctree_nand2
+XA2 a2 I4 I5 VDDP VSS ctree_nand2
+XA3 a3 I6 I7 VDDP VSS ctree_nand2
+XA4 a4 I8 I9 VDDP VSS ctree_nand2
+XA5 a5 I10 I11 VDDP VSS ctree_nand2
+XA6 a6 I12 I13 VDDP VSS ctree_nand2
+XA7 a7 I14 I15 VDDP VSS ctree_nand2
+XB0 b0 a0 a1 a2 VDDP VSS ctree_nor3
+XB1 b1 a3 a4 a5 VDDP VSS ctree_nor3
+XB2 b2 a6 a7 VDDP VSS ctree_nor2
+XC0 Y b0 b1 b2 VDDP VSS ctree_nand3
+* first level sits beside its columns; the second and third run across half the row
+XCWB0 b0 VSS cparasitic c=3f $ 30 um of metal 2 at 0.1 fF/um
+XCWB1 b1 VSS cparasitic c=3f
+XCWB2 b2 VSS cparasitic c=3f
+.ends ctree_nand16
+
+.subckt ctree_nor16 Y I0 I1 I2 I3 I4 I5 I6 I7 I8 I9 I10 I11 I12 I13 I14 I15 VDDP VSS
+XA0 a0 I0 I1 VDDP VSS ctree_nor2
+XA1 a1 I2 I3 VDDP VSS ctree_nor2
+XA2 a2 I4 I5 VDDP VSS ctree_nor2
+XA3 a3 I6 I7 VDDP VSS ctree_nor2
+XA4 a4 I8 I9 VDDP VSS ctree_nor2
+XA5 a5 I10 I11 VDDP VSS ctree_nor2
+XA6 a6 I12 I13 VDDP VSS ctree_nor2
+XA7 a7 I14 I15 VDDP VSS ctree_nor2
+XB0 b0 a0 a1 a2 VDDP VSS ctree_nand3
+XB1 b1 a3 a4 a5 VDDP VSS ctree_nand3
+XB2 b2 a6 a7 VDDP VSS ctree_nand2
+XC0 Y b0 b1 b2 VDDP VSS ctree_nor3
+XCWB0 b0 VSS cparasitic c=3f $ 30 um of metal 2 at 0.1 fF/um
+XCWB1 b1 VSS cparasitic c=3f
+XCWB2 b2 VSS cparasitic c=3f
+.ends ctree_nor16
+
+.subckt ctree ALLB QUIET WOK WBADB RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
 + GOOD0 GOOD1 GOOD2 GOOD3 GOOD4 GOOD5 GOOD6 GOOD7 GOOD8 GOOD9 GOOD10 GOOD11 GOOD12 GOOD13 GOOD14 GOOD15
 + BAD0 BAD1 BAD2 BAD3 BAD4 BAD5 BAD6 BAD7 BAD8 BAD9 BAD10 BAD11 BAD12 BAD13 BAD14 BAD15 VDDP VSS
 
-* RDONE: C-elements of four, two levels
-XC0 rdone0 RD0 RD1 RD2 RD3 VDDP VSS celem4
-XC1 rdone1 RD4 RD5 RD6 RD7 VDDP VSS celem4
-XC2 rdone2 RD8 RD9 RD10 RD11 VDDP VSS celem4
-XC3 rdone3 RD12 RD13 RD14 RD15 VDDP VSS celem4
-XC4 RDONE rdone0 rdone1 rdone2 rdone3 VDDP VSS celem4
-XCWRDONE0 rdone0 VSS cparasitic c=2f $ 20 um of metal 2 at 0.1 fF/um
-XCWRDONE1 rdone1 VSS cparasitic c=2f
-XCWRDONE2 rdone2 VSS cparasitic c=2f
-XCWRDONE3 rdone3 VSS cparasitic c=2f
+* every column resolved: ALLB low
+XALL ALLB RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 VDDP VSS ctree_nand16
 
-* WOK: AND of every GOOD
-XG0 goodb0 GOOD0 GOOD1 GOOD2 GOOD3 VDDP VSS ctree_nand4
-XG1 goodb1 GOOD4 GOOD5 GOOD6 GOOD7 VDDP VSS ctree_nand4
-XG2 goodb2 GOOD8 GOOD9 GOOD10 GOOD11 VDDP VSS ctree_nand4
-XG3 goodb3 GOOD12 GOOD13 GOOD14 GOOD15 VDDP VSS ctree_nand4
-XG4 WOK goodb0 goodb1 goodb2 goodb3 VDDP VSS ctree_nor4
-XCWGOOD0 goodb0 VSS cparasitic c=2f
-XCWGOOD1 goodb1 VSS cparasitic c=2f
-XCWGOOD2 goodb2 VSS cparasitic c=2f
-XCWGOOD3 goodb3 VSS cparasitic c=2f
+* no column resolved: NONE high
+XNONE none RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 VDDP VSS ctree_nor16
 
-* WBAD: OR of every BAD
-XB0 badb0 BAD0 BAD1 BAD2 BAD3 VDDP VSS ctree_nor4
-XB1 badb1 BAD4 BAD5 BAD6 BAD7 VDDP VSS ctree_nor4
-XB2 badb2 BAD8 BAD9 BAD10 BAD11 VDDP VSS ctree_nor4
-XB3 badb3 BAD12 BAD13 BAD14 BAD15 VDDP VSS ctree_nor4
-XB4 WBAD badb0 badb1 badb2 badb3 VDDP VSS ctree_nand4
-XCWBAD0 badb0 VSS cparasitic c=2f
-XCWBAD1 badb1 VSS cparasitic c=2f
-XCWBAD2 badb2 VSS cparasitic c=2f
-XCWBAD3 badb3 VSS cparasitic c=2f
+* every column on its D side: WOK high
+XGOOD wokb GOOD0 GOOD1 GOOD2 GOOD3 GOOD4 GOOD5 GOOD6 GOOD7 GOOD8 GOOD9 GOOD10 GOOD11 GOOD12 GOOD13 GOOD14 GOOD15 VDDP VSS ctree_nand16
+XWOK WOK wokb VDDP VSS ctree_inv
+
+* some column on its other side: WBADB low
+XBAD WBADB BAD0 BAD1 BAD2 BAD3 BAD4 BAD5 BAD6 BAD7 BAD8 BAD9 BAD10 BAD11 BAD12 BAD13 BAD14 BAD15 VDDP VSS ctree_nor16
+
+* array quiet: nothing resolved, neither tree of the write compare up
+XQB quietb none wokb WBADB VDDP VSS ctree_nand3
+XQ QUIET quietb VDDP VSS ctree_inv
+
+
+* outputs run to the controller at the column-0 end
+XCWALLB ALLB VSS cparasitic c=3f $ 30 um of metal 2 at 0.1 fF/um
+XCWQUIET QUIET VSS cparasitic c=3f
+XCWWOK WOK VSS cparasitic c=3f
+XCWWBADB WBADB VSS cparasitic c=3f
 
 .ends ctree

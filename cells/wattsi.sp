@@ -43,14 +43,14 @@ xoutlatch QI0 QI1 QI2 QI3 QI4 QI5 QI6 QI7 QI8 QI9 QI10 QI11 QI12 QI13 QI14 QI15
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RE INIT VDDP VSS outlatch
 
 * completion trees
-xctree RDONE WOK WBAD
+xctree ALLB QUIET WOK WBADB
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
 + GOOD0 GOOD1 GOOD2 GOOD3 GOOD4 GOOD5 GOOD6 GOOD7 GOOD8 GOOD9 GOOD10 GOOD11 GOOD12 GOOD13 GOOD14 GOOD15
 + BAD0 BAD1 BAD2 BAD3 BAD4 BAD5 BAD6 BAD7 BAD8 BAD9 BAD10 BAD11 BAD12 BAD13 BAD14 BAD15
 + VDDP VSS ctree
 
 * controller
-xctrl PREN WLEN WE RE RAI WAI RR WR PDONE RDONE WOK WBAD WLUP WLDN INIT VDDP VSS ctrl
+xctrl PREN WLEN WE RE RAI WAI RR WR PDONE ALLB QUIET WOK WBADB WLUP WLDN INIT VDDP VSS ctrl
 
 * isolation to the always-on side
 xiso Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RA WA PDONEO

@@ -78,11 +78,16 @@ module seq (
 
   // registered outputs
   // WAKE doubles as the INIT step of a power-down: DRAIN -> WAKE raises INIT,
-  // and with PD still high the next edge goes on to CLAMP.
+  // and with PD still high the next edge goes on to CLAMP. INIT is stored
+  // inverted, so that a register file that starts at zero (Verilator's model)
+  // holds the controller reset while the supply comes up.
+  logic init_n;
+  assign init = !init_n;
+
   always_ff @(posedge clk) begin
     state <= state_next;
     ready <= (state_next == RUN);
-    init  <= (state_next != RUN) && (state_next != DRAIN);
+    init_n <= (state_next == RUN) || (state_next == DRAIN);
     iso   <= (state_next == OFF) || (state_next == CLAMP);
     hs_en <= (state_next != OFF);
   end

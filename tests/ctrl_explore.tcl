@@ -79,7 +79,7 @@ puts "  elements: $element_names"
 puts "  shorthands: [dict keys $shorthands]"
 
 # Name the state vector
-set array_names {WL WLUP WLDN PDONE RDONE WOK WBAD}
+set array_names {WL WLUP WLDN PDONE ALLB NONE QUIET WOK WBAD}
 foreach c $columns {
     lappend array_names BL$c BLB$c S$c RD$c F$c
 }
@@ -89,7 +89,7 @@ foreach name $names {
     set position($name) $index
     incr index
 }
-set inputs {RR WR PDONE RDONE WOK WBAD WLUP WLDN}
+set inputs {RR WR PDONE ALLB QUIET WOK WBAD WLUP WLDN}
 
 # Build the controller's excitation procedure
 set body "lassign \[split \$state {}\] $names\nset excited {}\nset conflicts {}\n"
@@ -121,11 +121,23 @@ proc array_gates {state} {
     if {$PDONE != ($BL15 == 2 && $BLB15 == 2)} {lappend excited PDONE}
     if {$RD0 != ($BL0 == 0 || $BLB0 == 0)} {lappend excited RD0}
     if {$RD15 != ($BL15 == 0 || $BLB15 == 0)} {lappend excited RD15}
-    if {$RD0 && $RD15 && !$RDONE} {lappend excited RDONE}
-    if {!$RD0 && !$RD15 && $RDONE} {lappend excited RDONE}
     if {$WOK != ($BL0 == 0 && $BL15 == 0)} {lappend excited WOK}
     if {$WBAD != ($BLB0 == 0 || $BLB15 == 0)} {lappend excited WBAD}
     return $excited
+}
+
+# Settle the completion trees at once: their gates are taken to settle within any phase
+# of the handshake (a bitline swing and several gate delays), so they are never stale
+proc settle_trees {state} {
+    global names position
+    lassign [split $state ""] {*}$names
+    set ALLB [expr {!($RD0 && $RD15)}]
+    set NONE [expr {!($RD0 || $RD15)}]
+    set QUIET [expr {$NONE && !$WOK && !$WBAD}]
+    foreach name {ALLB NONE QUIET} {
+        set state [string replace $state $position($name) $position($name) [set $name]]
+    }
+    return $state
 }
 
 # List the moves of the client, the wordline, the bitlines and the cells.
@@ -246,14 +258,14 @@ proc check_move {label state} {
         }
         RA- - WA- {
             set request [expr {$label eq "RA-" ? $RR : $WR}]
-            if {$request || !$PRE || !$PDONE || $RDONE || $WOK || $WBAD} {
+            if {$request || !$PRE || !$PDONE || !$NONE || !$ALLB || $WOK || $WBAD} {
                 record protocol "an acknowledge falls before the array is precharged and quiet" $state
             }
             if {!$all_high} {record protocol "an acknowledge falls before every bitline is precharged" $state}
         }
         PRE- {
             if {!$all_high} {record protocol "precharge ends before every bitline is high" $state}
-            if {$RDONE || $WOK || $WBAD || $RD0 || $RD15} {record protocol "precharge ends with a stale completion" $state}
+            if {!$NONE || !$ALLB || $WOK || $WBAD || $RD0 || $RD15} {record protocol "precharge ends with a stale completion" $state}
         }
         PRE+ {
             if {$WL != 0} {record protocol "precharge starts with a wordline up" $state}
@@ -281,7 +293,7 @@ foreach cells {{0 0} {0 1} {1 0} {1 1}} {
     set values {}
     foreach name $names {
         switch -- $name {
-            WLDN - PDONE {lappend values 1}
+            WLDN - PDONE - ALLB - NONE - QUIET {lappend values 1}
             BL0 - BLB0 - BL15 - BLB15 {lappend values 2}
             S0 {lappend values [lindex $cells 0]}
             S15 {lappend values [lindex $cells 1]}
@@ -294,13 +306,19 @@ foreach cells {{0 0} {0 1} {1 0} {1 1}} {
             }
         }
     }
-    set state [join $values ""]
+    set state [settle_trees [join $values ""]]
 
-    # settle the elements that have no INIT value
-    foreach element $elements {
-        lassign $element name set reset init
-        if {$init eq "-" && $name in [lindex [controller_excitation $state] 0]} {
-            set state [string replace $state $position($name) $position($name) 1]
+    # settle the elements that have no INIT value, gates feeding gates included
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach element $elements {
+            lassign $element name set reset init
+            if {$init eq "-" && $name in [lindex [controller_excitation $state] 0]} {
+                set value [string index $state $position($name)]
+                set state [string replace $state $position($name) $position($name) [expr {!$value}]]
+                set changed 1
+            }
         }
     }
     if {![info exists seen($state)]} {
@@ -348,6 +366,7 @@ while {$head < [llength $queue]} {
         foreach {name value} [lrange $move 1 end] {
             set next [string replace $next $position($name) $position($name) $value]
         }
+        set next [settle_trees $next]
         set labels_seen($label) 1
         incr edges
         check_move $label $state
