@@ -2,7 +2,7 @@
 .include cells/wattsi.sp
 .include benches/harness.sp
 
-* array preloaded with the checkerboard, read, then the inverse written and read
+* array preloaded with the inverse; the checkerboard written and read, then its inverse
 .include build/programs/march/preload.sp
 
 * rshunt: 1 pS from every node to ground gives floating nodes (internal nodes of off

@@ -16,18 +16,21 @@ proc inverse {value} { expr {~$value & 0xFFFF} }
 # about a minute more for power-on and wake (doc/design-notes.md); the rows expand to
 # some 70 runs.
 
-# March: checkerboard preloaded and read, inverse written and read: 512 bits read, every
-# word written once
+# March: the inverse of the checkerboard preloaded, then the checkerboard written to every
+# word and read, then its inverse written and read: every cell is written both ways, every
+# write flips all 16 bits, and 512 bits are read
 proc program_march {} {
   global words
   set preload {}
-  for {set w 0} {$w < $words} {incr w} { lappend preload [checkerboard $w] }
+  for {set w 0} {$w < $words} {incr w} { lappend preload [inverse [checkerboard $w]] }
   set ops {}
-  for {set w 0} {$w < $words} {incr w} { lappend ops [list read $w [checkerboard $w]] }
-  for {set w 0} {$w < $words} {incr w} { lappend ops [list write $w [inverse [checkerboard $w]]] }
-  for {set w 0} {$w < $words} {incr w} { lappend ops [list read $w [inverse [checkerboard $w]]] }
+  foreach pattern {checkerboard inverse_checkerboard} {
+    for {set w 0} {$w < $words} {incr w} { lappend ops [list write $w [$pattern $w]] }
+    for {set w 0} {$w < $words} {incr w} { lappend ops [list read $w [$pattern $w]] }
+  }
   list $preload $ops
 }
+proc inverse_checkerboard {word} { inverse [checkerboard $word] }
 
 # Two reads of opposite data back to back, at both ends of the decoder: every column
 # reads a 0 and a 1, and the second read follows the first at once

@@ -20,22 +20,31 @@ proc count_kind {ops kind} {
   llength [lsearch -all -index 0 $ops $kind]
 }
 
-# March: 32 reads (512 bits) and 16 writes, the checkerboard preloaded and its inverse
-# written to every word
+# March: 32 reads (512 bits) and 32 writes, the inverse of the checkerboard preloaded, the
+# checkerboard and then its inverse written to every word, each write flipping all 16 bits
 check march_counts {
   lassign [program_march] preload ops
   equal [count_kind $ops read] 32
-  equal [count_kind $ops write] 16
-  equal [format 0x%04X [lindex $preload 0]] 0x5555
-  equal [format 0x%04X [lindex $preload 1]] 0xAAAA
+  equal [count_kind $ops write] 32
+  equal [format 0x%04X [lindex $preload 0]] 0xAAAA
+  equal [format 0x%04X [lindex $preload 1]] 0x5555
+  equal [lindex $ops 0] {write 0 21845}
+  equal [lindex $ops 16] {read 0 21845}
+  equal [lindex $ops 32] {write 0 43690}
 }
 
 check march_writes_invert {
   lassign [program_march] preload ops
+  set contents $preload
   foreach op $ops {
     lassign $op kind word value
-    if {$kind eq "write" && $value != [inverse [lindex $preload $word]]} {
-      error "word $word written with [format 0x%04X $value]"
+    if {$kind eq "write"} {
+      if {$value != [inverse [lindex $contents $word]]} {
+        error "word $word written with [format 0x%04X $value] over [format 0x%04X [lindex $contents $word]]"
+      }
+      lset contents $word $value
+    } elseif {$value != [lindex $contents $word]} {
+      error "word $word read expecting [format 0x%04X $value]"
     }
   }
 }
@@ -51,14 +60,14 @@ check write_directed_and_flips {
   equal [llength [lsearch -all $lines "* flip"]] 2
 }
 
-# Preload: a 0 bit pulls q, a 1 bit pulls qb; word 0 of the march holds 0x5555
+# Preload: a 0 bit pulls q, a 1 bit pulls qb; word 0 of the march holds 0xAAAA
 check preload_nodes {
   write_program march $folder
   set lines [read_lines [file join $folder preload.sp]]
   equal [llength [lsearch -all $lines "bpreload*"]] 256
-  equal [lindex [lsearch -inline $lines "bpreload0c0 *"] 1] xw.xcore.xarray.xr0c0.qb
-  equal [lindex [lsearch -inline $lines "bpreload0c1 *"] 1] xw.xcore.xarray.xr0c1.q
-  equal [lindex [lsearch -inline $lines "bpreload1c0 *"] 1] xw.xcore.xarray.xr1c0.q
+  equal [lindex [lsearch -inline $lines "bpreload0c0 *"] 1] xw.xcore.xarray.xr0c0.q
+  equal [lindex [lsearch -inline $lines "bpreload0c1 *"] 1] xw.xcore.xarray.xr0c1.qb
+  equal [lindex [lsearch -inline $lines "bpreload1c0 *"] 1] xw.xcore.xarray.xr1c0.qb
 }
 
 # Client: a read of word 5 (0101) sets A0 and A2 high, A1 and A3 low, then raises RR
