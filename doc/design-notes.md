@@ -218,3 +218,27 @@ program after the 250 ns wait that follows Ready's fall: the stop was set with t
 ngspice prints it, to six digits (1.62521e-06), and the transient stopped there, a few
 picoseconds short of the full-precision bound that the client then tested, so the client
 read the wait as unanswered. A time wait is now tested against its bound less 1 ns.
+
+## Layout
+
+**Four-high stacks in the far-end wordline sense.** WLUP came from four NOR4 gates (four
+1.5 um PMOS in series) joined by a NAND4, and WLDN from two NAND4 joins, deeper than the
+three devices that the architecture allows: such stacks are slow at 0.75 V and their inner
+nodes can be driven out of the rails. The sense is now NOR2 per row pair, then NAND3, NAND3
+and NAND2, then NOR3 (and an inverter for WLUP). The first-stage ratios are kept, and the
+trips lie within 0.01 VDD of the former gates' in the same bench. The block bench (`benches/blocks/wlsense.sp`, rows 0,
+7 and 15 each driven by the decoder's wordline inverter through the wordline's wire and pass
+gates, 20 fF on each output) gives, from the far-end wordline at half the supply to the
+output at half, the slowest of the three rows:
+
+| corner | WLUP trip (VDD) | WLDN trip (VDD) | wordline up to WLUP+ | wordline up to WLDN- | wordline down to WLDN+ | wordline down to WLUP- |
+|---|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 0.556 | 0.446 | 267 ps | 311 ps | 371 ps | 300 ps |
+| ss 0.75 V 0 C | 0.545 | 0.447 | 1.75 ns | 2.20 ns | 2.87 ns | 2.05 ns |
+| ff 1.32 V 70 C | 0.574 | 0.421 | 187 ps | 211 ps | 253 ps | 206 ps |
+| sf 0.75 V 0 C | 0.594 | 0.523 | 1.11 ns | 1.38 ns | 1.43 ns | 1.27 ns |
+| fs 0.75 V 70 C | 0.510 | 0.405 | 0.92 ns | 1.08 ns | 1.54 ns | 1.10 ns |
+
+The former sense, in the same bench, gave 288 ps and 447 ps (WLUP+, WLDN+) at tt and
+1.73 ns and 3.44 ns at ss. Figures are from the schematic, run as
+`make -f benches/review.mk build/review/wlsense/CORNER/ok`.
