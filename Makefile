@@ -12,11 +12,14 @@ all: views
 
 include rtl/cosim.mk
 
+# the drawn core: make layout
+include layout/layout.mk
+
 # design-review block decks at the locked corners (DR-3, DR-5): make review
 include benches/review.mk
 
 # bench programs: the client's control commands, the expected data and the preload
-views: build/seq_cosim.so $(BENCHES:%=build/programs/%/program.txt)
+views: build/seq_cosim.so $(BENCHES:%=build/programs/%/program.txt) layout
 
 build/programs/%/program.txt: benches/program.tcl
 	tclsh benches/program.tcl $* build/programs/$*

@@ -292,62 +292,4 @@ xr15c13 BL13 BLB13 WL15 VDD VSS bitcell
 xr15c14 BL14 BLB14 WL15 VDD VSS bitcell
 xr15c15 BL15 BLB15 WL15 VDD VSS bitcell
 
-* bitline wires
-* cell pitch from the devices under logic rules: about 3.4 um along the wordline (two n
-* actives of 0.60 um, the n-well with 0.31 um spacing each side, two p actives) by 1.8 um
-* along the bitline (pass gate and pull-down gates with their contacts in series)
-* 16 cells x 1.8 um = 28.8 um of metal 2 at 0.25 fF/um (kit extraction figures for a
-* 0.2 um line: area and fringe 0.07 fF/um, coupling to the neighbours about 0.18 fF/um)
-XCWbl0 BL0 VSS cparasitic c=7.2f
-XCWblb0 BLB0 VSS cparasitic c=7.2f
-XCWbl1 BL1 VSS cparasitic c=7.2f
-XCWblb1 BLB1 VSS cparasitic c=7.2f
-XCWbl2 BL2 VSS cparasitic c=7.2f
-XCWblb2 BLB2 VSS cparasitic c=7.2f
-XCWbl3 BL3 VSS cparasitic c=7.2f
-XCWblb3 BLB3 VSS cparasitic c=7.2f
-XCWbl4 BL4 VSS cparasitic c=7.2f
-XCWblb4 BLB4 VSS cparasitic c=7.2f
-XCWbl5 BL5 VSS cparasitic c=7.2f
-XCWblb5 BLB5 VSS cparasitic c=7.2f
-XCWbl6 BL6 VSS cparasitic c=7.2f
-XCWblb6 BLB6 VSS cparasitic c=7.2f
-XCWbl7 BL7 VSS cparasitic c=7.2f
-XCWblb7 BLB7 VSS cparasitic c=7.2f
-XCWbl8 BL8 VSS cparasitic c=7.2f
-XCWblb8 BLB8 VSS cparasitic c=7.2f
-XCWbl9 BL9 VSS cparasitic c=7.2f
-XCWblb9 BLB9 VSS cparasitic c=7.2f
-XCWbl10 BL10 VSS cparasitic c=7.2f
-XCWblb10 BLB10 VSS cparasitic c=7.2f
-XCWbl11 BL11 VSS cparasitic c=7.2f
-XCWblb11 BLB11 VSS cparasitic c=7.2f
-XCWbl12 BL12 VSS cparasitic c=7.2f
-XCWblb12 BLB12 VSS cparasitic c=7.2f
-XCWbl13 BL13 VSS cparasitic c=7.2f
-XCWblb13 BLB13 VSS cparasitic c=7.2f
-XCWbl14 BL14 VSS cparasitic c=7.2f
-XCWblb14 BLB14 VSS cparasitic c=7.2f
-XCWbl15 BL15 VSS cparasitic c=7.2f
-XCWblb15 BLB15 VSS cparasitic c=7.2f
-
-* wordline wires
-* 16 cells x 3.4 um plus 1.6 um to the far-end sense = 56 um of metal 1 strap at 0.2 fF/um
-XCWwl0 WL0 VSS cparasitic c=11.2f
-XCWwl1 WL1 VSS cparasitic c=11.2f
-XCWwl2 WL2 VSS cparasitic c=11.2f
-XCWwl3 WL3 VSS cparasitic c=11.2f
-XCWwl4 WL4 VSS cparasitic c=11.2f
-XCWwl5 WL5 VSS cparasitic c=11.2f
-XCWwl6 WL6 VSS cparasitic c=11.2f
-XCWwl7 WL7 VSS cparasitic c=11.2f
-XCWwl8 WL8 VSS cparasitic c=11.2f
-XCWwl9 WL9 VSS cparasitic c=11.2f
-XCWwl10 WL10 VSS cparasitic c=11.2f
-XCWwl11 WL11 VSS cparasitic c=11.2f
-XCWwl12 WL12 VSS cparasitic c=11.2f
-XCWwl13 WL13 VSS cparasitic c=11.2f
-XCWwl14 WL14 VSS cparasitic c=11.2f
-XCWwl15 WL15 VSS cparasitic c=11.2f
-
 .ends array

@@ -7,8 +7,6 @@ XNB0 precharge PREN VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.17p as=0.17p 
 XPB0 precharge PREN VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB1 precharge_bar precharge VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fall starts the precharge: 48 gates, about 45 fF
 XPB1 precharge_bar precharge VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* 16 columns x 3.4 um plus 2 um = 56 um of metal 1 at 0.2 fF/um
-XCWprecharge precharge_bar VSS cparasitic c=11.2f
 
 * column 0
 XPL0 BL0 precharge_bar VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ restores 15 fF from VSS past 0.6 VDD in about 0.15 ns at tt
