@@ -226,10 +226,10 @@ read the wait as unanswered. A time wait is now tested against its bound less 1 
 three devices that the architecture allows: such stacks are slow at 0.75 V and their inner
 nodes can be driven out of the rails. The sense is now NOR2 per row pair, then NAND3, NAND3
 and NAND2, then NOR3 (and an inverter for WLUP). The first-stage ratios are kept, and the
-trips lie within 0.01 VDD of the former gates' in the same bench. The block bench (`benches/blocks/wlsense.sp`, rows 0,
-7 and 15 each driven by the decoder's wordline inverter through the wordline's wire and pass
-gates, 20 fF on each output) gives, from the far-end wordline at half the supply to the
-output at half, the slowest of the three rows:
+trips lie within 0.01 VDD of the former gates' in the same bench. The block bench
+(`benches/blocks/wlsense.sp`, rows 0, 7 and 15 each driven by the decoder's wordline
+inverter through the wordline's wire and pass gates, 20 fF on each output) gives, from the
+far-end wordline at half the supply to the output at half, the slowest of the three rows:
 
 | corner | WLUP trip (VDD) | WLDN trip (VDD) | wordline up to WLUP+ | wordline up to WLDN- | wordline down to WLDN+ | wordline down to WLUP- |
 |---|---|---|---|---|---|---|
@@ -242,3 +242,41 @@ output at half, the slowest of the three rows:
 The former sense, in the same bench, gave 288 ps and 447 ps (WLUP+, WLDN+) at tt and
 1.73 ns and 3.44 ns at ss. Figures are from the schematic, run as
 `make -f benches/review.mk build/review/wlsense/CORNER/ok`.
+
+**Vias with no cut.** The first bitcell's VSS and bitline vias, drawn 0.19 um square, wrote
+no cut to the GDS: the kit's Magic output places a 0.19 um cut only where the via tile
+leaves a 0.005 um border. Every via is now a 0.21 x 0.29 um tile, which also gives the
+metal its end enclosure.
+
+**Cuts doubled where wires crossed device cells.** With the generated devices kept as
+cells, the kit's DRC found contacts and vias 0.01 um apart (Cnt.b, V1.b, CntB) wherever a
+wire of the parent cell overlapped a device's contact. Magic recomputes the cuts of such an
+overlap in the parent, on its own grid. The core is now flattened before the GDS is
+written.
+
+**Ties below the kit's minimum areas.** The first ties, 0.3 um squares, broke the minimum
+area of active (0.122 um2) and of pSD (0.25 um2), and the outer columns' n-well ties sat
+0.225 um inside the well edge (0.24 um needed). The ties are now 0.35 um squares, or 0.34 x
+0.60 um under pSD, and the wells run 0.1 um past the outer ties.
+
+**Bitlines coupled to the next column.** In the first extraction, BL15 carried 14.2 fF of
+wiring, 7.4 fF of it to BLB14, 0.31 um away over the whole array. A falling BLB14 would pull
+a floating BL15 down by an estimated third of its own swing, towards the output latch's trip,
+which crowds into about 0.4 to 0.6 VDD at 0.75 V. The bitlines are now jogged in the cell to 0.6 um either side of
+the VSS line: BL15 carries 12.8 fF, 2.75 fF of it to BLB14.
+
+**Wordlines heavy with their lines to the sense.** The far-end sense sits in the logic row
+above the array, so each wordline runs on past column 15 to a metal-2 line up to it. In the
+first extraction WL1 carried 54 fF of wiring, 30 fF of it to WL0 and WL2 (lines 0.5 um
+apart, tracks 0.44 um). With the lines 1 um apart and tracks 0.6 um it is 39 fF (WL15, the
+shortest, 23.6 fF), against the 11.2 fF that the schematic assumed. A sense placed beside
+column 15 would remove most of it; not done.
+
+**Preload lost on the extracted core.** A read at tt 1.2 V 27 C with the core extracted
+(the read bench through a copy of `signoff/wattsi.toml` that gives core its layout) read
+16 bits wrong. The preload names the cell nodes as in the schematic
+(`xw.xcore.xarray.xr0c0.q`); in the extracted core they are `xw.xcore.xarray_xr0c0_q`, and
+signoff renames such names only where a deck instantiates the extracted cell itself, not
+through `cells/wattsi.sp`. The same run with the preload renamed by hand read every bit
+right (2.47 ns access, 508 mV margin). Open: the bench programs must name the extracted
+nodes once the core is drawn.
