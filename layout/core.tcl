@@ -375,12 +375,12 @@ for {set r 0} {$r < 16} {incr r 2} {
   rect nwell [expr {$xa - $T - 0.1}] [expr {$y - 1.01}] [expr {$xr + 0.1}] [expr {$y + 1.01}]
 }
 
+# precharge row well, likewise
 rect nwell [expr {$xa - $T - 0.1}] [expr {$ya + 0.8}] [expr {$xr + 0.1}] [expr {$ya + 2.9}]
 
 # VSS: every metal-2 line to a rail under the array; the left tap's line goes on up
 set xvss [expr {$xa - $T + 0.4}]
 rect metal1 $xvss -0.6 $xr -0.3
-rect metal2 [expr {$xvss - 0.1}] -0.6 [expr {$xvss + 0.1}] 0
 foreach xt [list $xvss [expr {$xa + 8 * $W + 0.4}] [expr {$xa + 16 * $W + $T + 0.4}]] {
   rect metal2 [expr {$xt - 0.1}] -0.6 [expr {$xt + 0.1}] 0
   via via1 $xt -0.45 h
@@ -529,6 +529,7 @@ foreach pin $pinlist {
     via via3 $px $yt h
   }
 }
+# wordlines: each rail on past column 15 to its line and up to its track; ports at the left
 for {set r 0} {$r < 16} {incr r} {
   set x [lindex $xw $r]
   set y [expr {$r % 2 ? ($r + 1) * $H - 0.24 : $r * $H + 0.24}]
@@ -539,6 +540,7 @@ for {set r 0} {$r < 16} {incr r} {
   via via2 $x $yt h
   terminal WL$r metal1 0 [expr {$y - 0.08}] 0.3 [expr {$y + 0.08}]
 }
+# the controller's signals: ports at the left end of their tracks
 foreach net {PREN PDONE WLUP WLDN} {
   set yt [ytrack $net]
   terminal $net metal3 0 [expr {$yt - 0.1}] 0.4 [expr {$yt + 0.1}]

@@ -17,3 +17,9 @@ $(LAYOUT_WORK)/core.gds: layout/core.tcl layout/layout.mk
 	  grep "Error parsing" $(LAYOUT_WORK)/magic.log; rm -f $@; exit 1; fi
 	@test -s $@ || { echo "layout: Magic wrote no $@, see $(LAYOUT_WORK)/magic.log"; exit 1; }
 	@grep "^core:" $(LAYOUT_WORK)/magic.log
+
+# the picture in doc/layout.md
+.PHONY: layout-plot
+layout-plot: $(LAYOUT_WORK)/core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout.png

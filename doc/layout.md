@@ -90,7 +90,7 @@ is coupling to its neighbours. The total wiring is 1155 fF (`core.wiring_fF`).
 | `make layout` | runs `layout/core.tcl` in Magic (`magic -dnull -noconsole`, the kit's Magic setup) and writes `build/layout/core.gds` and the `.mag` files beside it |
 | `signoff run signoff/core.toml` | the kit's KLayout DRC (one thread a deck with `-j 1`), LVS against `cells/core.sp` with Magic and netgen, extraction, the core's row at the five locked corners on the extracted netlist, and the layout fault |
 | `signoff extract signoff/core.toml core` | writes the extracted netlist, `build/extracted/core.spice` |
-| `klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/layout.png` | redraws the picture above (set `KLAYOUT_PATH` to the kit's `libs.tech/klayout`) |
+| `make layout-plot` | redraws the picture above with `layout/plot.py` in KLayout, with the kit's layer colours |
 
 The core's row, `bitline_discharge`, is column 15's bitline pulled by one cell from its
 wordline at half the supply to the read detector's trip (0.4 VDD), at most 3 ns
