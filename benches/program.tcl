@@ -237,6 +237,7 @@ proc write_program {name folder} {
   close $control
 
   # The preload: a 10 kohm conductance to ground on the node of every cell that holds 0,
+  # named as in the core's flat extraction (xarray/xr0c0/q becomes xarray_xr0c0_q),
   # through the operating point, the 5 ns supply ramp and 1 ns more, fading out by 7 ns.
   # An .ic on the 512 cell nodes would cost more than the run, and current sources drive
   # the operating point's first iterations far off (doc/design-notes.md).
@@ -247,7 +248,7 @@ proc write_program {name folder} {
   for {set w 0} {$w < 16} {incr w} {
     set value [lindex $preload $w]
     for {set b 0} {$b < 16} {incr b} {
-      set node [format "xw.xcore.xarray.xr%dc%d.%s" $w $b [expr {(($value >> $b) & 1) ? "qb" : "q"}]]
+      set node [format "xw.xcore.xarray_xr%dc%d_%s" $w $b [expr {(($value >> $b) & 1) ? "qb" : "q"}]]
       puts $preload_file [format "bpreload%dc%d %s 0 i = v(%s) * v(preloadgate) * 1e-4" $w $b $node $node]
     }
   }

@@ -16,7 +16,7 @@
 .tran 0.1n {tstop} 0 5n
 .save v(clk) v(pd) v(ready) v(rr) v(ra) v(wr) v(wa) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd) v(vdd) v(xw.wl0) v(xw.wl1) v(xw.wl2)
-+ v(xw.wl3) v(xw.wl4) v(xw.wl5) v(xw.wl6) v(xw.wl7) v(xw.xcore.xprerow.precharge_bar) v(xw.xwdriver.write)
++ v(xw.wl3) v(xw.wl4) v(xw.wl5) v(xw.wl6) v(xw.wl7) v(xw.xcore.xprerow_precharge_bar) v(xw.xwdriver.write)
 
 .control
 set xtrtol=7
@@ -31,7 +31,7 @@ let wl6 = v(xw.wl6)
 let wl7 = v(xw.wl7)
 let ivdd = i(vdd)
 let vdd = v(vdd)
-let pre15 = v(xw.xcore.xprerow.precharge_bar)
+let pre15 = v(xw.xcore.xprerow_precharge_bar)
 let we0 = v(xw.xwdriver.write)
 set wr_singlescale
 set wr_vecnames

@@ -65,9 +65,9 @@ check preload_nodes {
   write_program march $folder
   set lines [read_lines [file join $folder preload.sp]]
   equal [llength [lsearch -all $lines "bpreload*"]] 256
-  equal [lindex [lsearch -inline $lines "bpreload0c0 *"] 1] xw.xcore.xarray.xr0c0.q
-  equal [lindex [lsearch -inline $lines "bpreload0c1 *"] 1] xw.xcore.xarray.xr0c1.qb
-  equal [lindex [lsearch -inline $lines "bpreload1c0 *"] 1] xw.xcore.xarray.xr1c0.qb
+  equal [lindex [lsearch -inline $lines "bpreload0c0 *"] 1] xw.xcore.xarray_xr0c0_q
+  equal [lindex [lsearch -inline $lines "bpreload0c1 *"] 1] xw.xcore.xarray_xr0c1_qb
+  equal [lindex [lsearch -inline $lines "bpreload1c0 *"] 1] xw.xcore.xarray_xr1c0_qb
 }
 
 # Client: a read of word 5 (0101) sets A0 and A2 high, A1 and A3 low, then raises RR
