@@ -1,11 +1,11 @@
 # wattsi
 
 SIGNOFF ?= signoff
-BENCHES := march read write wake pd sine
+BENCHES := march read write wake pd sine directed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views check signoff tests pending clean review
+.PHONY: all views check signoff tests pending clean review review-dr1 review-mismatch
 
 all: views
 	$(SIGNOFF) sim signoff/wattsi.toml march --corner tt
@@ -42,6 +42,21 @@ check: views
 
 tests:
 	tclsh tests/run.tcl
+
+# design-review runs of the whole macro, too long for the sign-off: DR-1's directed words at
+# tt and sf 0.75 V; DR-2 and DR-11, the read with D at the complement of each word, 20
+# mismatch samples at each 0.75 V corner
+review-dr1: views
+	for corner in tt sf; do \
+	  $(SIGNOFF) sim benches/review.toml directed --corner $$corner --samples 0 \
+	    --out build/review-dr1/$$corner || exit 1; \
+	done
+
+review-mismatch: views
+	for corner in ss sf fs; do \
+	  $(SIGNOFF) sim signoff/wattsi.toml read --corner $$corner --at vdd=0.75 --samples 20 \
+	    --out build/review-mismatch/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -33,19 +33,33 @@ proc program_march {} {
 proc inverse_checkerboard {word} { inverse [checkerboard $word] }
 
 # Two reads of opposite data back to back, at both ends of the decoder: every column
-# reads a 0 and a 1, and the second read follows the first at once
+# reads a 0 and a 1, and the second read follows the first at once. D is held at the
+# complement of the word read, so every column's write compare reads BAD: a read must
+# still wait for every column (DR-11)
 proc program_read {} {
   set preload {0x5555 0xAAAA 0xFFFF 0x0000 0x5555 0xAAAA 0xFFFF 0x0000
                0x5555 0xAAAA 0xFFFF 0x0000 0x5555 0xAAAA 0xFFFF 0xAAAA}
   set ops {}
-  foreach w {0 15} { lappend ops [list read $w [lindex $preload $w]] }
+  foreach w {0 15} { lappend ops [list read $w [lindex $preload $w] complement] }
   list $preload $ops
 }
 
-# The four directed words, where column 15 already holds D15 and every other column must
-# flip (a drive that must not end early), then two writes that flip all 16 bits, then the
-# directed words read back
+# Two writes that flip all 16 bits, at both ends of the decoder, each read back: the write
+# time, the write energy and the read-back in every run of the sign-off
 proc program_write {} {
+  set preload {0x5555 0xAAAA 0x0000 0x0000 0x0000 0x0000 0x0000 0x0000
+               0x0000 0x0000 0x0000 0x0000 0x0000 0x0000 0x0000 0xAAAA}
+  set writes {{0 0xAAAA} {15 0x5555}}
+  set ops {}
+  foreach item $writes { lappend ops [list write {*}$item] }
+  foreach item $writes { lappend ops [list read {*}$item] }
+  list $preload $ops
+}
+
+# The four directed words of DR-1, where column 15 already holds D15 and every other column
+# must flip (a drive that must not end early), then two writes that flip all 16 bits, then
+# the directed words read back: a design-review run (make review-dr1), not a sign-off bench
+proc program_directed {} {
   set preload {0x0000 0xFFFF 0x7FFF 0x8000 0x5555 0xAAAA 0x0000 0x0000
                0x0000 0x0000 0x0000 0x0000 0x0000 0x0000 0x0000 0x0000}
   set writes {{0 0x7FFF} {1 0x8000} {2 0x0000} {3 0xFFFF} {4 0xAAAA} {5 0x5555}}
@@ -151,17 +165,19 @@ proc set_source {name level} {
 proc client_lines {ops} {
   set lines {}
   lappend lines "* start: VDD ramps up from 0 V in 5 ns with PD low; the sequencer's model starts in"
-  lappend lines "* its off state and wakes: weak step, E2 strong step, E5 Ready. Power-on and wake run"
-  lappend lines "* at a tighter charge tolerance, the accesses at the default (doc/design-notes.md)"
+  lappend lines "* its off state and wakes: weak step, E2 strong step, E5 Ready. Every step runs at a"
+  lappend lines "* charge tolerance of 1e-15 C, which the femtofarad nodes of the periphery need; the"
+  lappend lines "* accesses at a truncation tolerance of 20, power-on at the deck's (doc/design-notes.md)"
   lappend lines "option chgtol=1e-15"
-  lappend lines "stop when time > 1n"
+  lappend lines "* Ready is watched once the supply is up: a buffer on a rising supply can pass VDD/2"
+  lappend lines "stop when time > 10n"
   lappend lines "run"
   lappend lines "delete all"
   lappend lines "let half = benchvdd / 2"
   lappend lines "let tlimit = 0.999 * benchstop"
   lappend lines "let running = 1"
   set lines [concat $lines [wait_for "v(ready) > \$&half" $::bound(sequencer)]]
-  lappend lines "option chgtol=1e-14"
+  lappend lines "set xtrtol=20"
   foreach op $ops {
     lassign $op kind first second
     switch $kind {
@@ -172,6 +188,9 @@ proc client_lines {ops} {
         for {set bit 0} {$bit < 4} {incr bit} { lappend lines [set_source a$bit [expr {($first >> $bit) & 1}]] }
         if {$kind eq "write"} {
           for {set bit 0} {$bit < 16} {incr bit} { lappend lines [set_source d$bit [expr {($second >> $bit) & 1}]] }
+        } elseif {[lindex $op 3] eq "complement"} {
+          set data [inverse $second]
+          for {set bit 0} {$bit < 16} {incr bit} { lappend lines [set_source d$bit [expr {($data >> $bit) & 1}]] }
         }
         lappend lines [set_source $request 1]
         set lines [concat $lines [wait_for "v($acknowledge) > \$&half" $::bound(handshake)]]

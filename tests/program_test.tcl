@@ -49,15 +49,23 @@ check march_writes_invert {
   }
 }
 
-# Write: the four directed words where column 15 keeps its bit and the rest flip, and
+# Directed: the four directed words where column 15 keeps its bit and the rest flip, and
 # exactly the two all-flip writes marked as such
-check write_directed_and_flips {
-  write_program write $folder
+check directed_words_and_flips {
+  write_program directed $folder
   set lines [read_lines [file join $folder program.txt]]
   foreach want {{write 0 0x7FFF} {write 1 0x8000} {write 2 0x0000} {write 3 0xFFFF}} {
     if {[lsearch -exact $lines [join $want " "]] < 0} { error "no '$want' in the program" }
   }
   equal [llength [lsearch -all $lines "* flip"]] 2
+}
+
+# Write: two writes, both flipping all 16 bits, both read back
+check write_flips {
+  write_program write $folder
+  set lines [read_lines [file join $folder program.txt]]
+  equal [llength [lsearch -all $lines "write * flip"]] 2
+  equal [llength [lsearch -all $lines "read *"]] 2
 }
 
 # Preload: a 0 bit pulls q, a 1 bit pulls qb; word 0 of the march holds 0xAAAA
@@ -102,4 +110,17 @@ check program_unknown_bench {
   set script [file join [file dirname [info script]] .. benches program.tcl]
   if {![catch {exec tclsh $script nobench $folder} message]} { error "exit status 0" }
   if {![string match "*no program named nobench*" $message]} { error "said '$message'" }
+}
+
+# Read bench: D holds the complement of each word read (0x5555 read with D = 0xAAAA), set
+# before RR rises; a march read leaves D alone
+check read_data_complement {
+  set lines [client_lines {{read 0 0x5555 complement}}]
+  set start [lsearch $lines "* read 0 0x5555"]
+  set request [lsearch $lines {alter vsetrr dc = $&benchvdd}]
+  equal [lindex $lines [lsearch $lines "alter vsetd0 dc = *"]] {alter vsetd0 dc = 0}
+  equal [lindex $lines [lsearch $lines "alter vsetd1 dc = *"]] {alter vsetd1 dc = $&benchvdd}
+  if {[lsearch $lines "alter vsetd15 dc = *"] > $request} { error "D set after RR" }
+  set lines [client_lines {{read 0 0x5555}}]
+  if {[lsearch $lines "alter vsetd*"] >= 0} { error "a plain read sets D" }
 }

@@ -58,6 +58,31 @@ stacks of the four-input C-elements. Keepers of L = 2 um bring it to 2.2 ns, for
 ns more read time at tt. PMOS stacks of four and five (PQ set, PRE reset, WLEN reset) remain
 slow at 0.75 V.
 
+**Stacks of four and five, and a wordline held by the client.** The first controller had
+PMOS stacks of four and five devices (PQ set, PRE reset, WLEN reset), whose inner nodes were
+driven out of the rails at 0.75 V, and a read wordline that stayed up until the client
+lowered RR. The controller was rebuilt from new graphs (doc/ctrl.md): every access ends its
+wordline on its own completion (RA+, RE-, WLEN-), the return precharge follows the far-end
+WLDN, and no stack is deeper than three devices. Terms of four literals come from small gates
+(CLOSEDB, WLUB, WGO, DRV, RBX and their complements), which the exhaustive check takes to
+settle before the array moves; with each gate given its own unbounded delay the check found
+stale-gate hazards (PRE rising on a stale CLOSEDB over a wordline that had just opened), so
+the assumption is stated in doc/ctrl.md.
+
+**Static completion trees read stale across a phase.** The four-input C-element tree became
+static NAND and NOR trees (ALLB, NONE into QUIET, WOK, WBADB), three levels with stacks of
+at most three. With PQ set by PDONE and QUIET alone, the check found QUIET falling through
+WOK+ while NONE stayed stale high, so that PQ rose with a column's detector still set and the
+next read completed early. PQ now waits for QUIET and ALLB in both directions (set
+PDONE QUIET ALLB, reset their complements), and the check passes (44 checks, 9102 states).
+
+**Controller awake before INIT.** The read bench at tt read word 0 as 0x0000 (8 bit errors):
+as the supply came up, INIT stayed low until the sequencer's first clock edge, the new
+controller woke with WLEN and WE high, and a stray wordline pulse wrote word 0 while the
+preload was fading. Verilator starts every register at 0, which made INIT low. The sequencer
+now stores INIT inverted, so that an all-zero register file holds the controller reset; the
+read bench then read all its bits right (tt, 1.2 and 1.08 V, schematic).
+
 ## Sequencer and co-simulation
 
 **Co-simulation library with no name.** ngspice's `vlnggen` names its output after the first
