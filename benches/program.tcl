@@ -167,7 +167,7 @@ proc client_lines {ops} {
   lappend lines "* start: VDD ramps up from 0 V in 5 ns with PD low; the sequencer's model starts in"
   lappend lines "* its off state and wakes: weak step, E2 strong step, E5 Ready. Every step runs at a"
   lappend lines "* charge tolerance of 1e-15 C, which the femtofarad nodes of the periphery need; the"
-  lappend lines "* accesses at a truncation tolerance of 20, power-on at the deck's (doc/design-notes.md)"
+  lappend lines "* accesses at a truncation tolerance of 30, power-on at the deck's (doc/design-notes.md)"
   lappend lines "option chgtol=1e-15"
   lappend lines "* Ready is watched once the supply is up: a buffer on a rising supply can pass VDD/2"
   lappend lines "stop when time > 10n"
@@ -177,7 +177,7 @@ proc client_lines {ops} {
   lappend lines "let tlimit = 0.999 * benchstop"
   lappend lines "let running = 1"
   set lines [concat $lines [wait_for "v(ready) > \$&half" $::bound(sequencer)]]
-  lappend lines "set xtrtol=20"
+  lappend lines "set xtrtol=30"
   foreach op $ops {
     lassign $op kind first second
     switch $kind {

@@ -318,6 +318,37 @@ to its stop at 1.53 us, took 401 CPU-s alone, with 2,153 accepted and 733 reject
 points and 16,613 transient Newton iterations (`rusage all`), for six operations, power-on
 and wake.
 
+**Timestep too small at 0.75 V, again with the three-deep controller.** The read deck at
+ss 0.75 V 0 C still stopped in its first read, as the return precharge began (PRE's node and
+PREN moving 0.3 to 0.45 V in the last accepted step of 0.46 to 0.7 ns). The step that
+failed was cut by 8 from the least step (5e-20 s, one eighth of it is the 6.25e-21 s that
+ngspice prints), so Newton failed at every step size: a failure to converge, with no node
+recorded by the kit's compiled model. At the last accepted point the inner nodes of idle
+NAND3 and NOR3 stacks of the completion trees sat at -0.35 and +1.06 V against a 0.75 V
+supply, and a few controller stack nodes at -0.27 V. Tried on the same deck (schematic
+periphery, extracted core, one run each):
+
+| setting after Ready | ss | sf | fs | tt | ff | transient iterations a read |
+|---|---|---|---|---|---|---|
+| chgtol 1e-14 C, trtol 7 (before) | stops (one deck), runs (another) | | | runs | | 724 (tt), 908 (ss) |
+| chgtol 1e-14 C, trtol 15 | stops | stops | stops | runs | runs | 576 to 595 |
+| chgtol 3e-15 C, trtol 15 | stops | runs | runs | runs | runs | 824 to 900 |
+| chgtol 1e-15 C, trtol 15 | runs | runs | runs | runs | | 1118 (tt) to 1303 (ss) |
+| chgtol 1e-15 C, trtol 20 | runs | runs | runs | | | 1012 to 1111 |
+| chgtol 1e-15 C, trtol 30 | runs | runs | runs | | | 773 to 924 |
+| chgtol 1e-16 C, trtol 30 | runs | | | runs | | 1268 (tt), 1516 (ss) |
+| chgtol 1e-14 C, trtol 15, rshunt 1e10 | stops | stops | stops | | runs | 576 |
+| cshunt 1e-16 F | stops in power-on | | | | | |
+| maxord 1 | ngspice crashes | | | | | |
+| itl4 100 | stops at the same time | | | | | |
+| trap | stops | | | runs | | 574 (tt) |
+
+The d_cosim delay (10 to 100 ps) and a band on the sequencer's input bridges each moved the
+stop, but a later try at 300 ps stopped again. At the default charge tolerance a femtofarad
+node may carry 10 V of error before the truncation test sees it, so steps of half a
+nanosecond cross the fast edges of the controller whole. Every bench now runs at chgtol
+1e-15 C throughout, power-on at the deck's truncation tolerance (7) and the accesses at 30.
+
 ## Layout
 
 **Four-high stacks in the far-end wordline sense.** WLUP came from four NOR4 gates (four
