@@ -75,13 +75,9 @@ xloadready loadready ready vload 0 sg13g2_inv_1
 
 .control
 set xtrtol=7
-* the power-on ramp at a tighter charge tolerance, then the default (doc/design-notes.md)
+* every step at a charge tolerance of 1e-15 C, as in the other benches (doc/design-notes.md)
 option chgtol=1e-15
-stop when time > 20n
 run
-delete all
-option chgtol=1e-14
-resume
 let ivdd = i(vdd)
 let vdd = v(vdd)
 set wr_singlescale
