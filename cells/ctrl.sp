@@ -70,11 +70,14 @@ XNRB1 rbxb rb rb1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.
 XNRB2 rb1 web rb2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XNRB3 rb2 pqb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
-* PQ: set PDONE·QUIET, reset ¬PDONE·¬ALLB; node pqb
-XNQS1 pqb QUIET q1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XNQS2 q1 PDONE VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ column 15 arrives last
-XPQR1 q2 PDONE VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XPQR2 pqb ALLB q2 VDDP sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ on the access path
+* PQ: set PDONE·QUIET·ALLB, reset ¬PDONE·¬ALLB·¬QUIET; node pqb. Both tree outputs are
+* waited for in both directions, so neither is read stale in the next phase
+XNQS1 pqb QUIET q1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNQS2 q1 ALLB q3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNQS3 q3 PDONE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ column 15 arrives last
+XPQR1 q2 PDONE VDDP VDDP sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XPQR2 q4 QUIET q2 VDDP sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XPQR3 pqb ALLB q4 VDDP sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ on the access path
 XQ pq pqb VDDP VSS gcstage wn=0.6u wp=1.2u $ nine gates
 
 * PRE: set ¬CLOSEDB·¬PQ·¬WE, reset PQ·ACKN·(RR + WR); node pre is PRE, INIT pulls it high
