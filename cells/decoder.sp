@@ -74,9 +74,9 @@ XCWHIGH3 high3_b VSS cparasitic c=10f
 
 * rows
 * NOR2 row gate (low and high lines both low), an inverter, and the driver.
-* The 3/1.2 driver lifts 16 cells (32 pass-gate gates of 0.3/0.13, about
-* 22 fF) and about 10 fF of wordline wire in about 55 ps at tt; that wire
-* runs over the array and is not in this file. The always-on clamp holds
+* The 3/1.2 driver lifts 16 cells (32 pass-gate gates of 0.40/0.13, about
+* 30 fF) and about 11 fF of wordline wire; that wire runs over the array
+* and is not in this file. The always-on clamp holds
 * the wordline low while ISO is high; INIT keeps WLEN low then, so the clamp
 * never fights a driver once VDDP is up.
 * row 0

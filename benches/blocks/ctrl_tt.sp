@@ -1,4 +1,4 @@
-* controller sequences at typical
+* controller handshake sequences
 .include cells/celem.sp
 .include cells/ctrl.sp
 .include cells/ctree.sp
@@ -16,9 +16,14 @@ RINIT inits init 1k
 
 * client: each request is set by a short trigger and cleared by its acknowledge
 * read at 5 ns (cell holds 1), write 0 at 30 ns, write 1 at 60 ns (first attempt fails),
-* read at 95 ns
-VTRR trr 0 PWL(0 0 5n 0 5.05n {vdd} 5.5n {vdd} 5.55n 0 95n 0 95.05n {vdd} 95.5n {vdd} 95.55n 0)
-VTWR twr 0 PWL(0 0 30n 0 30.05n {vdd} 30.5n {vdd} 30.55n 0 60n 0 60.05n {vdd} 60.5n {vdd} 60.55n 0)
+* read at 95 ns; D changes 5 ns before each write. Below 1 V every time is five times
+* longer: a write with its retry takes 89 ns at ss 0.75 V, and D must hold until WA falls.
+.param pace={vdd < 1 ? 5 : 1}
+.csparam pace={pace}
+VTRR trr 0 PWL(0 0 {pace*5n} 0 {pace*5n+50p} {vdd} {pace*5n+500p} {vdd} {pace*5n+550p} 0
++ {pace*95n} 0 {pace*95n+50p} {vdd} {pace*95n+500p} {vdd} {pace*95n+550p} 0)
+VTWR twr 0 PWL(0 0 {pace*30n} 0 {pace*30n+50p} {vdd} {pace*30n+500p} {vdd} {pace*30n+550p} 0
++ {pace*60n} 0 {pace*60n+50p} {vdd} {pace*60n+500p} {vdd} {pace*60n+550p} 0)
 CRQ rrq 0 10f
 BRQ 0 rrq I={0.1m*on(v(trr)-vdd/2)*(vdd-v(rrq)) - 0.1m*on(v(ra)-vdd/2)*v(rrq)}
 CWQ wrq 0 10f
@@ -27,7 +32,7 @@ BRR rrs 0 V={vdd*on(v(rrq)-vdd/2)}
 RRR rrs rr 1k
 BWR wrs 0 V={vdd*on(v(wrq)-vdd/2)}
 RWR wrs wr 1k
-VD ds 0 PWL(0 {vdd} 25n {vdd} 25.1n 0 55n 0 55.1n {vdd})
+VD ds 0 PWL(0 {vdd} {pace*25n} {vdd} {pace*25n+100p} 0 {pace*55n} 0 {pace*55n+100p} {vdd})
 RDATA ds d 1k
 
 * wordline: decoder and row as two RC sections; column 15 is the far end
@@ -63,9 +68,9 @@ RPD pds pdone 2k
 CPD pdone 0 2f
 
 * blocks under test
-XCTRL pren wlen we re ra wa rr wr pdone rdone wok wbad wlup wldn init vddp 0 ctrl
+XCTRL pren wlen we re ra wa rr wr pdone allb quiet wok wbadb wlup wldn init vddp 0 ctrl
 XCOL qi0 rd0 good0 bad0 bl0 blb0 d re init vddp 0 outlatch_column
-XTREE rdone wok wbad rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
+XTREE allb quiet wok wbadb rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + good0 good1 good2 good3 good4 good5 good6 good7 good8 good9 good10 good11 good12 good13 good14 good15
 + bad0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddp 0 ctree
 
@@ -114,7 +119,7 @@ XLQI qi0 0 cparasitic c=2f
 
 .ic v(rrq)=0 v(wrq)=0 v(cnt)=0 v(cell)={vdd}
 .save v(vddp) v(rr) v(wr) v(ra) v(wa) v(we) v(pren) v(wla) v(qi0) v(blb0) v(cell)
-.tran 50p 115n
+.tran 50p {pace*115n}
 
 .control
 run
@@ -148,6 +153,12 @@ if t_rr1 < 0 | t_ra1 < 0 | t_ra1_fall < 0 | t_wr1 < 0 | t_wa1 < 0 | t_wa1_fall <
   let failed = 1
 end
 if t_wr2 < 0 | t_wa2 < 0 | t_wa2_fall < 0 | t_rr2 < 0 | t_ra2 < 0
+  let failed = 1
+end
+
+* the client's schedule: each handshake closed before D changes or the next request
+if t_ra1_fall > pace*25e-9 | t_wa1_fall > pace*55e-9 | t_wa2_fall > pace*95e-9
+  echo "ctrl_tt: a handshake outlasted its slot in the client's schedule"
   let failed = 1
 end
 

@@ -29,92 +29,91 @@ RISO iso_src ISO 200
 XDEC wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 A0 A1 A2 A3 WLEN ISO VDDP 0 decoder
 
 * wordline loads
-* Per row: 16 cells' two pass gates, 0.3/0.13 each, as two 16-finger
+* Per row: 16 cells' two pass gates, 0.40/0.13 each, as two 16-finger
 * devices at the far end (one with its storage node low, channel formed;
-* one with both terminals high); 47 um of Metal1 (16 cells of an assumed
-* 2.6 um width and 5 um to the driver) at 0.2 fF/um, split between the ends,
-* and its resistance (0.11 ohm/sq, 0.16 um wide: 32 ohm).
+* one with both terminals high); 56 um of Metal1 at 0.2 fF/um, split
+* between the ends, and its 40 ohm, as in the wordline sense's bench.
 VBL bl 0 {vdd}
-XCWN0 wl0 0 cparasitic c=5f
-XRW0 wl0 far0 Rparasitic r=32
-XCWF0 far0 0 cparasitic c=5f
-XNGL0 0 far0 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH0 bl far0 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN1 wl1 0 cparasitic c=5f
-XRW1 wl1 far1 Rparasitic r=32
-XCWF1 far1 0 cparasitic c=5f
-XNGL1 0 far1 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH1 bl far1 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN2 wl2 0 cparasitic c=5f
-XRW2 wl2 far2 Rparasitic r=32
-XCWF2 far2 0 cparasitic c=5f
-XNGL2 0 far2 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH2 bl far2 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN3 wl3 0 cparasitic c=5f
-XRW3 wl3 far3 Rparasitic r=32
-XCWF3 far3 0 cparasitic c=5f
-XNGL3 0 far3 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH3 bl far3 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN4 wl4 0 cparasitic c=5f
-XRW4 wl4 far4 Rparasitic r=32
-XCWF4 far4 0 cparasitic c=5f
-XNGL4 0 far4 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH4 bl far4 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN5 wl5 0 cparasitic c=5f
-XRW5 wl5 far5 Rparasitic r=32
-XCWF5 far5 0 cparasitic c=5f
-XNGL5 0 far5 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH5 bl far5 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN6 wl6 0 cparasitic c=5f
-XRW6 wl6 far6 Rparasitic r=32
-XCWF6 far6 0 cparasitic c=5f
-XNGL6 0 far6 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH6 bl far6 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN7 wl7 0 cparasitic c=5f
-XRW7 wl7 far7 Rparasitic r=32
-XCWF7 far7 0 cparasitic c=5f
-XNGL7 0 far7 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH7 bl far7 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN8 wl8 0 cparasitic c=5f
-XRW8 wl8 far8 Rparasitic r=32
-XCWF8 far8 0 cparasitic c=5f
-XNGL8 0 far8 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH8 bl far8 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN9 wl9 0 cparasitic c=5f
-XRW9 wl9 far9 Rparasitic r=32
-XCWF9 far9 0 cparasitic c=5f
-XNGL9 0 far9 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH9 bl far9 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN10 wl10 0 cparasitic c=5f
-XRW10 wl10 far10 Rparasitic r=32
-XCWF10 far10 0 cparasitic c=5f
-XNGL10 0 far10 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH10 bl far10 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN11 wl11 0 cparasitic c=5f
-XRW11 wl11 far11 Rparasitic r=32
-XCWF11 far11 0 cparasitic c=5f
-XNGL11 0 far11 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH11 bl far11 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN12 wl12 0 cparasitic c=5f
-XRW12 wl12 far12 Rparasitic r=32
-XCWF12 far12 0 cparasitic c=5f
-XNGL12 0 far12 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH12 bl far12 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN13 wl13 0 cparasitic c=5f
-XRW13 wl13 far13 Rparasitic r=32
-XCWF13 far13 0 cparasitic c=5f
-XNGL13 0 far13 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH13 bl far13 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN14 wl14 0 cparasitic c=5f
-XRW14 wl14 far14 Rparasitic r=32
-XCWF14 far14 0 cparasitic c=5f
-XNGL14 0 far14 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH14 bl far14 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XCWN15 wl15 0 cparasitic c=5f
-XRW15 wl15 far15 Rparasitic r=32
-XCWF15 far15 0 cparasitic c=5f
-XNGL15 0 far15 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
-XNGH15 bl far15 bl 0 sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.734p pd=21.76u ps=23.12u
+XCWN0 wl0 0 cparasitic c=5.6f
+XRW0 wl0 far0 Rparasitic r=40
+XCWF0 far0 0 cparasitic c=5.6f
+XNGL0 0 far0 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH0 bl far0 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN1 wl1 0 cparasitic c=5.6f
+XRW1 wl1 far1 Rparasitic r=40
+XCWF1 far1 0 cparasitic c=5.6f
+XNGL1 0 far1 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH1 bl far1 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN2 wl2 0 cparasitic c=5.6f
+XRW2 wl2 far2 Rparasitic r=40
+XCWF2 far2 0 cparasitic c=5.6f
+XNGL2 0 far2 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH2 bl far2 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN3 wl3 0 cparasitic c=5.6f
+XRW3 wl3 far3 Rparasitic r=40
+XCWF3 far3 0 cparasitic c=5.6f
+XNGL3 0 far3 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH3 bl far3 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN4 wl4 0 cparasitic c=5.6f
+XRW4 wl4 far4 Rparasitic r=40
+XCWF4 far4 0 cparasitic c=5.6f
+XNGL4 0 far4 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH4 bl far4 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN5 wl5 0 cparasitic c=5.6f
+XRW5 wl5 far5 Rparasitic r=40
+XCWF5 far5 0 cparasitic c=5.6f
+XNGL5 0 far5 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH5 bl far5 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN6 wl6 0 cparasitic c=5.6f
+XRW6 wl6 far6 Rparasitic r=40
+XCWF6 far6 0 cparasitic c=5.6f
+XNGL6 0 far6 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH6 bl far6 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN7 wl7 0 cparasitic c=5.6f
+XRW7 wl7 far7 Rparasitic r=40
+XCWF7 far7 0 cparasitic c=5.6f
+XNGL7 0 far7 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH7 bl far7 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN8 wl8 0 cparasitic c=5.6f
+XRW8 wl8 far8 Rparasitic r=40
+XCWF8 far8 0 cparasitic c=5.6f
+XNGL8 0 far8 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH8 bl far8 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN9 wl9 0 cparasitic c=5.6f
+XRW9 wl9 far9 Rparasitic r=40
+XCWF9 far9 0 cparasitic c=5.6f
+XNGL9 0 far9 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH9 bl far9 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN10 wl10 0 cparasitic c=5.6f
+XRW10 wl10 far10 Rparasitic r=40
+XCWF10 far10 0 cparasitic c=5.6f
+XNGL10 0 far10 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH10 bl far10 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN11 wl11 0 cparasitic c=5.6f
+XRW11 wl11 far11 Rparasitic r=40
+XCWF11 far11 0 cparasitic c=5.6f
+XNGL11 0 far11 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH11 bl far11 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN12 wl12 0 cparasitic c=5.6f
+XRW12 wl12 far12 Rparasitic r=40
+XCWF12 far12 0 cparasitic c=5.6f
+XNGL12 0 far12 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH12 bl far12 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN13 wl13 0 cparasitic c=5.6f
+XRW13 wl13 far13 Rparasitic r=40
+XCWF13 far13 0 cparasitic c=5.6f
+XNGL13 0 far13 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH13 bl far13 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN14 wl14 0 cparasitic c=5.6f
+XRW14 wl14 far14 Rparasitic r=40
+XCWF14 far14 0 cparasitic c=5.6f
+XNGL14 0 far14 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH14 bl far14 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XCWN15 wl15 0 cparasitic c=5.6f
+XRW15 wl15 far15 Rparasitic r=40
+XCWF15 far15 0 cparasitic c=5.6f
+XNGL15 0 far15 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
+XNGH15 bl far15 bl 0 sg13_lv_nmos w=6.4u l=0.13u ng=16 ad=2.176p as=2.312p pd=29.01u ps=30.83u
 
 .option method=gear reltol=1e-4
 .csparam vdd={vdd}

@@ -81,8 +81,8 @@ meas tran t_edge_down when v(CLK)=$&half rise=11
 meas tran t_ready_off when v(READY)=$&half fall=1
 meas tran t_init_on when v(INIT)=$&half rise=1 td=600n
 meas tran t_iso_on when v(ISO)=$&half rise=1 td=600n
-meas tran t_strong_off when v(HS_EN)=$&half fall=1
-meas tran t_weak_off when v(HW_EN)=$&half fall=1
+meas tran t_strong_off when v(HS_EN)=$&half fall=1 td=600n
+meas tran t_weak_off when v(HW_EN)=$&half fall=1 td=600n
 let ready_off_edges = floor((t_ready_off - t_edge_down) / period)
 let init_edges = floor((t_init_on - t_edge_down) / period)
 let iso_edges = floor((t_iso_on - t_edge_down) / period)
