@@ -1,7 +1,8 @@
-# wattsi: the design-review block decks at the locked corners.
+# wattsi: the design-review block decks at the locked corners and at their crossings.
 #   make -f benches/review.mk review     (from the repository root, or `make review` once included)
+#   make -f benches/review.mk crossed    (or `make crossed`)
 # Each run gets build/review/DECK/CORNER/ with deck.sp (corner header + the deck), the kit's
-# .spiceinit and ngspice.log. ngspice runs from the root, as the decks include cells/...
+# .spiceinit and ngspice.log, and runs there, so that files a deck writes stay with it.
 # A run fails on an ngspice error or on any figure its deck echoes but the log lacks.
 
 REVIEW_MK := $(lastword $(MAKEFILE_LIST))
@@ -16,42 +17,83 @@ REVIEW_ff := mos_ff res_bcs cap_bcs 1.32 70
 REVIEW_sf := mos_sf res_typ cap_typ 0.75 0
 REVIEW_fs := mos_fs res_typ cap_typ 0.75 70
 
+# Crossings: each process corner at the other end of the supply or temperature range that
+# the specification allows, and resistors and capacitors against the transistors. They are
+# not sign-off corners and never enter signoff/.
+REVIEW_ss-70c := mos_ss res_wcs cap_wcs 0.75 70
+REVIEW_ss-1v32 := mos_ss res_wcs cap_wcs 1.32 0
+REVIEW_ff-0c := mos_ff res_bcs cap_bcs 1.32 0
+REVIEW_ff-0v75 := mos_ff res_bcs cap_bcs 0.75 70
+REVIEW_sf-70c := mos_sf res_typ cap_typ 0.75 70
+REVIEW_fs-0c := mos_fs res_typ cap_typ 0.75 0
+REVIEW_ff-rcwcs := mos_ff res_wcs cap_wcs 1.32 70
+REVIEW_ss-rcbcs := mos_ss res_bcs cap_bcs 0.75 0
+
 # DR-3: both trip decks at every corner. DR-5: the write trip at typical and at 0.75 V, 0 C.
 REVIEW_CORNERS := tt ss ff sf fs
 REVIEW_RUNS := $(REVIEW_CORNERS:%=trips/%) $(REVIEW_CORNERS:%=pdone_trip/%) \
   write_trip/tt write_trip/ss write_trip/sf
-REVIEW_SOURCES := $(addprefix benches/blocks/,trips.sp pdone_trip.sp write_trip.sp) \
-  $(wildcard cells/*.sp) $(REVIEW_MK) benches/review_table.tcl
+REVIEW_SOURCES := $(wildcard cells/*.sp) $(REVIEW_MK) benches/review_table.tcl
 
-.PHONY: review review-runs
+# every block's shortest deck at the locked corners, for reference, and at the crossings
+CROSSINGS := ss-70c ss-1v32 ff-0c ff-0v75 sf-70c fs-0c ff-rcwcs ss-rcbcs
+CROSSED_CORNERS := $(REVIEW_CORNERS) $(CROSSINGS)
+CROSSED_DECKS := write_trip snm trips pdone_trip decoder_tt wlsense header_tt iso wdriver ctrl_tt
+CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_DECKS:%=%/$(corner)))
 
-# the runs in a make of their own, never more than three ngspice at once whatever -j is
+.PHONY: review review-runs crossed crossed-runs
+
+# the runs in a make of their own, never more than two ngspice at once whatever -j is
 review:
-	@$(MAKE) --no-print-directory -f $(REVIEW_MK) -j3 review-runs
+	@$(MAKE) --no-print-directory -f $(REVIEW_MK) -j2 review-runs
 	@tclsh benches/review_table.tcl $(REVIEW_DIR) $(REVIEW_RUNS)
 
 review-runs: $(REVIEW_RUNS:%=$(REVIEW_DIR)/%/ok)
 
+# every run is tried; the table fails on any run without its figures and on any criterion
+# that a figure misses
+crossed:
+	-@$(MAKE) --no-print-directory -k -f $(REVIEW_MK) -j2 crossed-runs
+	@tclsh benches/crossed_table.tcl $(REVIEW_DIR) $(CROSSED_CORNERS)
+
+crossed-runs: $(CROSSED_RUNS:%=$(REVIEW_DIR)/%/ok)
+
+# $(call review_deck,SOURCE,CORNER,DIR): the corner's header, then SOURCE with its
+# includes of cells/ made absolute, run in DIR; the kit's .spiceinit finds its OSDI models
+# through $PDK, which may name another kit, so the copy names the kit outright
+define review_deck
+{ set -- $(REVIEW_$(2)) && test $$# = 5 && { \
+  echo "* wattsi review: $(notdir $(basename $(1))) at $(2)"; \
+  echo ".lib $(REVIEW_LIBS)/cornerMOSlv.lib $$1"; \
+  echo ".lib $(REVIEW_LIBS)/cornerRES.lib $$2"; \
+  echo ".lib $(REVIEW_LIBS)/cornerCAP.lib $$3"; \
+  echo ".temp $$5"; \
+  echo ".param vdd=$$4"; \
+  sed -e 's|^\.include cells/|.include $(CURDIR)/cells/|' $(1); } > $(3)/deck.sp && \
+  sed -e 's|\$$PDK_ROOT/\$$PDK|$(REVIEW_KIT)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' \
+    $(REVIEW_KIT)/libs.tech/ngspice/.spiceinit > $(3)/.spiceinit && \
+  echo 'set num_threads=1' >> $(3)/.spiceinit && \
+  cd $(3) && SPICE_USERINIT_DIR=. ngspice -b deck.sp > ngspice.log 2>&1; }
+endef
+
 # $* is DECK/CORNER; ok is written only when the run passed, the log is kept either way
-# the kit's .spiceinit finds its OSDI models through $PDK, which may name another kit, so
-# the copy names the kit outright
-$(REVIEW_DIR)/%/ok: $(REVIEW_SOURCES)
+.SECONDEXPANSION:
+$(REVIEW_DIR)/%/ok: benches/blocks/$$(firstword $$(subst /, ,$$*)).sp $(REVIEW_SOURCES)
 	@rm -f $@ && mkdir -p $(@D)
-	@set -- $(REVIEW_$(*F)) && test $$# = 5 && { \
-	  echo "* wattsi review: $(*D) at $(*F)"; \
-	  echo ".lib $(REVIEW_LIBS)/cornerMOSlv.lib $$1"; \
-	  echo ".lib $(REVIEW_LIBS)/cornerRES.lib $$2"; \
-	  echo ".lib $(REVIEW_LIBS)/cornerCAP.lib $$3"; \
-	  echo ".temp $$5"; \
-	  echo ".param vdd=$$4"; \
-	  cat benches/blocks/$(*D).sp; } > $(@D)/deck.sp
-	@sed -e 's|\$$PDK_ROOT/\$$PDK|$(REVIEW_KIT)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' \
-	  $(REVIEW_KIT)/libs.tech/ngspice/.spiceinit > $(@D)/.spiceinit
-	@echo 'set num_threads=1' >> $(@D)/.spiceinit
 	@echo "review: $*"
-	@SPICE_USERINIT_DIR=$(@D) ngspice -b $(@D)/deck.sp > $(@D)/ngspice.log 2>&1 \
+	@$(call review_deck,benches/blocks/$(*D).sp,$(*F),$(@D)) \
 	  || { echo "review: ngspice failed in $*, see $(@D)/ngspice.log"; exit 1; }
 	@tclsh benches/review_table.tcl $(REVIEW_DIR) $* > /dev/null
+	@touch $@
+
+# the read SNM deck writes its two half-cell curves, and benches/snm.tcl takes the eyes
+$(REVIEW_DIR)/snm/%/ok: benches/snm.sp benches/snm.tcl cells/bitcell.sp $(REVIEW_MK)
+	@rm -f $@ && mkdir -p $(@D)
+	@echo "review: snm/$*"
+	@$(call review_deck,benches/snm.sp,$*,$(@D)) \
+	  || { echo "review: ngspice failed in snm/$*, see $(@D)/ngspice.log"; exit 1; }
+	@set -- $(REVIEW_$*) && tclsh benches/snm.tcl $(@D)/snm_q.dat $(@D)/snm_qb.dat $$4 \
+	  > $(@D)/post.log 2>&1 || { echo "review: snm.tcl failed in snm/$*, see $(@D)/post.log"; exit 1; }
 	@touch $@
 
 # DR-6: a copy of the project with column 15 made hard to write (a deliberate test bug,
