@@ -2,7 +2,7 @@
 .subckt header VDDP HW_EN HS_EN VDD VSS
 
 * gate drivers
-* The strong driver's gate pull-down is only 1 um, so the 96 um device turns
+* The strong driver's gate pull-down is only 1 um, so the 320 um device turns
 * on gradually and softens whatever step VDDP still takes.
 XPWDRV weak_gate HW_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XNWDRV weak_gate HW_EN VSS VSS sg13_lv_nmos w=0.3u l=0.15u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -10,16 +10,17 @@ XPSDRV strong_gate HS_EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68
 XNSDRV strong_gate HS_EN VSS VSS sg13_lv_nmos w=1u l=0.15u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * weak step
-* 6/0.3 gives 0.54 mA into an empty VDDP at tt 1.2 V and 0.82 mA at ff 1.32 V 0 C,
+* 6/0.3 gives 0.50 mA into an empty VDDP at tt 1.2 V and 0.76 mA at ff 1.32 V 0 C,
 * under the 1 mA inrush limit. At L = 0.3 the current spreads 2.5x from ss
 * 1.08 V to ff 1.32 V, against 3x at minimum length.
 XPWEAK VDDP weak_gate VDD VDD sg13_lv_pmos w=6u l=0.3u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
 
 * strong step
-* 96/0.15 is 24 ohm at tt 1.2 V (2.3 kohm um): 58 mV, under 5 %, at a 2.4 mA peak.
-* L = 0.15 rather than 0.13 halves the off current per um (ff 1.32 V 70 C:
-* 1.3 against 2.5 nA/um), so the header leaks about 0.1 uA in power-down.
-XPSTRONG VDDP strong_gate VDD VDD sg13_lv_pmos w=96u l=0.15u ng=24 ad=16.32p as=17.68p pd=104.16u ps=112.84u
+* Sized at 0.75 V, where the PMOS is weakest: 96/0.15 dropped 11 % at fs 0.75 V 0 C
+* under the 470 ohm peak load, 320/0.2 drops 3.9 %, and 1.7 % at ff 1.32 V 70 C.
+* L = 0.2 rather than 0.15 cuts the off current per um by half again (ff 1.32 V
+* 70 C: 0.45 against 1.0 nA/um), so the header leaks about 0.14 uA in power-down.
+XPSTRONG VDDP strong_gate VDD VDD sg13_lv_pmos w=320u l=0.2u ng=80 ad=54.4p as=55.76p pd=347.2u ps=355.88u
 
 * decoupling
 * 800 um2 of thin gate oxide, about 10 pF: it holds VDDP within 50 mV (4 %) over
