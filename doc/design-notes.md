@@ -293,6 +293,33 @@ to its stop at 1.53 us, took 401 CPU-s alone, with 2,153 accepted and 733 reject
 points and 16,613 transient Newton iterations (`rusage all`), for six operations, power-on
 and wake.
 
+**Controller deck hung at 0.75 V.** The controller's block deck gave no figures at ss, sf
+and fs 0.75 V: its client changed D at a fixed 55 ns, while the first write (37.8 ns at ss)
+was still in its read-back, so the read-back disagreed, the write retried with the new D
+and the next request found WR still high. The client now spaces its schedule five times
+wider below 1 V, and the deck fails when a handshake outlasts its slot.
+
+**Decoder deck loaded with the old cell.** The decoder's wordline load still had the first
+cell's 0.30 um pass gates and 47 um of wire. It now has the 0.40 um pass gates and the
+wordline wire of the wordline sense's deck (56 um, 40 ohm): WLEN to the far end takes
+245 ps at tt 1.2 V.
+
+**A node named like a parameter.** In the isolation deck, `let half = vdd / 2` in the
+control section took the node `vdd`, a whole waveform, for the supply parameter, and every
+`meas` with `val=$&half` failed. Decks with a node called `vdd` pass the supply to the
+control section under another name (`.csparam supply={vdd}`).
+
+## Power header and isolation
+
+**Strong header step dropped 7 to 11 % at 0.75 V.** The header bench's strong step (a
+470 ohm peak load on VDDP) dropped 3.9 to 4.5 % at 1.2 and 1.32 V, but 7.0 % at sf, 9.8 % at
+ss and 10.8 % at fs, all 0.75 V, and 11.3 % at fs 0.75 V 0 C (first run of `make crossed`,
+schematic). The 96/0.15 um PMOS had been sized at tt 1.2 V, where it has 0.8 V of
+overdrive; at 0.75 V with the slow PMOS it has about 0.3 V. It is now 320/0.2 um: 3.9 % at
+fs 0.75 V 0 C, the worst of the 13 corners, and 1.4 to 1.9 % at 1.2 and 1.32 V. L = 0.2 um
+holds its off current to 0.45 nA/um at ff 1.32 V 70 C, so the header leaks 143 nA there
+against 101 nA before, inside its 0.3 uA share of the power-down limit.
+
 ## Layout
 
 **Four-high stacks in the far-end wordline sense.** WLUP came from four NOR4 gates (four
