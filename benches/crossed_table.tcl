@@ -54,11 +54,13 @@ proc crossed::slurp {path} {
   return $text
 }
 
-# The figures of one run as a dict. A run must have its ngspice.log; post.log is read too
-# where it exists. A figure printed twice with two values is refused.
+# The figures of one run as a dict. A run must have its ngspice.log and the ok that
+# benches/review.mk writes only after a clean run; post.log is read too where it exists. A
+# figure printed twice with two values is refused.
 proc crossed::figures {dir run} {
   set log [file join $dir $run ngspice.log]
   if {![file readable $log]} { fail "$run: no log $log" }
+  if {![file exists [file join $dir $run ok]]} { fail "$run: the run did not finish cleanly (no ok)" }
   set text [slurp $log]
   set post [file join $dir $run post.log]
   if {[file readable $post]} { append text \n [slurp $post] }

@@ -7,10 +7,11 @@ set folder [test_folder crossed]
 set cases [file join [file dirname [info script]] cases crossed]
 set script [file join [file dirname [info script]] .. benches crossed_table.tcl]
 
-# a run folder DIR/DECK/CORNER holding a case file as its ngspice.log
+# a finished run folder DIR/DECK/CORNER holding a case file as its ngspice.log
 proc place {dir run case {name ngspice.log}} {
   file mkdir [file join $dir $run]
   file copy -force [file join $::cases $case] [file join $dir $run $name]
+  close [open [file join $dir $run ok] w]
 }
 
 proc fresh {name} {
@@ -109,6 +110,14 @@ check missing_figure_fails {
   set runs [dict create trips [crossed::figures $dir trips/tt]]
   fails { crossed::evaluate {trips.latch_trip} $runs tt } "*no figure latch_trip*"
   fails { crossed::evaluate {pdone_trip.pdone_trip_mv} $runs tt } "*pdone_trip/tt: no run*"
+}
+
+# a log whose run failed or was stopped has no ok beside it, whatever it printed
+check unfinished_run_fails {
+  set dir [fresh unfinished]
+  place $dir trips/tt trips.log
+  file delete [file join $dir trips tt ok]
+  fails { crossed::figures $dir trips/tt } "*did not finish cleanly*"
 }
 
 check figure_twice_fails {
