@@ -318,7 +318,12 @@ schematic). The 96/0.15 um PMOS had been sized at tt 1.2 V, where it has 0.8 V o
 overdrive; at 0.75 V with the slow PMOS it has about 0.3 V. It is now 320/0.2 um: 3.9 % at
 fs 0.75 V 0 C, the worst of the 13 corners, and 1.4 to 1.9 % at 1.2 and 1.32 V. L = 0.2 um
 holds its off current to 0.45 nA/um at ff 1.32 V 70 C, so the header leaks 143 nA there
-against 101 nA before, inside its 0.3 uA share of the power-down limit.
+against 101 nA before, inside its 0.3 uA share of the power-down limit. With it the pd
+bench gives 0.486 uA at ff 1.32 V 70 C (0.449 uA before), and the wake bench at ss 1.08 V
+0 C gives 311.4 ns, 0 bit errors in 256 and 0.26 mA at the strong step (`signoff sim
+signoff/wattsi.toml pd --corner ff --samples 0` and `signoff sim signoff/wattsi.toml wake
+--corner ss --samples 0 --at vdd=1.08 --at temp=0`, schematic, 2026-12-20). The other
+corners of pd and wake were not rerun.
 
 ## Layout
 

@@ -69,7 +69,7 @@ sign-off corners and stay out of `signoff/`. All figures are from the schematic.
 | controller | `benches/blocks/ctrl_tt.sp` | two reads, a write and a write whose first attempt fails complete with the right bits, one retry, and no precharge while the wordline is up; the array and the wordline sense are behavioural in this deck |
 
 Rows with no criterion are printed for the review and judge nothing. Result of
-`make crossed`, 2026-12-20 (12.5 minutes on two cores): 260 checks passed, 0 failed.
+`make crossed`, 2026-12-20 (11 minutes on two cores): 260 checks passed, 0 failed.
 
 | block | figure | criterion | tt | ss | ff | sf | fs | ss-70c | ss-1v32 | ff-0c | ff-0v75 | sf-70c | fs-0c | ff-rcwcs | ss-rcbcs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
