@@ -15,6 +15,9 @@ include rtl/cosim.mk
 # design-review block decks at the locked corners (DR-3, DR-5): make review
 include benches/review.mk
 
+# the write energy by block and phase at tt 1.2 V: make energy
+include benches/energy.mk
+
 # bench programs: the client's control commands, the expected data and the preload
 views: build/seq_cosim.so $(BENCHES:%=build/programs/%/program.txt)
 
