@@ -1,27 +1,28 @@
-# wattsi: the write energy by block and phase, at tt 1.2 V 27 C: make energy
-# The deck runs ngspice directly from the project's root, like the review decks, on a
-# netlist that benches/energy.tcl makes from cells/wattsi.sp. The table goes to
-# build/energy/table.md.
+# wattsi: write energy by block and phase
 
 ENERGY_DIR := build/energy
 ENERGY_KIT := $(PDK_ROOT)/ihp-sg13g2
 ENERGY_LIBS := $(ENERGY_KIT)/libs.tech/ngspice/models
-ENERGY_SOURCES := benches/energy.sp benches/energy.tcl benches/harness.sp benches/program.tcl \
-  benches/figures.tcl $(wildcard cells/*.sp)
+ENERGY_GENERATED := $(addprefix $(ENERGY_DIR)/,netlist.sp save.sp dump.ctl)
+ENERGY_PROGRAM := build/programs/energy/program.txt
 
 .PHONY: energy
 
+# print the table of the dearest flipping write (build/energy/table.md)
 energy: $(ENERGY_DIR)/table.md
 	@cat $<
 
-$(ENERGY_DIR)/netlist.sp: $(ENERGY_SOURCES)
+# split the supplies of cells/wattsi.sp; files left as they were keep their time
+$(ENERGY_GENERATED) &: benches/energy.tcl $(wildcard cells/*.sp)
 	tclsh benches/energy.tcl netlist . $(ENERGY_DIR)
 
-build/programs/energy/program.txt: benches/energy.tcl benches/program.tcl
+$(ENERGY_PROGRAM): benches/energy.tcl benches/program.tcl
 	tclsh benches/energy.tcl program build/programs/energy
 
-# the corner header, then the deck; the kit's start-up file with the kit named outright
-$(ENERGY_DIR)/energy.dat: $(ENERGY_DIR)/netlist.sp build/programs/energy/program.txt build/seq_cosim.so
+# run at tt 1.2 V 27 C from the project's root, as the review decks do, with the kit's
+# start-up file naming the kit outright
+$(ENERGY_DIR)/energy.dat: $(ENERGY_GENERATED) $(ENERGY_PROGRAM) benches/energy.sp benches/harness.sp \
+  build/seq_cosim.so
 	@rm -f $@
 	@{ echo "* wattsi energy at tt"; \
 	  echo ".lib $(ENERGY_LIBS)/cornerMOSlv.lib mos_tt"; \
@@ -33,12 +34,14 @@ $(ENERGY_DIR)/energy.dat: $(ENERGY_DIR)/netlist.sp build/programs/energy/program
 	  tail -n +2 benches/energy.sp; } > $(ENERGY_DIR)/deck.sp
 	@{ grep '^osdi' $(ENERGY_KIT)/libs.tech/ngspice/.spiceinit \
 	    | sed -e 's|\$$PDK_ROOT/\$$PDK|$(ENERGY_KIT)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g'; \
-	  echo 'set num_threads=1'; echo 'set ng_nomodcheck'; echo 'set numdgt=10'; } > $(ENERGY_DIR)/.spiceinit
+	  echo 'set num_threads=1'; echo 'set ng_nomodcheck'; echo 'set norefvalue'; \
+	  echo 'set numdgt=10'; } > $(ENERGY_DIR)/.spiceinit
 	@echo "energy: ngspice on $(ENERGY_DIR)/deck.sp"
 	@SPICE_USERINIT_DIR=$(ENERGY_DIR) ngspice -b $(ENERGY_DIR)/deck.sp > $(ENERGY_DIR)/ngspice.log 2>&1 \
 	  || { echo "energy: ngspice failed, see $(ENERGY_DIR)/ngspice.log"; exit 1; }
-	@test -s $@ || { echo "energy: ngspice wrote no waveforms"; exit 1; }
+	@test -s $@ || { echo "energy: ngspice wrote no waveforms, see $(ENERGY_DIR)/ngspice.log"; exit 1; }
 
-$(ENERGY_DIR)/table.md: $(ENERGY_DIR)/energy.dat benches/energy.tcl benches/figures.tcl
-	tclsh benches/energy.tcl table $< build/programs/energy/program.txt 1.2 > $@.new
+# a failed table leaves none behind
+$(ENERGY_DIR)/table.md: $(ENERGY_DIR)/energy.dat $(ENERGY_PROGRAM) benches/energy.tcl benches/figures.tcl
+	tclsh benches/energy.tcl table $< $(ENERGY_PROGRAM) 1.2 > $@.new || { rm -f $@.new; exit 1; }
 	@mv $@.new $@

@@ -1,4 +1,4 @@
-* energy: the write bench's flipping writes, each block on its own supply source
+* write energy by block and phase
 .include build/energy/netlist.sp
 .include benches/harness.sp
 .include build/programs/energy/preload.sp

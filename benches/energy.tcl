@@ -38,8 +38,6 @@ proc energy::fail {message} {
   return -code error -errorcode ENERGY "energy: $message"
 }
 
-# ---------------------------------------------------------------- netlist
-
 # Lines of a SPICE file with every .include read in place, paths taken from the file's
 # own folder, and $ROOT set to the project's root
 proc energy::flatten {path root} {
@@ -199,8 +197,6 @@ proc program_energy {} {
   list $preload $ops
 }
 
-# ---------------------------------------------------------------- breakdown
-
 # Currents by block: a dict of label -> {net values}. A split instance's own source must
 # carry what its inner ones do; the header's row is what it passes to VDDP less what the
 # VDDP blocks draw, so its driver and the decap's charge.
@@ -254,8 +250,8 @@ proc energy::current {dump net path} {
 }
 
 # Checks that the sources account for the whole supply: the VDD sources of the top level
-# sum to the macro's supply current, and each split instance's source to its inner ones.
-# Charges over the window, to 0.1 % of the supply's charge and 1 fC.
+# sum to the macro's supply current, and each split instance's source to its inner ones,
+# as charges over the window, to 0.1 % of the supply's charge or 1 fC
 proc energy::check_closure {dump sources parents from to} {
   set times [figures::vector $dump time]
   set total [expr {-[figures::integral $times [figures::vector $dump ivdd] $from $to]}]
@@ -373,19 +369,13 @@ proc energy::floor_of {values step window} {
   slide [slide $opened $half max] $half min
 }
 
-# Trapezoidal integral of a uniform-grid waveform over [from, to]
-proc energy::grid_integral {grid values from to} {
-  figures::integral $grid $values $from $to
-}
-
 # The breakdown of the write in [from, to]: a dict of label -> {phase energies (J)},
 # floors -> label -> {phase floor energies}, lengths -> {phase lengths}, total, edges
 proc energy::breakdown {dump vdd from to} {
-  variable phases
   variable floor_window
   variable grid_step
   lassign [blocks $dump] currents sources parents
-  set total_charge [check_closure $dump $sources $parents $from $to]
+  check_closure $dump $sources $parents $from $to
   set edges [phase_edges $dump $vdd $from $to]
   set times [figures::vector $dump time]
   set supply [figures::vector $dump vdd]
@@ -407,7 +397,7 @@ proc energy::breakdown {dump vdd from to} {
     lassign [resample $times $power $from $to $grid_step] grid sampled
     set floor [floor_of $sampled $grid_step $floor_window]
     dict set result floors $label [lmap start [lrange $edges 0 end-1] end [lrange $edges 1 end] {
-      grid_integral $grid $floor $start $end
+      figures::integral $grid $floor $start $end
     }]
   }
 
@@ -416,11 +406,10 @@ proc energy::breakdown {dump vdd from to} {
   lassign [resample $times $power $from $to $grid_step] grid sampled
   set floor [floor_of $sampled $grid_step $floor_window]
   dict set result pin_floor [lmap start [lrange $edges 0 end-1] end [lrange $edges 1 end] {
-    grid_integral $grid $floor $start $end
+    figures::integral $grid $floor $start $end
   }]
   dict set result lengths [lmap start [lrange $edges 0 end-1] end [lrange $edges 1 end] {expr {$end - $start}}]
   dict set result total $total
-  dict set result supply_charge $total_charge
   return $result
 }
 
@@ -446,7 +435,12 @@ proc energy::flip_windows {dump operations vdd} {
   return $windows
 }
 
-proc energy::pj {joules} { format %.3f [expr {$joules * 1e12}] }
+# pJ to three places, with no sign on a zero
+proc energy::pj {joules} {
+  set text [format %.3f [expr {$joules * 1e12}]]
+  if {$text eq "-0.000"} { return 0.000 }
+  return $text
+}
 
 # The breakdown as a Markdown table, blocks by energy, a column a phase, then the floor
 proc energy::table {result} {
@@ -530,8 +524,20 @@ proc energy::main {arguments} {
     }
     program {
       if {[llength $arguments] != 2} { fail "usage: tclsh benches/energy.tcl program FOLDER" }
-      write_program energy [lindex $arguments 1]
-      puts "energy.tcl: program written to [lindex $arguments 1]"
+      # files left as they were keep their time, so that make reruns nothing
+      set folder [lindex $arguments 1]
+      set scratch $folder.new
+      file delete -force $scratch
+      write_program energy $scratch
+      file mkdir $folder
+      foreach path [glob -directory $scratch *] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        write_if_changed [file join $folder [file tail $path]] $text
+      }
+      file delete -force $scratch
+      puts "energy.tcl: program written to $folder"
     }
     table {
       if {[llength $arguments] != 4} { fail "usage: tclsh benches/energy.tcl table DUMP PROGRAM VDD" }

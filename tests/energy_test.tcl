@@ -323,11 +323,30 @@ check netlist_split {
   }
 }
 
-# The project's own netlist: one source a block and net, thirteen in all
+# The project's own netlist: every instance of the macro, and of its core, has a source
 check netlist_project {
+  set root [file normalize [file join [file dirname [info script]] ..]]
   set out [file join $folder project]
   file delete -force $out
-  equal [energy::netlist [file normalize [file join [file dirname [info script]] ..]] $out] 13
+  energy::netlist $root $out
+  set channel [open [file join $out save.sp] r]
+  set saves [read $channel]
+  close $channel
+  foreach {cell prefix} {wattsi v.xw. core v.xw.xcore.} {
+    set channel [open [file join $root cells $cell.sp] r]
+    set text [read $channel]
+    close $channel
+    regexp "\\.subckt $cell .*?\n\\.ends" $text body
+    set instances [regexp -all -inline -line {^x\S+} [string tolower $body]]
+    if {[llength $instances] < 3} { error "$cell: [llength $instances] instances read" }
+    foreach instance $instances {
+      set fed 0
+      foreach net {vdd vddp} {
+        if {[string first "i(${prefix}vsupply_${net}_$instance)" $saves] >= 0} { set fed 1 }
+      }
+      if {!$fed} { error "$cell: no source for $instance" }
+    }
+  }
 }
 
 check netlist_include_missing {

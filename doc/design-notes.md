@@ -216,11 +216,12 @@ operating point and the sequencer's wake. The tt runs of 2026-12-20 took 144 s (
 reads), about 16 min (wake) and about 15 min (write) with five runs side by side, against
 the plan's 1.5 to 4 CPU-min. The march (48 operations) is the dearest run.
 
-**Write energy over its limit.** The write bench at tt 1.2 V gives 4.12 pJ per write that
-flips all 16 bits, against 4 pJ (tt run of `write`, 2026-12-20; the plan budgeted 3 pJ).
-The energy is taken over the whole handshake, WR+ to WA-, which holds two precharges, the
-drive, two wordline pulses and the read-back of all 16 columns. Not yet broken down by
-block; open.
+**Write energy over its limit.** The write bench at tt 1.2 V gave 4.12 pJ per write that
+flips all 16 bits against 4 pJ (tt run of `write`, 2026-12-20; the plan budgeted 3 pJ), and
+4.50 pJ once every access ended its wordline on its own completion. The energy is taken over
+the whole handshake, WR+ to WA-, which holds two precharges, the drive, two wordline pulses
+and the read-back of all 16 columns. It is broken down by block and phase under Write
+energy (below), and now stands at 4.38 pJ. Open.
 
 **The retry's second drive stops the run.** On a copy whose column-15 write foot is drawn
 0.15/1.30 um (`make review-retry`, tt 1.2 V 27 C), the first write drove at 189.2 ns, read
@@ -292,6 +293,120 @@ up to 0.45 V above their supply near 0.75 V, and its thresholds do not follow th
 to its stop at 1.53 us, took 401 CPU-s alone, with 2,153 accepted and 733 rejected time
 points and 16,613 transient Newton iterations (`rusage all`), for six operations, power-on
 and wake.
+
+## Write energy
+
+`make energy` breaks a write that flips all 16 bits into blocks and phases at tt 1.2 V
+27 C. It runs the write bench's harness and client on a copy of the macro that
+`benches/energy.tcl` makes from `cells/wattsi.sp` and `cells/core.sp`, in which every
+instance's VDD and VDDP pins are fed through a 0 V source of their own; the program is the
+write bench's last directed write (word 3) and its two flipping writes (words 4 and 5) from
+the same preload, both read back. The table is that of the dearer flipping write. The phases
+run from WR+ to the first WLEN+ (drive), to PRE+ (wordline pulse), to PRE- (precharge), to
+the next PRE+ (read-back) and to WA- (return precharge). The header's row is what the header
+passes to VDDP less what the VDDP blocks draw, that is the decap's exchange with them and the
+header's drivers. The floor is the part of a block's current that lasts 0.5 ns or more (the
+current opened and then closed over a 0.5 ns window), against edges of 0.1 to 0.3 ns at tt.
+The script refuses a write with a retry, and a netlist whose sources do not carry the whole
+supply charge. A run takes about 3.5 CPU-min.
+
+After the changes below (`make energy`, schematic, 2026-12-20), in pJ:
+
+| block | drive | wordline pulse | precharge | read-back | return precharge | total | floor |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| precharge row | 0.076 | 0.004 | 0.697 | 0.076 | 0.636 | 1.490 | 0.176 |
+| output latches and detectors | 0.402 | 0.004 | 0.076 | 0.400 | 0.074 | 0.957 | 0.169 |
+| completion trees | 0.110 | 0.000 | 0.193 | 0.114 | 0.191 | 0.608 | 0.072 |
+| controller | 0.119 | 0.157 | 0.049 | 0.220 | 0.050 | 0.595 | 0.332 |
+| decoder | -0.004 | 0.120 | -0.001 | 0.116 | 0.000 | 0.232 | -0.012 |
+| wordline sense | 0.000 | 0.097 | 0.000 | 0.098 | 0.000 | 0.194 | 0.003 |
+| write drivers | 0.146 | 0.016 | -0.049 | 0.049 | -0.048 | 0.113 | 0.000 |
+| array | 0.000 | 0.060 | 0.000 | 0.000 | 0.000 | 0.060 | -0.004 |
+| sequencer | 0.013 | 0.000 | 0.004 | 0.020 | 0.005 | 0.043 | -0.006 |
+| isolation | 0.005 | 0.000 | 0.007 | 0.017 | 0.011 | 0.040 | -0.002 |
+| header and decap | 0.011 | 0.017 | -0.028 | 0.034 | 0.003 | 0.037 | n/a |
+| all | 0.879 | 0.475 | 0.949 | 1.146 | 0.922 | 4.370 | 0.728 |
+| floor of the blocks | 0.054 | 0.099 | 0.172 | 0.239 | 0.165 | 0.728 | |
+| floor at the VDD pin | 0.790 | 0.400 | 0.788 | 1.035 | 0.780 | 3.793 | |
+| length (ns) | 1.766 | 2.353 | 1.263 | 3.042 | 1.455 | 9.879 | |
+
+Before them, with the output latches of the first cut (same bench and day):
+
+| block | drive | wordline pulse | precharge | read-back | return precharge | total | floor |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| precharge row | 0.075 | 0.004 | 0.702 | 0.077 | 0.630 | 1.489 | 0.164 |
+| output latches and detectors | 0.417 | 0.004 | 0.105 | 0.425 | 0.107 | 1.058 | 0.185 |
+| completion trees | 0.113 | 0.000 | 0.191 | 0.111 | 0.197 | 0.612 | 0.072 |
+| controller | 0.118 | 0.158 | 0.050 | 0.221 | 0.049 | 0.596 | 0.346 |
+| decoder | 0.004 | 0.121 | -0.001 | 0.117 | 0.000 | 0.241 | -0.006 |
+| wordline sense | 0.000 | 0.100 | 0.000 | 0.099 | 0.000 | 0.199 | 0.001 |
+| write drivers | 0.144 | 0.015 | -0.049 | 0.050 | -0.048 | 0.113 | -0.002 |
+| array | 0.000 | 0.061 | 0.000 | 0.000 | 0.000 | 0.061 | -0.004 |
+| header and decap | 0.016 | 0.017 | -0.027 | 0.040 | 0.006 | 0.052 | n/a |
+| isolation | 0.005 | 0.000 | 0.007 | 0.018 | 0.011 | 0.040 | -0.001 |
+| sequencer | 0.012 | 0.000 | 0.004 | 0.019 | 0.005 | 0.040 | -0.009 |
+| all | 0.906 | 0.480 | 0.981 | 1.176 | 0.957 | 4.500 | 0.746 |
+| floor of the blocks | 0.044 | 0.100 | 0.180 | 0.249 | 0.172 | 0.746 | |
+| floor at the VDD pin | 0.806 | 0.408 | 0.841 | 1.055 | 0.835 | 3.947 | |
+| length (ns) | 1.780 | 2.372 | 1.284 | 3.049 | 1.457 | 9.942 | |
+
+The blocks' totals agree with the write bench's figure to 0.01 pJ (4.504 and 4.379 pJ,
+`signoff sim signoff/wattsi.toml write --corner tt --samples 0`, schematic, 2026-12-20).
+
+**Floor at the supply pin from the decap.** At the VDD pin the current never fell below
+0.11 mA through a write, which looked like a static current. Measured at each block's own
+pin, the floor is 0.73 of the 4.37 pJ, against 3.79 pJ at the VDD pin: the header and the
+10 pF decap spread every edge's charge over about 0.5 ns, so the pin shows the switching
+charge as a floor. The blocks' own floor is mostly the controller's (0.33 pJ): its WLEN, PQ
+and PRE nodes move through edges of 0.4 to 0.7 ns (WLEN's node rises over 0.7 ns at the end
+of the wordline pulse) while their output stages draw current, and the decoder draws 0.1 mA
+through WLEN's slow fall. The output latches draw 2 uA between edges (median over a write,
+all 16 columns): the crowbar suspected in their skewed inverters is small at tt, 2.4 fJ more
+a column for a bitline that falls in 1.5 ns than for one that falls in 0.1 ns, though 13 fJ
+at ff 1.32 V (`benches/blocks/outlatch_column.sp`). No change; the controller's nodes are
+the place to look.
+
+**Output latches 24 % of a write.** Every column's GOOD and RD rise in the drive and again in
+the read-back and fall in both precharges: 34 fJ a column for each such cycle at tt, of which
+15 fJ charges the trees' first gates and the wires, and the rest the column's own nodes. The
+output stages and pass gates were sized above their loads. They are now sized to them
+(GOOD and BAD 0.4/0.2 um, RD 0.4/0.3 um, pass gates 0.2/0.15 um), which gives 30 fJ a column
+and 14 ps less from the bitline to GOOD at tt; the trip devices are as they were, so the latch and
+detector trips are unchanged at every corner and RD's moved by less than 0.1 mV (trip deck
+at the five corners). A smaller set and clear stack and foot (0.3 and 0.4 um)
+saved another 0.25 fJ, but at ss 0.75 V the latch then took 2.3 ns to set and did not clear
+before RE closed, 1.5 ns after BL reached 0 V, so they stay. The 38 devices of a column stay: each node of the chain from
+the bitline to the trees is needed for a trip, a polarity or the D selection. The column
+bench, `make -f benches/review.mk build/review/outlatch_column/CORNER/ok`, gives:
+
+| corner | energy, bitline falls (fJ) | energy, bitline rises (fJ) | BL to GOOD (ps) | BLB to QI set (ps) |
+|---|---:|---:|---:|---:|
+| tt 1.2 V 27 C | 28.0 to 26.2 | 6.1 to 4.3 | 241 to 227 | 256 |
+| ss 0.75 V 0 C | 10.6 to 9.9 | 2.5 to 1.8 | 1599 to 1435 | 1656 |
+| ff 1.32 V 70 C | 35.2 to 32.7 | 8.8 to 6.2 | 180 to 171 | 156 |
+| sf 0.75 V 0 C | 10.8 to 10.1 | 3.1 to 2.4 | 936 to 818 | 1117 |
+| fs 0.75 V 70 C | 11.0 to 10.3 | 3.1 to 2.5 | 860 to 804 | 1035 |
+
+The write energy fell from 4.50 to 4.38 pJ and the write time from 7.45 to 7.42 ns (write
+bench at tt 1.2 V, 0 bit errors in 64); read access is 1.91, 2.45 and 2.44 ns and the read
+margin 501, 430 and 457 mV at tt 1.2 V, 1.08 V 0 C and 1.08 V 70 C (read bench, schematic,
+2026-12-20), against 1.92, 2.43 and 2.47 ns and 502, 434 and 457 mV before.
+
+**What is left above 4 pJ.** The other 3.41 pJ lie outside the output latches. The
+precharge row's 1.49 pJ is two full swings of the 16 driven bitlines: in the read-back the
+bitlines are near 0 V by the time ALLB falls, and the wordline is down at the far end 1.3 ns
+later, so the return precharge restores the whole swing (0.64 pJ). The
+completion trees' gates load GOOD and RD as much as the wires do: a trial copy with every
+tree gate at half its width gave 4.01 pJ (trees 0.61 to 0.36 pJ, output latches 0.96 to
+0.82 pJ) and a write window 0.17 ns longer (`make energy` on the copy, schematic). A copy with
+the wordline sense's first stage at half width gave the same 0.19 pJ for the sense, so its
+energy is not drawn there. The controller's 0.60 pJ is discussed above.
+
+**Latch slow to set at 0.75 V.** QI rises only through the latch's 0.15/0.26 um pull-up, so
+at ss 0.75 V 0 C the latch sets 1.7 ns after BLB passes half the supply and clears in
+0.8 ns (column bench). RE must stay high that long after the column's sense inverter trips;
+no whole-macro read at ss 0.75 V has run through yet (timestep too small), so it is not yet
+shown. Open.
 
 ## Layout
 
