@@ -296,19 +296,19 @@ and wake.
 
 ## Write energy
 
-`make energy` breaks a write that flips all 16 bits into blocks and phases at tt 1.2 V
-27 C. It runs the write bench's harness and client on a copy of the macro that
+`make energy` breaks a write that flips all 16 bits into blocks and phases at tt 1.2 V 27 C.
+It runs the write bench's harness and client on a copy of the macro that
 `benches/energy.tcl` makes from `cells/wattsi.sp` and `cells/core.sp`, in which every
 instance's VDD and VDDP pins are fed through a 0 V source of their own; the program is the
 write bench's last directed write (word 3) and its two flipping writes (words 4 and 5) from
 the same preload, both read back. The table is that of the dearer flipping write. The phases
 run from WR+ to the first WLEN+ (drive), to PRE+ (wordline pulse), to PRE- (precharge), to
 the next PRE+ (read-back) and to WA- (return precharge). The header's row is what the header
-passes to VDDP less what the VDDP blocks draw, that is the decap's exchange with them and the
-header's drivers. The floor is the part of a block's current that lasts 0.5 ns or more (the
-current opened and then closed over a 0.5 ns window), against edges of 0.1 to 0.3 ns at tt.
-The script refuses a write with a retry, and a netlist whose sources do not carry the whole
-supply charge. A run takes about 3.5 CPU-min.
+passes to VDDP less what the VDDP blocks draw, that is the decap's exchange with them and
+the header's drivers. The floor is the part of a block's current that lasts 0.5 ns or more
+(the current opened and then closed over a 0.5 ns window), against edges of 0.1 to 0.3 ns at
+tt. The script refuses a write with a retry, and a netlist whose sources do not carry the
+whole supply charge. A run takes about 3.5 CPU-min.
 
 After the changes below (`make energy`, schematic, 2026-12-20), in pJ:
 
@@ -353,31 +353,32 @@ Before them, with the output latches of the first cut (same bench and day):
 The blocks' totals agree with the write bench's figure to 0.01 pJ (4.504 and 4.379 pJ,
 `signoff sim signoff/wattsi.toml write --corner tt --samples 0`, schematic, 2026-12-20).
 
-**Floor at the supply pin from the decap.** At the VDD pin the current never fell below
-0.11 mA through a write, which looked like a static current. Measured at each block's own
-pin, the floor is 0.73 of the 4.37 pJ, against 3.79 pJ at the VDD pin: the header and the
-10 pF decap spread every edge's charge over about 0.5 ns, so the pin shows the switching
-charge as a floor. The blocks' own floor is mostly the controller's (0.33 pJ): its WLEN, PQ
-and PRE nodes move through edges of 0.4 to 0.7 ns (WLEN's node rises over 0.7 ns at the end
-of the wordline pulse) while their output stages draw current, and the decoder draws 0.1 mA
-through WLEN's slow fall. The output latches draw 2 uA between edges (median over a write,
-all 16 columns): the crowbar suspected in their skewed inverters is small at tt, 2.4 fJ more
-a column for a bitline that falls in 1.5 ns than for one that falls in 0.1 ns, though 13 fJ
-at ff 1.32 V (`benches/blocks/outlatch_column.sp`). No change; the controller's nodes are
-the place to look.
+**Floor at the supply pin from the decap.** At the VDD pin the current never fell below 0.11
+mA through a write, which looked like a static current. Measured at each block's own pin,
+the floor is 0.73 of the 4.37 pJ, against 3.79 pJ at the VDD pin: the header and the 10 pF
+decap spread every edge's charge over about 0.5 ns, so the pin shows the switching charge as
+a floor. The blocks' own floor is mostly the controller's (0.33 pJ): its WLEN, PQ and PRE
+nodes move through edges of 0.4 to 0.7 ns (WLEN's node rises over 0.7 ns at the end of the
+wordline pulse) while their output stages draw current, and the decoder draws 0.1 mA through
+WLEN's slow fall. The output latches draw 2 uA between edges (median over a write, all 16
+columns): the crowbar suspected in their skewed inverters is small at tt, 2.4 fJ more a
+column for a bitline that falls in 1.5 ns than for one that falls in 0.1 ns, though 13 fJ at
+ff 1.32 V (`benches/blocks/outlatch_column.sp`). No change; the controller's nodes are the
+place to look.
 
-**Output latches 24 % of a write.** Every column's GOOD and RD rise in the drive and again in
-the read-back and fall in both precharges: 34 fJ a column for each such cycle at tt, of which
-15 fJ charges the trees' first gates and the wires, and the rest the column's own nodes. The
-output stages and pass gates were sized above their loads. They are now sized to them
-(GOOD and BAD 0.4/0.2 um, RD 0.4/0.3 um, pass gates 0.2/0.15 um), which gives 30 fJ a column
-and 14 ps less from the bitline to GOOD at tt; the trip devices are as they were, so the latch and
-detector trips are unchanged at every corner and RD's moved by less than 0.1 mV (trip deck
-at the five corners). A smaller set and clear stack and foot (0.3 and 0.4 um)
+**Output latches 24 % of a write.** Every column's GOOD and RD rise in the drive and again
+in the read-back and fall in both precharges: 34 fJ a column for each such cycle at tt, of
+which 15 fJ charges the trees' first gates and the wires, and the rest the column's own
+nodes. The output stages and pass gates were sized above their loads. They are now sized to
+them (GOOD and BAD 0.4/0.2 um, RD 0.4/0.3 um, pass gates 0.2/0.15 um), which gives 30 fJ a
+column and 14 ps less from the bitline to GOOD at tt; the trip devices are as they were, so
+the latch and detector trips are unchanged at every corner and RD's moved by less than 0.1
+mV (trip deck at the five corners). A smaller set and clear stack and foot (0.3 and 0.4 um)
 saved another 0.25 fJ, but at ss 0.75 V the latch then took 2.3 ns to set and did not clear
-before RE closed, 1.5 ns after BL reached 0 V, so they stay. The 38 devices of a column stay: each node of the chain from
-the bitline to the trees is needed for a trip, a polarity or the D selection. The column
-bench, `make -f benches/review.mk build/review/outlatch_column/CORNER/ok`, gives:
+before RE closed, 1.5 ns after BL reached 0 V, so they stay. The 38 devices of a column
+stay: each node of the chain from the bitline to the trees is needed for a trip, a polarity
+or the D selection. The column bench, `make -f benches/review.mk
+build/review/outlatch_column/CORNER/ok`, gives:
 
 | corner | energy, bitline falls (fJ) | energy, bitline rises (fJ) | BL to GOOD (ps) | BLB to QI set (ps) |
 |---|---:|---:|---:|---:|
@@ -392,20 +393,20 @@ bench at tt 1.2 V, 0 bit errors in 64); read access is 1.91, 2.45 and 2.44 ns an
 margin 501, 430 and 457 mV at tt 1.2 V, 1.08 V 0 C and 1.08 V 70 C (read bench, schematic,
 2026-12-20), against 1.92, 2.43 and 2.47 ns and 502, 434 and 457 mV before.
 
-**What is left above 4 pJ.** The other 3.41 pJ lie outside the output latches. The
-precharge row's 1.49 pJ is two full swings of the 16 driven bitlines: in the read-back the
-bitlines are near 0 V by the time ALLB falls, and the wordline is down at the far end 1.3 ns
-later, so the return precharge restores the whole swing (0.64 pJ). The
-completion trees' gates load GOOD and RD as much as the wires do: a trial copy with every
-tree gate at half its width gave 4.01 pJ (trees 0.61 to 0.36 pJ, output latches 0.96 to
-0.82 pJ) and a write window 0.17 ns longer (`make energy` on the copy, schematic). A copy with
-the wordline sense's first stage at half width gave the same 0.19 pJ for the sense, so its
+**What is left above 4 pJ.** The other 3.41 pJ lie outside the output latches. The precharge
+row's 1.49 pJ is two full swings of the 16 driven bitlines: in the read-back the bitlines
+are near 0 V by the time ALLB falls, and the wordline is down at the far end 1.3 ns later,
+so the return precharge restores the whole swing (0.64 pJ). The completion trees' gates load
+GOOD and RD more than the wires do (9 against 6 fJ a column): a trial copy with every tree
+gate at half its width gave 4.01 pJ (trees 0.61 to 0.36 pJ, output latches 0.96 to 0.82 pJ)
+and a write window 0.17 ns longer (`make energy` on the copy, schematic). A copy with the
+wordline sense's first stage at half width gave the same 0.19 pJ for the sense, so its
 energy is not drawn there. The controller's 0.60 pJ is discussed above.
 
 **Latch slow to set at 0.75 V.** QI rises only through the latch's 0.15/0.26 um pull-up, so
-at ss 0.75 V 0 C the latch sets 1.7 ns after BLB passes half the supply and clears in
-0.8 ns (column bench). RE must stay high that long after the column's sense inverter trips;
-no whole-macro read at ss 0.75 V has run through yet (timestep too small), so it is not yet
+at ss 0.75 V 0 C the latch sets 1.7 ns after BLB passes half the supply and clears in 0.8 ns
+(column bench). RE must stay high that long after the column's sense inverter trips; no
+whole-macro read at ss 0.75 V has run through yet (timestep too small), so it is not yet
 shown. Open.
 
 ## Layout
