@@ -13,8 +13,8 @@
 .param tstop=3u
 .csparam benchvdd={vdd}
 .csparam benchstop={tstop}
-* steps of at most 0.25 ns: a longer step crossed the fast edges of the controller whole
-* and ended runs at 0.75 V with a timestep too small (doc/design-notes.md)
+* steps of at most 0.25 ns: with longer steps, runs ended with a timestep too small at the
+* write drive or the return precharge (doc/design-notes.md)
 .tran 0.1n {tstop} 0 0.25n
 .save v(clk) v(pd) v(ready) v(rr) v(ra) v(wr) v(wa) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd) v(vdd) v(xw.wl0) v(xw.wl1) v(xw.wl2)

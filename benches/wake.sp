@@ -14,8 +14,9 @@
 .param tstop=8u
 .csparam benchvdd={vdd}
 .csparam benchstop={tstop}
-* steps of up to 5 ns through the microseconds of idle; its accesses keep the tight charge
-* tolerance instead (benches/program.tcl, doc/design-notes.md)
+* steps of up to 5 ns through the microseconds of idle, where 0.25 ns steps would cost twice
+* the run; its accesses are at 1.08 V, where no run at that step has stopped early
+* (doc/design-notes.md)
 .tran 0.1n {tstop} 0 5n
 .save v(clk) v(rr) v(ra) v(wr) v(wa) v(ready) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 + v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd) v(vdd) v(xw.hs_en)

@@ -347,8 +347,28 @@ periphery, extracted core, one run each):
 The d_cosim delay (10 to 100 ps) and a band on the sequencer's input bridges each moved the
 stop, but a later try at 300 ps stopped again. At the default charge tolerance a femtofarad
 node may carry 10 V of error before the truncation test sees it, so steps of half a
-nanosecond cross the fast edges of the controller whole. Every bench now runs at chgtol
-1e-15 C throughout, power-on at the deck's truncation tolerance (7) and the accesses at 30.
+nanosecond cross the fast edges of the controller whole.
+
+With PQ waiting for both trees, the read deck was tried again on all five corners (one run
+each), and then with the largest step cut from 5 ns to 0.25 ns:
+
+| largest step, setting after Ready | tt | ss | sf | fs | ff | iterations a read |
+|---|---|---|---|---|---|---|
+| 5 ns, chgtol 1e-15 C, trtol 30 | runs | stops in power-on (41 ns) | stops in the second read | runs | runs | 688 to 808 |
+| 0.25 ns, chgtol 1e-14 C, trtol 30 | stops at the first access (write deck) | runs | runs | runs | | 608 to 894 |
+| 0.25 ns, chgtol 1e-15 C, trtol 30 | runs (read and write decks) | runs | runs | runs | | 736 to 790 |
+| 0.25 ns, chgtol 1e-14 C, trtol 30, reltol 1e-4 | runs (write deck) | | | | | 1668 |
+
+The stop at the first write's drive at tt came after the same number of iterations with
+itl4 at 40, gmin at 1e-10, or abstol and vntol loosened, so it is no Newton iteration limit:
+each attempt fails at once, with no node recorded. The 0.25 ns step with the charge
+tolerance of 1e-15 C is the only setting that ran every deck tried; power-on then takes
+about 3,000 iterations against 1,700. The march, read, write, sine and DR-1 decks take it.
+The wake bench keeps 5 ns steps for its microseconds of idle, where 0.25 ns steps would
+cost twice the run; its rows are at 1.08 V, where no wake run has stopped early. These
+are one run a setting and corner; a later stop at another corner would say that the
+failure still has a cause in the circuit or the models that none of these settings
+removes.
 
 **Controller deck hung at 0.75 V.** The controller's block deck gave no figures at ss, sf
 and fs 0.75 V: its client changed D at a fixed 55 ns, while the first write (37.8 ns at ss)
