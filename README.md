@@ -25,9 +25,15 @@ retries a write whose read-back is wrong.
  RR WR --> ctrl ->| + WL    | 16 x 16 array of 6T cells           [WLUP, WLDN: far end]
  RA WA <-- ctrl <-| drivers | write drivers (WE from the left)             |
  D[15:0] -------> | + WL    | output latches + per-column detectors --> ctree
- Q[15:0] <-- iso  | clamps  |   (RD, GOOD, BAD)       RDONE, WOK, WBAD --> ctrl
+ Q[15:0] <-- iso  | clamps  |   (RD, GOOD, BAD)   ALLB, QUIET, WOK, WBADB --> ctrl
                   +---------+----------------------------------------------+
 ```
+
+The core (array, precharge row with column 15's detector, far-end wordline sense) is drawn
+by `layout/core.tcl` (`doc/layout.md`); every whole-macro figure below simulates its
+capacitance extraction. The rest of the periphery is schematic, with estimated wire loads.
+Every access ends its wordline on its own completion, and the return precharge follows the
+wordline's fall at the far end (`doc/ctrl.md`).
 
 ## Ports
 
@@ -85,20 +91,29 @@ open list, `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (the sequencer's co-simulation library and the bench programs: each bench's client, expected data and array preload) and runs the march at the typical corner, printing its figures |
+| `make` | builds every view from source (the drawn core, the sequencer's co-simulation library and the bench programs: each bench's client, expected data and array preload) and runs the march at the typical corner, printing its figures |
 | `make check` | the whole sign-off: `signoff run` on each configuration in `signoff/`, the open list, and the project's own tests, which end in `N passed, N failed` |
 | `make tests` | the project's own tests alone |
+| `make layout`, `make layout-plot` | the drawn core (`build/layout/core.gds`) and the picture in `doc/layout.png` |
 | `make review` | the design-review block decks (trip points, write trip) at the locked corners, as a table |
+| `make crossed` | every block's shortest bench at the crossed corners and the locked ones, as a table (`doc/review.md`) |
 | `make review-retry` | the write bench at tt on a copy with column 15 made hard to write (a deliberate test bug), to show the write retry |
-| `.ci/run` | what CI runs on every landing: installs what it uses, then `make check` |
+| `make review-dr1` | the DR-1 directed words at tt and sf 0.75 V (`benches/review.toml`) |
+| `make review-mismatch` | the read with D at the complement of each word, 20 mismatch samples at ss, sf and fs 0.75 V |
+| `make energy` | the write energy by block and phase at tt 1.2 V (`doc/design-notes.md`, Write energy) |
+| `make model-curves` | the timed model's access and write time from 0.75 to 1.32 V at every corner (`doc/model.md`) |
+| `.ci/run` | what CI runs on every landing: installs what it uses, then `make check`, and prints each run's CPU time and the total |
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `wattsi.sp` holds the hierarchy |
+| `layout/` | the Magic script that draws the core, and its make rules |
 | `rtl/` | the power sequencer and its co-simulation wrapper |
-| `benches/` | whole-macro benches, the harness and `program.tcl`, which writes each bench's client, and `figures.tcl`, which turns their waveforms into figures; `benches/blocks/` holds block benches, and `review.mk` runs the design-review ones |
-| `signoff/` | the sign-off configuration, the locked limits and the open list |
+| `model/` | the timed real-number model of the macro, its block benches and fit |
+| `flow/` | the sequencer's OpenROAD flow script and constraints |
+| `benches/` | whole-macro benches, the harness and `program.tcl`, which writes each bench's client, and `figures.tcl`, which turns their waveforms into figures; `benches/blocks/` holds block benches, `review.mk` runs the design-review and crossed-corner ones, and `review.toml` the whole-macro review runs |
+| `signoff/` | the sign-off configurations (the macro's rows, the drawn core), the locked limits and the open list |
 | `tests/` | the project's own tests and their inputs (`cases/`), and deliberate test bugs (`faults/`) |
-| `doc/` | blocks and ports, the controller, the design review and its status, design notes |
+| `doc/` | blocks and ports, the controller, the layout, the model, the design review and its status, design notes |
