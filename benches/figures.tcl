@@ -286,6 +286,22 @@ proc figures::read_margin {dump vdd} {
   dict create margin_mv $worst margin_column $worst_column untripped_columns $untripped
 }
 
+# DR-3: the lower of column 15's bitlines at each rise of a control (PDONE, the precharge
+# done; RE, the latches opening), in V; the least over the run. A column that was not
+# fully precharged when its detector or its latch was armed shows here.
+proc figures::bitline_at {dump vdd control} {
+  set times [vector $dump time]
+  set rises [crossings $times [vector $dump $control] [expr {$vdd / 2}] rise]
+  if {[llength $rises] == 0} { fail "$control never rises" }
+  set bl [vector $dump bl15]
+  set blb [vector $dump blb15]
+  set least Inf
+  foreach t $rises {
+    set least [expr {min($least, [value_at $times $bl $t], [value_at $times $blb $t])}]
+  }
+  return $least
+}
+
 # Energy drawn from VDD over each whole write handshake (WR rise to WA fall) of the writes
 # marked in flips, in pJ; the worst is returned
 proc figures::write_energy {dump vdd flips} {
@@ -354,6 +370,8 @@ proc figures::read {dump operations vdd} {
   dict for {name value} [read_margin $dump $vdd] { say $name $value }
   set result [read_errors $dump $operations $vdd]
   say read_bit_errors [dict get $result bit_errors]
+  say bl15_at_pdone_v [bitline_at $dump $vdd pdone]
+  say bl15_at_re_v [bitline_at $dump $vdd re]
 }
 
 proc figures::write {dump operations vdd} {

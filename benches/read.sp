@@ -15,7 +15,7 @@
 * steps of at most 0.25 ns: with longer steps, runs ended with a timestep too small at the
 * write drive or the return precharge (doc/design-notes.md)
 .tran 0.1n {tstop} 0 0.25n
-.save v(clk) v(wa) v(wr) v(pd) v(ready) v(rr) v(ra) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
+.save v(clk) v(wa) v(wr) v(pd) v(ready) v(rr) v(ra) v(xw.pdone) v(xw.re) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 + v(q12) v(q13) v(q14) v(q15) v(xw.bl0) v(xw.blb0) v(xw.bl1) v(xw.blb1) v(xw.bl2)
 + v(xw.blb2) v(xw.bl3) v(xw.blb3) v(xw.bl4) v(xw.blb4) v(xw.bl5) v(xw.blb5) v(xw.bl6) v(xw.blb6)
 + v(xw.bl7) v(xw.blb7) v(xw.bl8) v(xw.blb8) v(xw.bl9) v(xw.blb9) v(xw.bl10) v(xw.blb10)
@@ -97,8 +97,10 @@ let sblb12 = v(xw.xoutlatch.xc12.sblb)
 let sblb13 = v(xw.xoutlatch.xc13.sblb)
 let sblb14 = v(xw.xoutlatch.xc14.sblb)
 let sblb15 = v(xw.xoutlatch.xc15.sblb)
+let pdone = v(xw.pdone)
+let re = v(xw.re)
 set wr_singlescale
 set wr_vecnames
-wrdata read.dat rr ra ready q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bl0 blb0 sbl0 sblb0 bl1 blb1 sbl1 sblb1 bl2 blb2 sbl2 sblb2 bl3 blb3 sbl3 sblb3 bl4 blb4 sbl4 sblb4 bl5 blb5 sbl5 sblb5 bl6 blb6 sbl6 sblb6 bl7 blb7 sbl7 sblb7 bl8 blb8 sbl8 sblb8 bl9 blb9 sbl9 sblb9 bl10 blb10 sbl10 sblb10 bl11 blb11 sbl11 sblb11 bl12 blb12 sbl12 sblb12 bl13 blb13 sbl13 sblb13 bl14 blb14 sbl14 sblb14 bl15 blb15 sbl15 sblb15
+wrdata read.dat rr ra ready pdone re q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bl0 blb0 sbl0 sblb0 bl1 blb1 sbl1 sblb1 bl2 blb2 sbl2 sblb2 bl3 blb3 sbl3 sblb3 bl4 blb4 sbl4 sblb4 bl5 blb5 sbl5 sblb5 bl6 blb6 sbl6 sblb6 bl7 blb7 sbl7 sblb7 bl8 blb8 sbl8 sblb8 bl9 blb9 sbl9 sblb9 bl10 blb10 sbl10 sblb10 bl11 blb11 sbl11 sblb11 bl12 blb12 sbl12 sblb12 bl13 blb13 sbl13 sblb13 bl14 blb14 sbl14 sblb14 bl15 blb15 sbl15 sblb15
 rusage time
 .endc

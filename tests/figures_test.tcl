@@ -190,6 +190,36 @@ check margin_untripped_column {
   near [dict get $result margin_mv] 0 1e-9
 }
 
+# DR-3: column 15's lower bitline at each PDONE and RE rise; the bitline sits at 1.2 V at
+# the first rise of each and at 0.9 V (BLB) at the second, so the least is 0.9 V; a
+# control that never rises must fail
+proc bitline_dump {} {
+  global times
+  set dump [dict create time $times]
+  dict set dump bl15 [pwl $times {{0 1.2} {40e-9 1.2}}]
+  dict set dump blb15 [pwl $times {{0 1.2} {19e-9 1.2} {20e-9 0.9} {24e-9 0.9} {25e-9 1.2} {40e-9 1.2}}]
+  dict set dump pdone [pwl $times {{0 0} {4.9e-9 0} {5.1e-9 1.2} {10e-9 1.2} {10.1e-9 0} {21.9e-9 0} {22.1e-9 1.2} {40e-9 1.2}}]
+  dict set dump re [pwl $times {{0 0} {5.9e-9 0} {6.1e-9 1.2} {8e-9 1.2} {8.1e-9 0} {22.9e-9 0} {23.1e-9 1.2} {40e-9 1.2}}]
+  return $dump
+}
+
+check bitline_at_known {
+  near [figures::bitline_at [bitline_dump] 1.2 pdone] 0.9 1e-6
+  near [figures::bitline_at [bitline_dump] 1.2 re] 0.9 1e-6
+}
+
+check bitline_at_first_rise_only {
+  set dump [bitline_dump]
+  dict set dump re [pwl $times {{0 0} {5.9e-9 0} {6.1e-9 1.2} {40e-9 1.2}}]
+  near [figures::bitline_at $dump 1.2 re] 1.2 1e-6
+}
+
+check bitline_at_no_rise {
+  set dump [bitline_dump]
+  dict set dump pdone [pwl $times {{0 0} {40e-9 0}}]
+  fails {figures::bitline_at $dump 1.2 pdone} "*pdone never rises*"
+}
+
 # Energy: 1 mA from 1.2 V for the 2 ns handshake is 2.4 pJ; the other write draws 2 mA
 check energy_known {
   set dump [dict create time $times]
