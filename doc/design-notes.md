@@ -252,7 +252,27 @@ energy (below), and now stands at 4.38 pJ. Open.
 0.15/1.30 um (`make review-retry`, tt 1.2 V 27 C), the first write drove at 189.2 ns, read
 back wrong and drove again at 204.5 ns, as the controller's equations say, and the run
 then stopped with a timestep too small at 206.5 ns, inside the second drive. Not yet
-looked into; the same message as at 0.75 V (above). Open.
+looked into; the same message as at 0.75 V (above). That was before the controller's
+rebuild.
+
+**The retry copy no longer retries.** On the rebuilt controller, the same copy
+(`make review-retry`, tt 1.2 V 27 C, extracted core, 2026-12-20) ran to its end at 226.7
+ns with 2 drive pulses for 2 writes, WA up after each (198.5 and 212.0 ns), 0 bit errors of
+32, and a write time of 10.37 ns (7.42 ns without the fault in the write-energy runs,
+schematic core). The drive now lasts until every column's detector sees its driven bitline
+low, so a weak write foot only stretches the drive (6.2 ns at column 0) and the cell is
+written on the first pulse: the controller waits for the slow column, as it should. The
+copy therefore shows no retry. Open: the retry needs a fault that leaves a cell unflipped
+after a complete drive and wordline pulse, so that its read-back is wrong.
+
+**A Ready glitch in the supply ramp voids the read at ss 0.75 V.** In the read bench at ss
+0.75 V 0 C (extracted core, 2026-12-20), Ready crossed half the supply at 3.90 ns and fell
+at 4.02 ns while VDD was still ramping, and RA did the same at 4.27 ns. `benches/figures.tcl`
+cuts the waveforms at the first rise of Ready, so it took the glitch of RA for the first
+acknowledge and failed with "ra rises before rr"; signoff then has no figure for the run.
+Read from Ready's lasting rise (313.2 ns), the same waveforms give 0 bit errors, a 194.7 mV
+margin (column 15) and a 15.19 ns access. Open: the cut must start at a Ready rise that
+lasts, or at the first after the supply has settled.
 
 **Every wake run stopped at 1.08 V.** With the client loosening the truncation tolerance to
 15 once Ready had risen, all ten runs of the wake bench at 1.08 V stopped with a timestep

@@ -1,40 +1,62 @@
 # Review table
 
-Each case of the design review (`doc/design_review.rst`), the test or run that covers it,
-its latest result and the run that made it. Figures are from the schematic (no block is
-drawn yet). "CI" means the sign-off run, `signoff run signoff/wattsi.toml`; "tt run" means
-`signoff sim signoff/wattsi.toml BENCH --corner tt --samples 0 --at vdd=1.2`; "make review"
-means `make review` (`benches/review.mk`), which runs the block decks of DR-3 and DR-5 at
-the locked corners; "make crossed" means `make crossed`, below. Cases whose test is not built yet stand on `signoff/pending` under a
-`review-` key.
+Each case of the design review (`doc/design_review.rst`) and of the third review (DR-10 to
+DR-13, R3-1), the test or run that shows it, its latest result and the run that made it.
+The runs are named thus:
+
+- "review run" is a run of 2026-12-20 on the rebuilt controller and completion trees
+  (`doc/ctrl.md`): the schematic periphery with the extracted core (capacitance), steps of
+  at most 0.25 ns at a charge tolerance of 1e-15 C; the row gives its command.
+- "CI" is the sign-off run of 2026-12-20 (`.ci/run`) on the schematic, before the
+  controller's rebuild, and "wake run" is `signoff sim signoff/wattsi.toml wake --samples 0`
+  of the same day, also before the rebuild. A result from either says nothing of the
+  macro as it now stands until its run is made again.
+- "make review" is `make review` (`benches/review.mk`), the block decks of DR-3 and DR-5 at
+  the locked corners, and "make crossed" is `make crossed`, below; both are block decks on
+  the schematic, which the controller's rebuild does not enter.
+- "logic bench" is `signoff sim signoff/wattsi.toml logic --samples 0`, the sequencer's
+  self-checking bench around its timed model and its reset test, in Icarus.
+
+Where a mismatch run was stopped at the end of its time, the samples that finished are
+given and the rest were not run. The read figures at ss 0.75 V are read with
+`benches/figures.tcl`'s procedures from Ready's lasting rise, as that script fails on a
+Ready glitch in the supply ramp there (`doc/design-notes.md`, Benches). Cases whose test
+is not built or not yet run stand on `signoff/pending` under a `review-` key.
 
 | case | test or run | latest result | run |
 |---|---|---|---|
-| DR-1 | `benches/write.sp`: 0x7FFF over 0x0000, 0x8000 over 0xFFFF and the reverse, read back; reports the wordline/WE overlap at column 0 | all six writes acknowledged with one drive pulse each; the four words read back with 0 bit errors of 64, at tt 1.2 V and in the runs at 1.08 V that completed (tt, ss and ff, 0 and 70 C); wordline/WE overlap at column 0 8193 ps at tt 1.2 V (by design: the drive stays on through the wordline pulse) | CI, 2026-12-20 |
-| DR-1 at sf 0.75 V | the same deck at sf, 0.75 V | not run yet | pending `review-dr1-sf` |
-| DR-2 | read detector in every column and a C-element tree (`cells/outlatch.sp`, `cells/ctree.sp`); `read_margin_mismatch` (20 fixed-seed samples at tt) in CI; the read deck at ss, sf and fs 0.75 V with 20 samples | 20 samples at tt 1.2 V: worst margin 492 mV, no bit errors; the 0.75 V samples are not run yet | CI, 2026-12-20; pending `review-dr2-mismatch` |
-| DR-3 | `benches/blocks/trips.sp` and `benches/blocks/pdone_trip.sp` at all five corners | latch trip above detector trip by 116 mV (ss) to 313 mV (ff); PDONE trip 0.557 (fs) to 0.661 (ff) of VDD, above the latch trip at every corner | make review, 2026-12-20 |
+| DR-1 | `benches/directed.sp` (`benches/review.toml`): 0x7FFF over 0x0000, 0x8000 over 0xFFFF, then 0x0000 and 0xFFFF, each with column 15 already holding its bit, and two words that flip all 16 bits; the four directed words read back; reports the wordline/precharge overlap at column 15 and the wordline/WE overlap at column 0. Run: `make review-dr1`, that is `signoff sim benches/review.toml directed --corner CORNER --samples 0 --out build/review-dr1/CORNER` at tt, then sf | tt 1.2 V 27 C: 0 bit errors of 64 bits read; 6 drive pulses for 6 writes, WA after each; worst write time 8.60 ns; wordline/precharge overlap 0 ps; wordline/WE overlap 8937 ps (by design: the drive stays on through the wordline pulse); 4.42 pJ for the worst flipping write; the run ran to its end (283.2 ns, 458 s of analysis) | review run, tt, 2026-12-20 |
+| DR-1 at sf 0.75 V | the same run at sf (`make review-dr1`, second corner) | not run: at about 7.6 min at tt, the run at 0.75 V did not fit the time of these review runs | pending `review-dr1-sf` |
+| DR-2 | read detector in every column and a C-element tree (`cells/outlatch.sp`, `cells/ctree.sp`); `benches/read.sp` (word 0, 0x5555, then word 15, 0xAAAA, D held at the complement of each); with mismatch at ss, sf and fs 0.75 V: `make review-mismatch` runs 20 samples at each, and the runs made were `signoff sim signoff/wattsi.toml read --corner CORNER --at vdd=0.75 --at temp=T --samples 20 -j 1 --out build/review-mismatch/CORNER` (T 0 C at ss and sf, 70 C at fs, the corners' own), stopped at the end of their time | ss 0.75 V 0 C: the nominal run and 3 of 20 samples (sample 4 not started); worst margin 180.95 mV at column 4 (sample 2), 194.7 mV at column 15 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every run ran to its end; access 15.2 to 16.2 ns. sf 0.75 V 0 C: the nominal run and 8 of 20 samples (sample 9 stopped unfinished); worst margin 265.9 mV at column 12 (sample 7), 283.3 mV at column 7 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every finished run ran to its end; access 9.6 to 10.2 ns. fs 0.75 V 70 C: the nominal run and 4 of 20 samples (sample 5 stopped unfinished); worst margin 238.5 mV at column 15 (sample 1), 245.5 mV at column 11 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every finished run ran to its end; access 7.7 to 7.9 ns. At ss signoff gave no figure: its post failed with "ra rises before rr" on every run (Ready glitch in the ramp); the ss figures are read from Ready's lasting rise | review runs, 2026-12-20; pending `review-dr2-mismatch` |
+| DR-2 at tt | `read_margin_mismatch` (20 fixed-seed samples at tt) in CI | worst margin 492 mV of 20 samples, no bit errors; before the controller's rebuild, not run since | CI |
+| DR-6, retry | `make review-retry`: the write bench at tt (two writes that flip all 16 bits, at both ends of the decoder, each read back) on a copy whose column-15 write foot is 0.15/1.30 um (`tests/faults/column15_hard_to_write.patch`) | 2 drive pulses for 2 writes: no retry; WA rose after each write (198.5 and 212.0 ns); 0 bit errors of 32 bits read; write time 10.37 ns; the run ran to its end at 226.7 ns. The rebuilt controller waits for the slow column's detector, so the weak foot only stretches the drive, and the copy no longer shows the retry | `make review-retry`, tt 1.2 V 27 C, review run, 2026-12-20; pending `review-dr6-retry` |
+| DR-3 | `benches/blocks/trips.sp` and `benches/blocks/pdone_trip.sp` at all five corners | latch trip above detector trip by 116 mV (ss) to 313 mV (ff); PDONE trip 0.557 (fs) to 0.661 (ff) of VDD, above the latch trip at every corner | make review, 2026-12-20; the same figures at the locked corners in make crossed, 2026-12-20 |
 | DR-3 at the crossings | the same two decks at the eight crossings (below) | latch trip above detector trip by 107.5 mV (fs 0.75 V 0 C) to 313.2 mV; PDONE trip above the latch trip by 35.7 mV (fs 0.75 V 0 C) to 149.6 mV | make crossed, 2026-12-20 |
 | DR-3, bitline at PDONE+ and RE+ | column 15's bitline logged by the read deck at PDONE+ and RE+ | not built: the read deck does not save PDONE or RE yet | pending `review-dr3-bitline` |
-| DR-4 | `benches/write.sp` reports `wl_precharge_overlap_ps`, any wordline above 0.3 VDD while column 15's precharge gate is below 0.7 VDD | 0 ps in every write run that completed (tt 1.2 V; tt, ss and ff at 1.08 V, 0 and 70 C) | CI, 2026-12-20 |
-| DR-5 | `benches/blocks/write_trip.sp`: least level of a 1 ns wordline pulse that writes the cell through the real driver | wordline to spare: 500.6 mV (tt), 124.8 mV (sf 0.75 V 0 C), 110.7 mV (ss 0.75 V 0 C) | make review, 2026-12-20 |
+| DR-4 | `benches/write.sp` and `benches/directed.sp` report `wl_precharge_overlap_ps`, any wordline above 0.3 VDD while column 15's precharge gate is below 0.7 VDD | 0 ps in the DR-1 run at tt 1.2 V (six writes) and in the DR-6 copy at tt (two writes); earlier, 0 ps in every CI write run that completed, before the controller's rebuild | review runs, tt, 2026-12-20; CI |
+| DR-5 | `benches/blocks/write_trip.sp`: least level of a 1 ns wordline pulse that writes the cell through the real driver | wordline to spare: 500.6 mV (tt), 124.8 mV (sf 0.75 V 0 C), 110.7 mV (ss 0.75 V 0 C) | make review, 2026-12-20; the same figures in make crossed, 2026-12-20 |
 | DR-5 at the crossings | the same deck at the eight crossings (below) | wordline to spare: 112.5 mV at ss 0.75 V 0 C with best-case resistors and capacitors, the least of the crossings (110.7 mV at the locked ss corner); 151.2 mV at ss 0.75 V 70 C, 163.5 mV at sf 0.75 V 70 C | make crossed, 2026-12-20 |
-| DR-5, march at sf | `bit_errors` at sf 0.75 V in CI | pending with the rows at 0.75 V | CI |
-| DR-6, retry | `make review-retry`: the write bench at tt on a copy whose column-15 write foot is 0.15/1.30 um (`tests/faults/column15_hard_to_write.patch`) | the first write drives at 189.2 ns, reads back wrong and drives again at 204.5 ns: 2 drive pulses, no WA; the run then stops with a timestep too small at 206.5 ns, inside the second drive | `make review-retry`, tt 1.2 V 27 C, 2026-12-20 (figures from the waveform the run left) |
-| DR-6, power-on | `tests/seq_reset.sv` in Icarus: from unknown registers and inputs, 40 periods of PD high reach off with no unknown output | passes | `make tests`, 2026-12-20 |
+| DR-5, march at sf | `bit_errors` at sf 0.75 V in CI | no figure: in CI, before the controller's rebuild, every run at 0.75 V stopped with a timestep too small; not run since | CI; pending with the rows at 0.75 V |
+| DR-6, power-on | `tests/seq_reset.sv` in Icarus: from unknown registers and inputs, 40 periods of PD high reach off with no unknown output | passes (`make tests`: 215 passed, 0 failed); the logic bench's reset test: 0 unknown bits | `make tests`, 2026-12-20; logic bench, 2026-12-20 |
 | DR-6, drain bound | `tests/seq_reset.sv`: RR held high through a power-down; INIT after 32 periods of draining, off four edges later | passes | `make tests`, 2026-12-20 |
-| DR-6, drain bound on the model | the sequencer's self-checking bench around the model, holding WR with WA never rising | not built | pending `logic-bench` |
-| DR-7 | `benches/wake.sp`: every PD- 1 ns after a CLK edge, t_wake worst of three | t_wake 311.3 to 311.5 ns, worst of three (five CLK edges), at eight of the ten runs at 1.08 V; at ff (0 and 70 C) the run stops with a timestep too small at the first read after the idle | wake run, `signoff sim signoff/wattsi.toml wake --samples 0`, 2026-12-20 |
-| DR-7, logic | the logic bench placing PD- 1 ns after, mid-period and 1 ns before an edge | not built | pending `logic-bench` |
-| DR-8 | `benches/wake.sp`: 0xFFFF read before power-down; `i_strong_peak_ma` and `vddp_weak_end_v` | 0.23 to 0.32 mA peak at the strong step; VDDP 1.079 to 1.080 V when the weak step ends (0.2 us dwells leave VDDP near VDD); eight runs at 1.08 V, none at ff | wake run, 2026-12-20 |
-| DR-8, pd | `benches/pd.sp` starts from the operating point in power-down, where the output latches sit on the unpowered VDDP; a read before power-down cannot change that state, so the deck does not read | `i_pd_ua` 0.449 uA at ff (1.32 V, 70 C), 0.012 to 0.126 uA at the other corners; the deck powers on from 0 V with PD high, so VDDP and the bitlines start empty | CI, 2026-12-20 |
-| DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | against the plan's 1.5 to 8 CPU-min a run: march 38 to 41 min (48 operations), read 2.4 to 3.6 min, write 14 to 17 min, pd 1.2 to 1.6 min, each with seven other runs beside it; the whole run 95 min wall (578 CPU-min) with other runs beside it for its last hour, against the plan's 30. The wake run's full runs took 23 to 25 min each with nine beside them. Over budget: open | CI, 2026-12-20; wake run |
-| R2-1 | `benches/wake.sp`: first read 2 us after the last wake, clock stopped | 0 bit errors, 256 bits read, at eight runs at 1.08 V; at ff the first read after the 2 us idle stops with a timestep too small | wake run, 2026-12-20 |
-| R2-2 | `benches/read.sp`: words of opposite data (word 0, 0x5555; word 15, 0xAAAA) read back to back | 0 bit errors in every read run that completed (all ten at 1.08 V, tt, ff and sf at their corner supplies, 20 samples at tt); worst t_access 3.81 ns at ss 1.08 V 0 C | CI, 2026-12-20 |
-| R2-3 | the retry path in the controller's equations, checked by `tests/ctrl_explore.tcl` over every reachable state; the DR-6 copy above forces a failed write | equations: passes; the copy shows the second drive after a wrong read-back, but its run stops inside that drive, so the repair is not yet shown | `make tests`; `make review-retry`; pending `review-dr6-retry` |
+| DR-6, drain bound on the model | `tests/logic/bench.sv`: a write that never reads back right (WA never rises, the model retries), held through a power-down | passes: off within 40 periods, INIT at the drain bound, WA never rose; the other 15 words intact and the word written again after the wake (143 checks, 0 failures in the whole bench) | logic bench, 2026-12-20 |
+| DR-7 | `benches/wake.sp`: every PD- 1 ns after a CLK edge, t_wake worst of three | t_wake 311.3 to 311.5 ns at eight of the ten runs at 1.08 V; at ff (0 and 70 C) the run stopped with a timestep too small at the first read after the idle; before the controller's rebuild, not run since | wake run |
+| DR-7, logic | `tests/logic/bench.sv`: wakes with PD- 1 ns after, mid-period and 1 ns before an edge | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
+| DR-8 | `benches/wake.sp`: 0xFFFF read before power-down; `i_strong_peak_ma` and `vddp_weak_end_v` | 0.23 to 0.32 mA peak at the strong step; VDDP 1.079 to 1.080 V when the weak step ends; eight runs at 1.08 V, none at ff; before the controller's rebuild and the larger strong header step, not run since | wake run |
+| DR-8, pd | `benches/pd.sp` starts from the operating point in power-down, where the output latches sit on the unpowered VDDP; a read before power-down cannot change that state, so the deck does not read | `i_pd_ua` 0.449 uA at ff (1.32 V, 70 C), 0.012 to 0.126 uA at the other corners; before the controller's rebuild and the larger strong header step (whose leakage at ff 1.32 V 70 C rose from 101 to 143 nA in the header deck), not run since | CI |
+| DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | before the controller's rebuild and the 0.25 ns steps: march 38 to 41 min (48 operations), read 2.4 to 3.6 min, write 14 to 17 min, pd 1.2 to 1.6 min, each with seven other runs beside it; the whole run 95 min wall (578 CPU-min), against the plan's 30. Review runs of 2026-12-20, three beside each other and other work on the machine: the read at 0.75 V 126 s (sf) to 194 s (ss) of analysis, the DR-1 run at tt (six writes, four reads) 458 s. Over budget: open | CI; review runs |
+| DR-10 | the controller's exhaustive check (`tests/ctrl_explore.tcl`), which resets RB on WA with WR low and on a wrong read-back; one drive pulse a write in back-to-back writes | the check passes (`make tests`: 215 passed, 0 failed); back-to-back writes: 6 drive pulses for 6 writes in the DR-1 run at tt 1.2 V, and 2 for 2 in the DR-6 copy at tt | `make tests`, 2026-12-20; review runs, tt, 2026-12-20 |
+| DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 below: every read that ran completed on all 16 columns | review runs, 2026-12-20 |
+| DR-12 | `make energy` (`benches/energy.mk`): a flipping write at tt 1.2 V split by block and phase | 4.38 pJ against 4 pJ: precharge row 1.49, output latches 0.96, completion trees 0.61, controller 0.60, decoder 0.23, wordline sense 0.19 pJ (schematic core, before the completion trees were halved); with the extracted core the write bench gives 4.42 pJ (DR-1 run) and 4.41 pJ (DR-6 copy) at tt | `make energy`, 2026-12-20; review runs; pending `write_energy` |
+| DR-13 | the cost per operation (time points and Newton iterations per read and write, at tt and at ss 0.75 V), and each run's time in the CI log | iterations a read at 0.25 ns steps and 1e-15 C: 736 to 790 at tt, ss, sf and fs (read deck, one run each; `doc/design-notes.md`, Benches); CI time: the sign-off run of this landing, figure to be filled | design notes, 2026-12-20; the sign-off run of this landing |
+| R2-1 | `benches/wake.sp`: first read 2 us after the last wake, clock stopped | 0 bit errors, 256 bits read, at eight runs at 1.08 V; at ff the first read after the 2 us idle stopped with a timestep too small; before the controller's rebuild, not run since | wake run |
+| R2-2 | `benches/read.sp`: words of opposite data (word 0, 0x5555; word 15, 0xAAAA) read back to back | 0 bit errors in every read of the mismatch runs at ss and sf 0.75 V below (review runs); earlier, 0 bit errors in every CI read run that completed, worst t_access 3.81 ns at ss 1.08 V 0 C, before the controller's rebuild | review runs, 2026-12-20; CI |
+| R2-3 | the retry path in the controller's equations, checked by `tests/ctrl_explore.tcl` over every reachable state; the DR-6 copy above forces a failed write | equations: pass; the DR-6 copy no longer fails a write (above), so the retry is not shown on transistors | `make tests`, 2026-12-20; `make review-retry`, 2026-12-20; pending `review-dr6-retry` |
 | R2-4 | `tests/seq_reset.sv`: a wake with RR still high holds INIT high and Ready low until RR falls | passes | `make tests`, 2026-12-20 |
-| R2-4, logic bench | the same sequence in the sequencer's self-checking bench | not built | pending `logic-bench` |
-| R2-5 | 16-bit read-back compare (WOK, WBAD) built; the write deck with mismatch at sf 0.75 V | not run | pending `review-r2-5-write-mismatch` |
+| R2-4, logic bench | the same sequence in `tests/logic/bench.sv` | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
+| R3-1 | stacks at most three devices deep in the controller, the completion trees and the wordline sense (`doc/ctrl.md`, `doc/design-notes.md`) | read from the netlists and the design notes; no check counts stack depth | not a run |
+| R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` with mismatch at sf 0.75 V 0 C: `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`, stopped at the end of its time | the nominal run and 3 of 20 samples (sample 4 stopped unfinished): 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.7 to 39.4 ns; every finished run ran to its end. No sample drawn so far leaves a cell unwritten, so the retry on a weak cell is not shown | review run, 2026-12-20; pending `review-r2-5-write-mismatch` |
+| R3-2 to R3-5 | not written in `doc/design_review.rst` nor in the third review's record, which names DR-10 to DR-13 | no test named | not a run |
 
 ## Crossed corners
 
