@@ -46,7 +46,7 @@ is not built or not yet run stand on `signoff/pending` under a `review-` key.
 | DR-8, pd | `benches/pd.sp` starts from the operating point in power-down, where the output latches sit on the unpowered VDDP; a read before power-down cannot change that state, so the deck does not read | `i_pd_ua` 0.449 uA at ff (1.32 V, 70 C), 0.012 to 0.126 uA at the other corners; before the controller's rebuild and the larger strong header step (whose leakage at ff 1.32 V 70 C rose from 101 to 143 nA in the header deck), not run since | CI |
 | DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | before the controller's rebuild and the 0.25 ns steps: march 38 to 41 min (48 operations), read 2.4 to 3.6 min, write 14 to 17 min, pd 1.2 to 1.6 min, each with seven other runs beside it; the whole run 95 min wall (578 CPU-min), against the plan's 30. Review runs of 2026-12-20, three beside each other and other work on the machine: the read at 0.75 V 126 s (sf) to 194 s (ss) of analysis, the DR-1 run at tt (six writes, four reads) 458 s. Over budget: open | CI; review runs |
 | DR-10 | the controller's exhaustive check (`tests/ctrl_explore.tcl`), which resets RB on WA with WR low and on a wrong read-back; one drive pulse a write in back-to-back writes | the check passes (`make tests`: 215 passed, 0 failed); back-to-back writes: 6 drive pulses for 6 writes in the DR-1 run at tt 1.2 V, and 2 for 2 in the DR-6 copy at tt | `make tests`, 2026-12-20; review runs, tt, 2026-12-20 |
-| DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 below: every read that ran completed on all 16 columns | review runs, 2026-12-20 |
+| DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 above: every read that ran resolved all 16 columns (0 untripped) with 0 bit errors | review runs, 2026-12-20 |
 | DR-12 | `make energy` (`benches/energy.mk`): a flipping write at tt 1.2 V split by block and phase | 4.38 pJ against 4 pJ: precharge row 1.49, output latches 0.96, completion trees 0.61, controller 0.60, decoder 0.23, wordline sense 0.19 pJ (schematic core, before the completion trees were halved); with the extracted core the write bench gives 4.42 pJ (DR-1 run) and 4.41 pJ (DR-6 copy) at tt | `make energy`, 2026-12-20; review runs; pending `write_energy` |
 | DR-13 | the cost per operation (time points and Newton iterations per read and write, at tt and at ss 0.75 V), and each run's time in the CI log | iterations a read at 0.25 ns steps and 1e-15 C: 736 to 790 at tt, ss, sf and fs (read deck, one run each; `doc/design-notes.md`, Benches); CI time: the sign-off run of this landing, figure to be filled | design notes, 2026-12-20; the sign-off run of this landing |
 | R2-1 | `benches/wake.sp`: first read 2 us after the last wake, clock stopped | 0 bit errors, 256 bits read, at eight runs at 1.08 V; at ff the first read after the 2 us idle stopped with a timestep too small; before the controller's rebuild, not run since | wake run |
