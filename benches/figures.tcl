@@ -70,6 +70,9 @@ proc figures::vector {dump name} {
 proc figures::from_ready {dump vdd} {
   set times [vector $dump time]
   set rises [crossings $times [vector $dump ready] [expr {$vdd / 2}] rise]
+  # The supply is up and the preload faded by 10 ns, where the client starts to watch
+  # Ready: an output buffer on the rising supply can pass VDD/2 before (ss 0.75 V)
+  set rises [lmap t $rises { if {$t >= 10e-9} { set t } else continue }]
   if {[llength $rises] == 0} { fail "Ready never rises" }
   set start [lindex $rises 0]
   set first 0

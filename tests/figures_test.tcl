@@ -243,6 +243,16 @@ check from_ready_cuts_ramp {
   equal [llength [figures::crossings [dict get $dump time] [dict get $dump ra] 0.6 rise]] 2
 }
 
+# From Ready: Ready itself glitching at 4 ns, in the ramp, is not taken for the start
+check from_ready_skips_ramp_glitch {
+  set dump [dict create time $times]
+  dict set dump ready [pwl $times {{0 0} {3.9e-9 0} {4e-9 0.9} {4.4e-9 0.9} {4.5e-9 0} {19.95e-9 0} {20.05e-9 1.2} {40e-9 1.2}}]
+  dict set dump ra [pwl $times {{0 0} {3.9e-9 0} {4e-9 0.9} {4.4e-9 0.9} {4.5e-9 0} {30e-9 0} {30.1e-9 1.2} {40e-9 1.2}}]
+  set cut [figures::from_ready $dump 1.2]
+  near [lindex [dict get $cut time] 0] 20e-9 1.1e-9
+  equal [llength [figures::crossings [dict get $cut time] [dict get $cut ra] 0.6 rise]] 1
+}
+
 check from_ready_never {
   set dump [dict create time $times ready [pwl $times {{0 0} {40e-9 0}}]]
   fails {figures::from_ready $dump 1.2} "*Ready never rises*"

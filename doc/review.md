@@ -1,7 +1,7 @@
 # Review table
 
 Each case of the design review (`doc/design_review.rst`) and of the third review (DR-10 to
-DR-13, R3-1), the test or run that shows it, its latest result and the run that made it.
+DR-13, R3-1 to R3-5), the test or run that shows it, its latest result and the run that made it.
 The runs are named thus:
 
 - "review run" is a run of 2026-12-20 on the rebuilt controller and completion trees
@@ -56,7 +56,10 @@ is not built or not yet run stand on `signoff/pending` under a `review-` key.
 | R2-4, logic bench | the same sequence in `tests/logic/bench.sv` | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
 | R3-1 | stacks at most three devices deep in the controller, the completion trees and the wordline sense (`doc/ctrl.md`, `doc/design-notes.md`) | read from the netlists and the design notes; no check counts stack depth | not a run |
 | R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` with mismatch at sf 0.75 V 0 C: `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`, stopped at the end of its time | the nominal run and 3 of 20 samples (sample 4 stopped unfinished): 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.7 to 39.4 ns; every finished run ran to its end. No sample drawn so far leaves a cell unwritten, so the retry on a weak cell is not shown | review run, 2026-12-20; pending `review-r2-5-write-mismatch` |
-| R3-2 to R3-5 | not written in `doc/design_review.rst` nor in the third review's record, which names DR-10 to DR-13 | no test named | not a run |
+| R3-2 | CI time: each run's CPU seconds and the total printed by `.ci/run`; the cost per operation in `doc/design-notes.md` | see DR-13; the whole sign-off's time is that of the sign-off run of this landing | the sign-off run of this landing |
+| R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | sf 0.75 V 0 C: 0 bit errors, 512 bits read, the whole march on the extracted core (2002 CPU-s, with 0.25 ns steps at the default charge tolerance); the other corners in the sign-off run | `signoff sim signoff/wattsi.toml march --corner sf --at vdd=0.75 --samples 0`, 2026-12-20; the sign-off run of this landing |
+| R3-4 | every access ends its wordline on its own completion and the return precharge follows the wordline's fall (`doc/ctrl.md`; the exhaustive check) | the check passes (44 checks); the write bench at tt gives 0 ps of wordline over an open precharge | `make tests`; the sign-off run of this landing |
+| R3-5 | the sinusoidal-supply bench (`benches/sine.sp`) and the read-SNM bench (`benches/snm.sp`) | SNM: 166.0 mV, mean less three sigma of 50 samples at tt 1.08 V (stretch, met); sine: see the sign-off run | `signoff sim signoff/wattsi.toml snm --corner tt --at vdd=1.08 --samples 50`, 2026-12-20; the sign-off run of this landing |
 
 ## Crossed corners
 
