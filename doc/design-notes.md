@@ -379,7 +379,12 @@ each), and then with the largest step cut from 5 ns to 0.25 ns:
 | 0.25 ns, chgtol 1e-15 C, trtol 30 | runs (read and write decks) | runs | runs | runs | | 736 to 790 |
 | 0.25 ns, chgtol 1e-14 C, trtol 30, reltol 1e-4 | runs (write deck) | | | | | 1668 |
 
-The stop at the first write's drive at tt came after the same number of iterations with
+The whole march (64 operations) ran to its end at ss and sf 0.75 V with 0.25 ns steps at
+the default charge tolerance: 0 bit errors and 512 bits read at both, 2002 CPU-s at sf
+(`signoff sim signoff/wattsi.toml march --corner sf --at vdd=0.75 --samples 0`, extracted
+core, 2026-12-20; at ss the figures were taken again after the fix to Ready's glitch below,
+as the first pass had started from it). The stop at the first write's drive at tt came
+after the same number of iterations with
 itl4 at 40, gmin at 1e-10, or abstol and vntol loosened, so it is no Newton iteration limit:
 each attempt fails at once, with no node recorded. The 0.25 ns step with the charge
 tolerance of 1e-15 C is the only setting that ran every deck tried; power-on then takes
