@@ -382,7 +382,7 @@ each), and then with the largest step cut from 5 ns to 0.25 ns:
 The whole march (64 operations) ran to its end at ss and sf 0.75 V with 0.25 ns steps at
 the default charge tolerance: 0 bit errors and 512 bits read at both, 2002 CPU-s at sf
 (`signoff sim signoff/wattsi.toml march --corner sf --at vdd=0.75 --samples 0`, extracted
-core, 2026-12-20; at ss the figures were taken again after the fix to Ready's glitch below,
+core, 2026-12-20; at ss the figures were taken again after the fix to Ready's glitch in the supply ramp,
 as the first pass had started from it). The stop at the first write's drive at tt came
 after the same number of iterations with
 itl4 at 40, gmin at 1e-10, or abstol and vntol loosened, so it is no Newton iteration limit:
