@@ -271,8 +271,8 @@ at 4.02 ns while VDD was still ramping, and RA did the same at 4.27 ns. `benches
 cuts the waveforms at the first rise of Ready, so it took the glitch of RA for the first
 acknowledge and failed with "ra rises before rr"; signoff then has no figure for the run.
 Read from Ready's lasting rise (313.2 ns), the same waveforms give 0 bit errors, a 194.7 mV
-margin (column 15) and a 15.19 ns access. Open: the cut must start at a Ready rise that
-lasts, or at the first after the supply has settled.
+margin (column 15) and a 15.19 ns access. The cut now starts at the first rise of Ready at
+or after 10 ns, when the supply has settled and the client starts to watch Ready.
 
 **Every wake run stopped at 1.08 V.** With the client loosening the truncation tolerance to
 15 once Ready had risen, all ten runs of the wake bench at 1.08 V stopped with a timestep
