@@ -15,6 +15,10 @@ include rtl/cosim.mk
 # design-review block decks at the locked corners (DR-3, DR-5): make review
 include benches/review.mk
 
+# the timed model's block benches at every corner and its curves: make model-parameters,
+# make model-curves
+include model/model.mk
+
 # bench programs: the client's control commands, the expected data and the preload
 views: build/seq_cosim.so $(BENCHES:%=build/programs/%/program.txt)
 

@@ -1,124 +1,266 @@
 # Model parameter fit
+#
+# Fits the model's terms at one corner to the figures of its block benches
+# (model/blocks.tcl, one value a supply): each delay on the alpha-power law
+# t = K VDD / (VDD - VT)^ALPHA, each current on I = K (VDD - VT)^ALPHA, and the bitline's
+# capacitance and the trips as straight lines A + B VDD. It writes the fit as text, which
+# the model reads with +wattsi_fit=FILE, and from the fits of every corner the model's
+# default include.
+# Usage: tclsh model/fit.tcl BLOCKS FIT
+#        tclsh model/fit.tcl --include INCLUDE CORNER=FIT ...
 
-namespace eval fit {}
+namespace eval fit {
+  # name, kind, and its value at one supply from the block figures (ns, uA, fF, V)
+  variable terms {
+    REQUEST    delay   {$request}
+    ACK        delay   {$ack}
+    CLOSE      delay   {$close}
+    PRE_ON     delay   {$pre_on}
+    RELEASE    delay   {$release}
+    WSTART     delay   {$wstart}
+    PULSE_ON   delay   {$pulse_on}
+    PULSE_OFF  delay   {$pulse_off}
+    WPRE_ON    delay   {$wpre_on}
+    READBACK   delay   {$readback}
+    WACK       delay   {$wack}
+    WCLOSE     delay   {$wclose}
+    WPRE_END   delay   {$wpre_end}
+    WRELEASE   delay   {$wrelease}
+    WORDLINE   delay   {$row - $cbl * ($vdd - $vr) / $icell}
+    TREE       delay   {$tree}
+    PDONE_READ delay   {$pdone_read}
+    WLUP       delay   {$wlup}
+    WLDN       delay   {$wldn}
+    WEBUF      delay   {$drive - $cbl * ($vdd - $vr) / $idrive}
+    DRIVE_TREE delay   {$drive_done - $drive}
+    PREBUF     delay   {$pre0 - $cbl * $vpdone / $ipre}
+    CELL       current {$icell}
+    DRIVE      current {$idrive}
+    PRE        current {$ipre}
+    CBL        line    {$cbl}
+    VR         line    {$vr / $vdd}
+    VPDONE     line    {$vpdone / $vdd}
+  }
+}
 
-# Every figure here is typed in from a schematic run that doc/model.md names.
+proc fit::fail {message} {
+  return -code error -errorcode FIT "fit: $message"
+}
 
-# read access at tt, 27 C (1.08 V: the slower of 0 and 70 C), ns
-set fit::tt_read {0.90 5.03807 1.08 3.06915 1.20 2.39054 1.32 1.97637}
+# Block figures: a dict of vdd -> name -> value, from "VDD NAME VALUE" lines
+proc fit::read_blocks {path} {
+  if {![file readable $path]} { fail "no block figures $path" }
+  set channel [open $path r]
+  set figures {}
+  set number 0
+  while {[gets $channel line] >= 0} {
+    incr number
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} continue
+    set words [regexp -all -inline {\S+} $line]
+    lassign $words vdd name value
+    if {[llength $words] != 3 || ![string is double -strict $vdd] || $vdd <= 0
+        || ![regexp {^[a-z_0-9]+$} $name] || ![string is double -strict $value]} {
+      close $channel
+      fail "$path:$number: cannot read '$line'"
+    }
+    if {[dict exists $figures $vdd $name]} {
+      close $channel
+      fail "$path:$number: $name at $vdd V given twice"
+    }
+    dict set figures $vdd $name $value
+  }
+  close $channel
+  if {[dict size $figures] < 3} { fail "$path: figures at [dict size $figures] supplies, where a fit needs three or more" }
+  return $figures
+}
 
-# read access at 1.08 V, the slower of 0 and 70 C, ns
-set fit::corner_read {ss 3.80847 tt 3.06915 ff 2.47980 sf 3.06410 fs 3.13930}
-
-# write time, WR+ to WA+, ns: ss 1.08 V (fitted), ff 1.08 V and tt 1.2 V (compared)
-set fit::write_ss 15.05
-set fit::write_ff 9.42
-set fit::write_tt_1v2 9.33
-
-# budget split of the read at 1.08 V: request, wordline, bitline, tree, acknowledge
-set fit::split {0.4 1.3 1.2 0.5 0.3}
-
-# block figures at tt 1.2 V from the cells' own notes
-set fit::c_bitline 15.0
-set fit::t_precharge_tt 0.15
-set fit::t_wldn_tt 0.302
-set fit::t_seq_out_tt 0.10
-set fit::drive_over_cell 7.5
-set fit::r_vr 0.40
-set fit::r_pdone 0.60
-
-set fit::vref 1.08
-
-# t = K V / (V - VT)^ALPHA: least squares in log t over a grid of VT and ALPHA
-proc fit::law {points} {
-  set best {}
-  for {set i 0} {$i <= 700} {incr i} {
-    set vt [expr {$i / 1000.0}]
-    for {set j 50} {$j <= 250} {incr j} {
-      set alpha [expr {$j / 100.0}]
-      set logs {}
-      foreach {v t} $points {
-        if {$v - $vt <= 0.0} { set logs {}; break }
-        lappend logs [expr {log($t) - log($v / pow($v - $vt, $alpha))}]
+# Each term's value at each supply: a dict of term -> list of {vdd value}
+proc fit::values {figures} {
+  variable terms
+  set values {}
+  foreach vdd [lsort -real [dict keys $figures]] {
+    set known [dict get $figures $vdd]
+    foreach {name kind expression} $terms {
+      set status [catch {apply [list {vdd known expression} {
+        dict with known {}
+        expr $expression
+      }] $vdd $known $expression} value]
+      if {$status} { fail "$name at $vdd V: $value" }
+      if {![string is double -strict $value]} { fail "$name at $vdd V is not a number" }
+      if {$kind ne "line" && $value <= 0} {
+        fail "$name at $vdd V is [format %.4g $value], where its law needs a positive value"
       }
-      if {[llength $logs] == 0} continue
-      set mean [expr {[tcl::mathop::+ {*}$logs] / [llength $logs]}]
-      set error 0.0
-      foreach value $logs { set error [expr {$error + ($value - $mean) ** 2}] }
-      if {$best eq "" || $error < [lindex $best 0]} {
-        set best [list $error $vt $alpha [expr {exp($mean)}]]
-      }
+      dict lappend values $name [list $vdd $value]
     }
   }
-  return [lrange $best 1 end]
+  return $values
 }
 
-# delay scale against VREF: (V / VREF) ((VREF - VT) / (V - VT))^ALPHA
-proc fit::scale {v vt alpha} {
-  return [expr {($v / $fit::vref) * pow(($fit::vref - $vt) / ($v - $vt), $alpha)}]
+# Least squares of z = a + s x: returns {a s residual}
+proc fit::regression {xs zs} {
+  set n [llength $xs]
+  set mx [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+  set mz [expr {[tcl::mathop::+ {*}$zs] / double($n)}]
+  set sxx 0.0
+  set sxz 0.0
+  foreach x $xs z $zs {
+    set sxx [expr {$sxx + ($x - $mx) ** 2}]
+    set sxz [expr {$sxz + ($x - $mx) * ($z - $mz)}]
+  }
+  if {$sxx <= 0} { fail "a fit needs two or more distinct supplies" }
+  set s [expr {$sxz / $sxx}]
+  set a [expr {$mz - $s * $mx}]
+  set residual 0.0
+  foreach x $xs z $zs { set residual [expr {$residual + ($z - $a - $s * $x) ** 2}] }
+  list $a $s $residual
 }
 
-proc fit::main {} {
-  variable tt_read
-  variable corner_read
-  variable split
-  variable vref
-
-  lassign [law $tt_read] vt alpha k
-  puts [format "VT = %.3f V, ALPHA = %.2f (tt read, 0.9 to 1.32 V)" $vt $alpha]
-  foreach {v t} $tt_read {
-    set model [expr {$k * $v / pow($v - $vt, $alpha)}]
-    puts [format "  tt %.2f V: run %.3f ns, law %.3f ns (%+.1f %%)" $v $t $model \
-      [expr {100.0 * ($model / $t - 1.0)}]]
+# Alpha-power law through points {vdd value}: VT on a 1 mV grid from 0 to 50 mV below the
+# lowest supply, K and ALPHA by least squares in the logarithms. Returns {K VT ALPHA}.
+proc fit::law {kind points} {
+  set lowest [tcl::mathfunc::min {*}[lmap p $points {lindex $p 0}]]
+  set best {}
+  for {set mv 0} {$mv <= round(1000 * $lowest) - 50} {incr mv} {
+    set vt [expr {$mv / 1000.0}]
+    set xs {}
+    set zs {}
+    foreach point $points {
+      lassign $point vdd value
+      lappend xs [expr {log($vdd - $vt)}]
+      lappend zs [expr {$kind eq "delay" ? log($value / $vdd) : log($value)}]
+    }
+    lassign [regression $xs $zs] a s residual
+    if {$best eq "" || $residual < [lindex $best 0]} { set best [list $residual $a $s $vt] }
   }
+  lassign $best residual a s vt
+  list [expr {exp($a)}] $vt [expr {$kind eq "delay" ? -$s : $s}]
+}
 
-  set ss [dict get $corner_read ss]
-  dict for {corner t} $corner_read {
-    set speed($corner) [expr {$t / $ss}]
-    puts [format "SPEED %s = %.3f" $corner $speed($corner)]
-  }
-
-  # figures at tt 1.2 V referred to ss at VREF
-  set tt_scale [expr {$speed(tt) * [scale 1.2 $vt $alpha]}]
-  set t_wldn [expr {$fit::t_wldn_tt / $tt_scale}]
-  set t_seq_out [expr {$fit::t_seq_out_tt / $tt_scale}]
-  set i_pre_tt [expr {$fit::c_bitline * $fit::r_pdone * 1.2 / $fit::t_precharge_tt}]
-  set i_pre [expr {$i_pre_tt * $speed(tt) / pow((1.2 - $vt) / ($vref - $vt), $alpha)}]
-  set t_pre0 [expr {$fit::c_bitline * $fit::r_pdone * $vref / $i_pre}]
-
-  # read: T + R = read; write: 8 T + R (2 wl + bl (1 + 1/drive) + 2 tree + ack) / sum + wldn + pre
-  lassign $split s_request s_wordline s_bitline s_tree s_ack
-  set sum [expr {$s_wordline + $s_bitline + $s_tree + $s_ack}]
-  set per_r [expr {(2 * $s_wordline + $s_bitline * (1.0 + 1.0 / $fit::drive_over_cell)
-                    + 2 * $s_tree + $s_ack) / $sum}]
-  set t_ctrl [expr {($fit::write_ss - $per_r * $ss - $t_wldn - $t_pre0) / (8.0 - $per_r)}]
-  set rest [expr {$ss - $t_ctrl}]
-  set t_wordline [expr {$rest * $s_wordline / $sum}]
-  set t_bitline [expr {$rest * $s_bitline / $sum}]
-  set t_tree [expr {$rest * $s_tree / $sum}]
-  set t_ack [expr {$rest * $s_ack / $sum}]
-  set i_cell [expr {$fit::c_bitline * (1.0 - $fit::r_vr) * $vref / $t_bitline}]
-  set i_drive [expr {$i_cell * $fit::drive_over_cell}]
-
-  puts [format "T_CTRL = %.3f ns" $t_ctrl]
-  puts [format "T_WORDLINE = %.3f ns" $t_wordline]
-  puts [format "I_CELL = %.2f uA (bitline term %.3f ns)" $i_cell $t_bitline]
-  puts [format "I_DRIVE = %.1f uA" $i_drive]
-  puts [format "I_PRE = %.1f uA (%.1f uA at tt 1.2 V)" $i_pre $i_pre_tt]
-  puts [format "T_TREE = %.3f ns" $t_tree]
-  puts [format "T_ACK = %.3f ns" $t_ack]
-  puts [format "T_WLDN = %.3f ns" $t_wldn]
-  puts [format "T_SEQ_OUT = %.3f ns" $t_seq_out]
-
-  # the write at the corners it was not fitted to
-  foreach {corner v run} [list ff $vref $fit::write_ff tt 1.2 $fit::write_tt_1v2] {
-    set s [expr {$speed($corner) * [scale $v $vt $alpha]}]
-    set gates [expr {(8 * $t_ctrl + 2 * $t_wordline + 2 * $t_tree + $t_ack + $t_wldn) * $s}]
-    set currents [expr {($t_bitline * (1.0 + 1.0 / $fit::drive_over_cell) + $t_pre0) * $s}]
-    set model [expr {$gates + $currents}]
-    puts [format "write %s %.2f V: run %.2f ns, model %.2f ns (%+.1f %%)" $corner $v $run $model \
-      [expr {100.0 * ($model / $run - 1.0)}]]
+proc fit::evaluate {kind parameters vdd} {
+  lassign $parameters k vt alpha
+  switch $kind {
+    delay { expr {$k * $vdd / pow($vdd - $vt, $alpha)} }
+    current { expr {$k * pow($vdd - $vt, $alpha)} }
+    line { expr {$k + $vt * $vdd} }
   }
 }
 
-fit::main
+# Every term's fit: a dict of term -> {kind {K VT ALPHA} worst}, the worst being the largest
+# relative distance of the fit from a figure
+proc fit::fit {figures} {
+  variable terms
+  set values [values $figures]
+  set result {}
+  foreach {name kind expression} $terms {
+    set points [dict get $values $name]
+    if {$kind eq "line"} {
+      lassign [regression [lmap p $points {lindex $p 0}] [lmap p $points {lindex $p 1}]] a b
+      set parameters [list $a $b 0]
+    } else {
+      set parameters [law $kind $points]
+    }
+    set worst 0.0
+    foreach point $points {
+      lassign $point vdd value
+      set error [expr {abs([evaluate $kind $parameters $vdd] / $value - 1.0)}]
+      set worst [expr {max($worst, $error)}]
+    }
+    dict set result $name [list $kind $parameters $worst]
+  }
+  return $result
+}
+
+proc fit::write_fit {path result source} {
+  set lines [list "# wattsi model fit, written by model/fit.tcl from $source; do not edit" \
+    "# NAME KIND K VT ALPHA (a line: A B 0), in ns, uA, fF and V; worst distance of the fit from a figure"]
+  dict for {name entry} $result {
+    lassign $entry kind parameters worst
+    lassign $parameters p1 p2 p3
+    lappend lines [format "%-10s %-7s %.6e %.6e %.6e  # %.2f %%" $name $kind $p1 $p2 $p3 [expr {100 * $worst}]]
+  }
+  set channel [open $path w]
+  puts $channel [join $lines \n]
+  close $channel
+}
+
+# A fit file: a dict of term -> {kind {K VT ALPHA}}; every term must be there once
+proc fit::read_fit {path} {
+  variable terms
+  if {![file readable $path]} { fail "no fit $path" }
+  set channel [open $path r]
+  set result {}
+  set number 0
+  while {[gets $channel line] >= 0} {
+    incr number
+    set line [string trim [lindex [split $line #] 0]]
+    if {$line eq ""} continue
+    set words [regexp -all -inline {\S+} $line]
+    lassign $words name kind p1 p2 p3
+    if {[llength $words] != 5 || $kind ni {delay current line}
+        || ![string is double -strict $p1] || ![string is double -strict $p2] || ![string is double -strict $p3]} {
+      close $channel
+      fail "$path:$number: cannot read '$line'"
+    }
+    if {[dict exists $result $name]} {
+      close $channel
+      fail "$path:$number: $name given twice"
+    }
+    dict set result $name [list $kind [list $p1 $p2 $p3]]
+  }
+  close $channel
+  foreach {name kind expression} $terms {
+    if {![dict exists $result $name]} { fail "$path has no $name" }
+    if {[lindex [dict get $result $name] 0] ne $kind} { fail "$path: $name is not a $kind" }
+  }
+  return $result
+}
+
+# The model's default include: the fit of every corner
+proc fit::write_include {path corners} {
+  set lines [list "// Default fit of the model's terms at each corner, written by model/fit.tcl from the" \
+    "// block benches (make -f model/model.mk model-parameters); do not edit." "" \
+    "task automatic default_fit(input string corner);"]
+  set keyword "if"
+  foreach {corner file} $corners {
+    lappend lines "  $keyword (corner == \"$corner\") begin"
+    dict for {name entry} [read_fit $file] {
+      lassign $entry kind parameters
+      lappend lines [format "    set_term(\"%s\", %.6e, %.6e, %.6e);" $name {*}$parameters]
+    }
+    set keyword "end else if"
+  }
+  lappend lines "  end else \$fatal(1, \"wattsi_model: no fit at corner %s\", corner);" "endtask"
+  set channel [open $path w]
+  puts $channel [join $lines \n]
+  close $channel
+}
+
+proc fit::main {arguments} {
+  if {[lindex $arguments 0] eq "--include"} {
+    if {[llength $arguments] < 3} { fail "usage: tclsh model/fit.tcl --include INCLUDE CORNER=FIT ..." }
+    set corners {}
+    foreach pair [lrange $arguments 2 end] {
+      if {![regexp {^(\w+)=(.+)$} $pair -> corner file]} { fail "cannot read '$pair' as CORNER=FIT" }
+      lappend corners $corner $file
+    }
+    write_include [lindex $arguments 1] $corners
+    puts "fit: default include [lindex $arguments 1] for [join [dict keys $corners] {, }]"
+    return
+  }
+  if {[llength $arguments] != 2} { fail "usage: tclsh model/fit.tcl BLOCKS FIT" }
+  lassign $arguments blocks path
+  set result [fit [read_blocks $blocks]]
+  write_fit $path $result $blocks
+  dict for {name entry} $result {
+    lassign $entry kind parameters worst
+    puts [format "fit: %-10s %-7s %10.4g %7.3f %6.3f  within %.2f %%" $name $kind {*}$parameters [expr {100 * $worst}]]
+  }
+}
+
+if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
+  if {[catch {fit::main $argv} message]} {
+    puts stderr $message
+    exit 1
+  }
+}
