@@ -146,7 +146,6 @@ module wattsi_model #(
     real first, second, third;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "wattsi_model: cannot read the fit %s", path);
-    foreach (loaded[term]) loaded[term] = 1'b0;
     while ($fgets(line, file) > 0) begin
       count = $sscanf(line, "%s %s %f %f %f", name, kind, first, second, third);
       if (count >= 1 && name != "#") begin
@@ -159,8 +158,8 @@ module wattsi_model #(
 
   string fit_path;
   initial begin
-    default_fit(CORNER);
     if ($value$plusargs("wattsi_fit=%s", fit_path)) read_fit(fit_path);
+    else default_fit(CORNER);
     foreach (loaded[term]) if (!loaded[term]) $fatal(1, "wattsi_model: term %0d has no fit", term);
     foreach (memory[word]) memory[word] = 'x;
   end
