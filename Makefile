@@ -1,16 +1,19 @@
 # wattsi
 
 SIGNOFF ?= signoff
-BENCHES := march read write wake pd sine
+BENCHES := march read write wake pd sine directed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views check signoff tests pending clean review
+.PHONY: all views check signoff tests pending clean review review-dr1 review-mismatch
 
 all: views
 	$(SIGNOFF) sim signoff/wattsi.toml march --corner tt
 
 include rtl/cosim.mk
+
+# the drawn core: make layout
+include layout/layout.mk
 
 # design-review block decks at the locked corners (DR-3, DR-5): make review
 include benches/review.mk
@@ -20,7 +23,7 @@ include benches/review.mk
 include model/model.mk
 
 # bench programs: the client's control commands, the expected data and the preload
-views: build/seq_cosim.so $(BENCHES:%=build/programs/%/program.txt)
+views: build/seq_cosim.so $(BENCHES:%=build/programs/%/program.txt) layout
 
 build/programs/%/program.txt: benches/program.tcl
 	tclsh benches/program.tcl $* build/programs/$*
@@ -43,6 +46,21 @@ check: views
 
 tests:
 	tclsh tests/run.tcl
+
+# design-review runs of the whole macro, too long for the sign-off: DR-1's directed words at
+# tt and sf 0.75 V; DR-2 and DR-11, the read with D at the complement of each word, 20
+# mismatch samples at each 0.75 V corner
+review-dr1: views
+	for corner in tt sf; do \
+	  $(SIGNOFF) sim benches/review.toml directed --corner $$corner --samples 0 \
+	    --out build/review-dr1/$$corner || exit 1; \
+	done
+
+review-mismatch: views
+	for corner in ss sf fs; do \
+	  $(SIGNOFF) sim signoff/wattsi.toml read --corner $$corner --at vdd=0.75 --samples 20 \
+	    --out build/review-mismatch/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

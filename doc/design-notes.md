@@ -58,6 +58,31 @@ stacks of the four-input C-elements. Keepers of L = 2 um bring it to 2.2 ns, for
 ns more read time at tt. PMOS stacks of four and five (PQ set, PRE reset, WLEN reset) remain
 slow at 0.75 V.
 
+**Stacks of four and five, and a wordline held by the client.** The first controller had
+PMOS stacks of four and five devices (PQ set, PRE reset, WLEN reset), whose inner nodes were
+driven out of the rails at 0.75 V, and a read wordline that stayed up until the client
+lowered RR. The controller was rebuilt from new graphs (doc/ctrl.md): every access ends its
+wordline on its own completion (RA+, RE-, WLEN-), the return precharge follows the far-end
+WLDN, and no stack is deeper than three devices. Terms of four literals come from small gates
+(CLOSEDB, WLUB, WGO, DRV, RBX and their complements), which the exhaustive check takes to
+settle before the array moves; with each gate given its own unbounded delay the check found
+stale-gate hazards (PRE rising on a stale CLOSEDB over a wordline that had just opened), so
+the assumption is stated in doc/ctrl.md.
+
+**Static completion trees read stale across a phase.** The four-input C-element tree became
+static NAND and NOR trees (ALLB, NONE into QUIET, WOK, WBADB), three levels with stacks of
+at most three. With PQ set by PDONE and QUIET alone, the check found QUIET falling through
+WOK+ while NONE stayed stale high, so that PQ rose with a column's detector still set and the
+next read completed early. PQ now waits for QUIET and ALLB in both directions (set
+PDONE QUIET ALLB, reset their complements), and the check passes (44 checks, 9102 states).
+
+**Controller awake before INIT.** The read bench at tt read word 0 as 0x0000 (8 bit errors):
+as the supply came up, INIT stayed low until the sequencer's first clock edge, the new
+controller woke with WLEN and WE high, and a stray wordline pulse wrote word 0 while the
+preload was fading. Verilator starts every register at 0, which made INIT low. The sequencer
+now stores INIT inverted, so that an all-zero register file holds the controller reset; the
+read bench then read all its bits right (tt, 1.2 and 1.08 V, schematic).
+
 ## Sequencer and co-simulation
 
 **Co-simulation library with no name.** ngspice's `vlnggen` names its output after the first
@@ -293,6 +318,69 @@ to its stop at 1.53 us, took 401 CPU-s alone, with 2,153 accepted and 733 reject
 points and 16,613 transient Newton iterations (`rusage all`), for six operations, power-on
 and wake.
 
+**Timestep too small at 0.75 V, again with the three-deep controller.** The read deck at
+ss 0.75 V 0 C still stopped in its first read, as the return precharge began (PRE's node and
+PREN moving 0.3 to 0.45 V in the last accepted step of 0.46 to 0.7 ns). The step that
+failed was cut by 8 from the least step (5e-20 s, one eighth of it is the 6.25e-21 s that
+ngspice prints), so Newton failed at every step size: a failure to converge, with no node
+recorded by the kit's compiled model. At the last accepted point the inner nodes of idle
+NAND3 and NOR3 stacks of the completion trees sat at -0.35 and +1.06 V against a 0.75 V
+supply, and a few controller stack nodes at -0.27 V. Tried on the same deck (schematic
+periphery, extracted core, one run each):
+
+| setting after Ready | ss | sf | fs | tt | ff | transient iterations a read |
+|---|---|---|---|---|---|---|
+| chgtol 1e-14 C, trtol 7 (before) | stops (one deck), runs (another) | | | runs | | 724 (tt), 908 (ss) |
+| chgtol 1e-14 C, trtol 15 | stops | stops | stops | runs | runs | 576 to 595 |
+| chgtol 3e-15 C, trtol 15 | stops | runs | runs | runs | runs | 824 to 900 |
+| chgtol 1e-15 C, trtol 15 | runs | runs | runs | runs | | 1118 (tt) to 1303 (ss) |
+| chgtol 1e-15 C, trtol 20 | runs | runs | runs | | | 1012 to 1111 |
+| chgtol 1e-15 C, trtol 30 | runs | runs | runs | | | 773 to 924 |
+| chgtol 1e-16 C, trtol 30 | runs | | | runs | | 1268 (tt), 1516 (ss) |
+| chgtol 1e-14 C, trtol 15, rshunt 1e10 | stops | stops | stops | | runs | 576 |
+| cshunt 1e-16 F | stops in power-on | | | | | |
+| maxord 1 | ngspice crashes | | | | | |
+| itl4 100 | stops at the same time | | | | | |
+| trap | stops | | | runs | | 574 (tt) |
+
+The d_cosim delay (10 to 100 ps) and a band on the sequencer's input bridges each moved the
+stop, but a later try at 300 ps stopped again. At the default charge tolerance a femtofarad
+node may carry 10 V of error before the truncation test sees it, so steps of half a
+nanosecond cross the fast edges of the controller whole. Every bench now runs at chgtol
+1e-15 C throughout, power-on at the deck's truncation tolerance (7) and the accesses at 30.
+
+**Controller deck hung at 0.75 V.** The controller's block deck gave no figures at ss, sf
+and fs 0.75 V: its client changed D at a fixed 55 ns, while the first write (37.8 ns at ss)
+was still in its read-back, so the read-back disagreed, the write retried with the new D
+and the next request found WR still high. The client now spaces its schedule five times
+wider below 1 V, and the deck fails when a handshake outlasts its slot.
+
+**Decoder deck loaded with the old cell.** The decoder's wordline load still had the first
+cell's 0.30 um pass gates and 47 um of wire. It now has the 0.40 um pass gates and the
+wordline wire of the wordline sense's deck (56 um, 40 ohm): WLEN to the far end takes
+245 ps at tt 1.2 V.
+
+**A node named like a parameter.** In the isolation deck, `let half = vdd / 2` in the
+control section took the node `vdd`, a whole waveform, for the supply parameter, and every
+`meas` with `val=$&half` failed. Decks with a node called `vdd` pass the supply to the
+control section under another name (`.csparam supply={vdd}`).
+
+## Power header and isolation
+
+**Strong header step dropped 7 to 11 % at 0.75 V.** The header bench's strong step (a
+470 ohm peak load on VDDP) dropped 3.9 to 4.5 % at 1.2 and 1.32 V, but 7.0 % at sf, 9.8 % at
+ss and 10.8 % at fs, all 0.75 V, and 11.3 % at fs 0.75 V 0 C (first run of `make crossed`,
+schematic). The 96/0.15 um PMOS had been sized at tt 1.2 V, where it has 0.8 V of
+overdrive; at 0.75 V with the slow PMOS it has about 0.3 V. It is now 320/0.2 um: 3.9 % at
+fs 0.75 V 0 C, the worst of the 13 corners, and 1.4 to 1.9 % at 1.2 and 1.32 V. L = 0.2 um
+holds its off current to 0.45 nA/um at ff 1.32 V 70 C, so the header leaks 143 nA there
+against 101 nA before, inside its 0.3 uA share of the power-down limit. With it the pd
+bench gives 0.486 uA at ff 1.32 V 70 C (0.449 uA before), and the wake bench at ss 1.08 V
+0 C gives 311.4 ns, 0 bit errors in 256 and 0.26 mA at the strong step (`signoff sim
+signoff/wattsi.toml pd --corner ff --samples 0` and `signoff sim signoff/wattsi.toml wake
+--corner ss --samples 0 --at vdd=1.08 --at temp=0`, schematic, 2026-12-20). The other
+corners of pd and wake were not rerun.
+
 ## Layout
 
 **Four-high stacks in the far-end wordline sense.** WLUP came from four NOR4 gates (four
@@ -300,10 +388,10 @@ and wake.
 three devices that the architecture allows: such stacks are slow at 0.75 V and their inner
 nodes can be driven out of the rails. The sense is now NOR2 per row pair, then NAND3, NAND3
 and NAND2, then NOR3 (and an inverter for WLUP). The first-stage ratios are kept, and the
-trips lie within 0.01 VDD of the former gates' in the same bench. The block bench (`benches/blocks/wlsense.sp`, rows 0,
-7 and 15 each driven by the decoder's wordline inverter through the wordline's wire and pass
-gates, 20 fF on each output) gives, from the far-end wordline at half the supply to the
-output at half, the slowest of the three rows:
+trips lie within 0.01 VDD of the former gates' in the same bench. The block bench
+(`benches/blocks/wlsense.sp`, rows 0, 7 and 15 each driven by the decoder's wordline
+inverter through the wordline's wire and pass gates, 20 fF on each output) gives, from the
+far-end wordline at half the supply to the output at half, the slowest of the three rows:
 
 | corner | WLUP trip (VDD) | WLDN trip (VDD) | wordline up to WLUP+ | wordline up to WLDN- | wordline down to WLDN+ | wordline down to WLUP- |
 |---|---|---|---|---|---|---|
@@ -316,3 +404,41 @@ output at half, the slowest of the three rows:
 The former sense, in the same bench, gave 288 ps and 447 ps (WLUP+, WLDN+) at tt and
 1.73 ns and 3.44 ns at ss. Figures are from the schematic, run as
 `make -f benches/review.mk build/review/wlsense/CORNER/ok`.
+
+**Vias with no cut.** The first bitcell's VSS and bitline vias, drawn 0.19 um square, wrote
+no cut to the GDS: the kit's Magic output places a 0.19 um cut only where the via tile
+leaves a 0.005 um border. Every via is now a 0.21 x 0.29 um tile, which also gives the
+metal its end enclosure.
+
+**Cuts doubled where wires crossed device cells.** With the generated devices kept as
+cells, the kit's DRC found contacts and vias 0.01 um apart (Cnt.b, V1.b, CntB) wherever a
+wire of the parent cell overlapped a device's contact. Magic recomputes the cuts of such an
+overlap in the parent, on its own grid. The core is now flattened before the GDS is
+written.
+
+**Ties below the kit's minimum areas.** The first ties, 0.3 um squares, broke the minimum
+area of active (0.122 um2) and of pSD (0.25 um2), and the outer columns' n-well ties sat
+0.225 um inside the well edge (0.24 um needed). The ties are now 0.35 um squares, or 0.34 x
+0.60 um under pSD, and the wells run 0.1 um past the outer ties.
+
+**Bitlines coupled to the next column.** In the first extraction, BL15 carried 14.2 fF of
+wiring, 7.4 fF of it to BLB14, 0.31 um away over the whole array. A falling BLB14 would pull
+a floating BL15 down by an estimated third of its own swing, towards the output latch's trip,
+which crowds into about 0.4 to 0.6 VDD at 0.75 V. The bitlines are now jogged in the cell to 0.6 um either side of
+the VSS line: BL15 carries 12.8 fF, 2.75 fF of it to BLB14.
+
+**Wordlines heavy with their lines to the sense.** The far-end sense sits in the logic row
+above the array, so each wordline runs on past column 15 to a metal-2 line up to it. In the
+first extraction WL1 carried 54 fF of wiring, 30 fF of it to WL0 and WL2 (lines 0.5 um
+apart, tracks 0.44 um). With the lines 1 um apart and tracks 0.6 um it is 39 fF (WL15, the
+shortest, 23.6 fF), against the 11.2 fF that the schematic assumed. A sense placed beside
+column 15 would remove most of it; not done.
+
+**Preload lost on the extracted core.** A read at tt 1.2 V 27 C with the core extracted
+(the read bench through a copy of `signoff/wattsi.toml` that gives core its layout) read
+16 bits wrong. The preload names the cell nodes as in the schematic
+(`xw.xcore.xarray.xr0c0.q`); in the extracted core they are `xw.xcore.xarray_xr0c0_q`, and
+signoff renames such names only where a deck instantiates the extracted cell itself, not
+through `cells/wattsi.sp`. The same run with the preload renamed by hand read every bit
+right (2.47 ns access, 508 mV margin). Open: the bench programs must name the extracted
+nodes once the core is drawn.
