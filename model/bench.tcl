@@ -1,11 +1,12 @@
 # Model agreement bench
 #
 # The command of the model bench in signoff/wattsi.toml. At the corner in hand it runs the
-# read bench's deck (benches/read.sp with its harness and client) on the whole macro at
-# 0.75, 1.08 and 1.32 V, runs the model's block benches and fits the model's terms to them,
-# runs the model at the same supplies in Icarus, and prints read_error_pct, the largest
-# |model - transistors| / transistors of read access (RR+ to RA+). A simulation that fails
-# or stops early ends the bench with no figure and exit status 1.
+# model's block benches, fits the model's terms to them and runs the model in Icarus at
+# 0.75, 1.08 and 1.32 V, then runs the read bench's deck (benches/read.sp with its harness
+# and client) on the whole macro at the same supplies, and prints read_error_pct, the
+# largest |model - transistors| / transistors of read access (RR+ to RA+). A simulation
+# that fails or stops early ends the bench with no figure and exit status 1; the fit
+# (FOLDER/fit.txt) stands.
 # Usage: tclsh model/bench.tcl [FOLDER CORNER]   (under signoff: no arguments)
 
 namespace eval agreement {
@@ -171,18 +172,17 @@ proc agreement::main {arguments} {
   set corner [dict get $setup name]
   puts "model bench: corner $corner, [dict get $setup temp] C"
 
-  # the transistors first: a whole-macro run is the likeliest to stop
-  set transistors {}
-  foreach vdd $supplies { dict set transistors $vdd [macro_read $setup $folder $vdd] }
-
+  # the model first, so that its fit stands even where a whole-macro run stops
   blocks::run [file join $folder blocks] $corner
   set fit_path [file join $folder fit.txt]
   set fitted [fit::fit [fit::read_blocks [file join $folder blocks blocks.txt]]]
   fit::write_fit $fit_path $fitted "the block benches at $corner"
   set loosest 0.0
   dict for {name entry} $fitted { set loosest [expr {max($loosest, [lindex $entry 2])}] }
-
   set model [model_reads $folder $corner $fit_path]
+
+  set transistors {}
+  foreach vdd $supplies { dict set transistors $vdd [macro_read $setup $folder $vdd] }
   foreach vdd $supplies {
     set key [format %.2f $vdd]
     if {![dict exists $model $key]} { fail "the model gave no read at $vdd V" }

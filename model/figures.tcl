@@ -138,7 +138,7 @@ proc modelfig::array {table schedule trips} {
     set t_we [crossing $table v(we) $half rise $start $precharge "$what, drive"]
     set t_high [crossing $table v(bl15) [expr {0.8 * $vdd}] fall $t_we $precharge "$what, drive"]
     set t_trip [crossing $table v(bl15) $vr fall $t_high $precharge "$what, drive"]
-    set t_done [last $table {{v(pdone) fall} {v(allb) fall} {v(wok) rise}} $vdd $t_we $precharge "$what, drive"]
+    set t_done [last $table {{v(pdone) fall} {v(quiet) fall} {v(allb) fall} {v(wok) rise}} $vdd $t_we $precharge "$what, drive"]
 
     # capacitance: the sink's time from 0.9 VDD to the trip on BLB15
     set t_from [crossing $table v(blb15) [expr {0.9 * $vdd}] fall $sink $precharge "$what, sink"]
@@ -202,12 +202,12 @@ namespace eval modelfig {
     pre_on   5 {{v(wldn) rise} {v(wlup) fall}} {v(pren) fall}
     release  6 {{v(pdone) rise} {v(quiet) rise} {v(allb) rise}} {v(ra) fall}
     wstart   7 {{v(wr) rise}} {v(we) rise}
-    pulse_on 8 {{v(pdone) fall} {v(allb) fall} {v(wok) rise}} {v(wlen) rise}
+    pulse_on 8 {{v(pdone) fall} {v(quiet) fall} {v(allb) fall} {v(wok) rise}} {v(wlen) rise}
     pulse_off 9 {{v(wlup) rise} {v(wldn) fall}} {v(wlen) fall}
     wpre_on 10 {{v(wldn) rise} {v(wlup) fall}} {v(pren) fall}
     readback 11 {{v(pdone) rise} {v(quiet) rise} {v(allb) rise}} {v(wlen) rise}
-    wack    13 {{v(pdone) fall} {v(allb) fall} {v(wok) rise}} {v(wa) rise}
-    wclose  13 {{v(pdone) fall} {v(allb) fall} {v(wok) rise}} {v(wlen) fall}
+    wack    13 {{v(pdone) fall} {v(quiet) fall} {v(allb) fall} {v(wok) rise}} {v(wa) rise}
+    wclose  13 {{v(pdone) fall} {v(quiet) fall} {v(allb) fall} {v(wok) rise}} {v(wlen) fall}
     wpre_end 15 {{v(wldn) rise} {v(wlup) fall}} {v(pren) fall}
     wrelease 16 {{v(pdone) rise} {v(quiet) rise} {v(allb) rise}} {v(wa) fall}
   }

@@ -1,21 +1,28 @@
 * model array bench: drive, precharge, read and bitline capacitance of column 15
 
 * The read datapath of the macro without its controller: decoder, core, write drivers,
-* output latches and completion trees. Each controller output comes through two inverters,
-* the second sized as the controller's output stage. Row 15 holds 0x5555, so column 15
+* output latches and completion trees, on the power header. Each controller output comes
+* from a stand-in of the controller's output stage. Row 15 holds 0x5555, so column 15
 * drives and reads on BL15. One run steps the supply through the plateaus of the fit.
 
-* stimulus: the supply plateaus, the controller outputs' sources and the sink's gate, with
-* tstop and tmax, written by the runner for the supplies in hand
+* stimulus: the supply plateaus, the controller outputs' and the data's sources and the
+* sink's gate, with tstop and tmax, written by the runner for the supplies in hand
 .include stimulus.sp
 
-* controller output stage: a small inverter, then one sized as in cells/ctrl.sp
-.subckt model_drive OUT IN VDDP VSS wn=1u wp=2u
-XNA mid IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XPA mid IN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XNB OUT mid VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
-XPB OUT mid VDDP VDDP sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
-.ends model_drive
+* the periphery's supply through the power header with both steps on, as in the running
+* macro, so that the benches see its drop
+xheader vddp one one vdd 0 header
+
+* controller output stage: the C-element node, pulled down and up by single devices as
+* strong as the controller's access-path set stack (three 1 um NMOS) and reset stack (two
+* 1.2 um PMOS), and its own output inverter with keeper (gcstage_high of cells/celem.sp), so
+* that each output has about the edge that it has in the macro. Single devices leave no
+* stack node to float between edges.
+.subckt model_ctrl_out OUT IN VDDP VSS wn=1u wp=2u
+XNS node IN VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.36u ps=1.36u
+XPR node IN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XS OUT node VDDP VDDP VSS gcstage_high wn={wn} wp={wp}
+.ends model_ctrl_out
 
 * gate load standing for the inputs that a signal drives in the macro
 .subckt model_load IN VDDP VSS wn=0.6u wp=0.6u
@@ -26,35 +33,40 @@ XP VDDP IN VDDP VDDP sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.3
 * controller outputs: precharge off for the drive, on from ground, off for the read; the
 * write drivers and the wordline follow the precharge by a few percent of a phase, as in
 * the controller they follow it by a step
-xpren pren pren_s vddp 0 model_drive wn=1u wp=2u
-xwe we we_s vddp 0 model_drive wn=0.6u wp=1.2u
-xwlen wlen wlen_s vddp 0 model_drive wn=1u wp=2u
-xre re re_s vddp 0 model_drive wn=1u wp=2u
+xpren pren pren_s vddp 0 model_ctrl_out wn=1u wp=2u
+xwe we we_s vddp 0 model_ctrl_out wn=0.6u wp=1.2u
+xwlen wlen wlen_s vddp 0 model_ctrl_out wn=1u wp=2u
+xre re re_s vddp 0 model_ctrl_out wn=1u wp=2u
+* the controller's own gates on its outputs (cells/ctrl.sp)
+xlpren pren vddp 0 model_load wn=2.8u wp=0.15u
+xlwe we vddp 0 model_load wn=0.9u wp=3.6u
+xlwlen wlen vddp 0 model_load wn=0.6u wp=0.15u
+xlre re vddp 0 model_load wn=1u wp=1.2u
 vinit init 0 0
 viso iso 0 0
 
-* address 15 and data 0x5555 from the pins' drivers, 2 kohm
-vzero zero 0 0
+* address 15 from the pins' drivers, 2 kohm; the data's even and odd bits from two sources,
+* 0x5555 for the drive and its complement for the read
 ra0 one a0 2k
 ra1 one a1 2k
 ra2 one a2 2k
 ra3 one a3 2k
-rd0 one d0 2k
-rd1 zero d1 2k
-rd2 one d2 2k
-rd3 zero d3 2k
-rd4 one d4 2k
-rd5 zero d5 2k
-rd6 one d6 2k
-rd7 zero d7 2k
-rd8 one d8 2k
-rd9 zero d9 2k
-rd10 one d10 2k
-rd11 zero d11 2k
-rd12 one d12 2k
-rd13 zero d13 2k
-rd14 one d14 2k
-rd15 zero d15 2k
+rd0 deven d0 2k
+rd1 dodd d1 2k
+rd2 deven d2 2k
+rd3 dodd d3 2k
+rd4 deven d4 2k
+rd5 dodd d5 2k
+rd6 deven d6 2k
+rd7 dodd d7 2k
+rd8 deven d8 2k
+rd9 dodd d9 2k
+rd10 deven d10 2k
+rd11 dodd d11 2k
+rd12 deven d12 2k
+rd13 dodd d13 2k
+rd14 deven d14 2k
+rd15 dodd d15 2k
 
 * blocks under test
 xdecoder wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 a0 a1 a2 a3 wlen iso vddp 0 decoder
@@ -75,13 +87,13 @@ xctree allb quiet wok wbadb rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd
 + good0 good1 good2 good3 good4 good5 good6 good7 good8 good9 good10 good11 good12 good13 good14 good15
 + bad0 bad1 bad2 bad3 bad4 bad5 bad6 bad7 bad8 bad9 bad10 bad11 bad12 bad13 bad14 bad15 vddp 0 ctree
 
-* loads: the controller's gates on each sensed signal (cells/ctrl.sp) and the isolation
-* gates on the latch outputs (cells/iso.sp)
-xlallb allb vddp 0 model_load wn=0.15u wp=1.2u
-xlquiet quiet vddp 0 model_load wn=0.8u wp=0.15u
+* loads: the controller's gates on each sensed signal (cells/ctrl.sp; PDONE also the
+* isolation gate's) and the isolation gates on the latch outputs (cells/iso.sp)
+xlallb allb vddp 0 model_load wn=1u wp=1.6u
+xlquiet quiet vddp 0 model_load wn=1u wp=1.6u
 xlwok wok vddp 0 model_load wn=1.2u wp=0.15u
 xlwbadb wbadb vddp 0 model_load wn=0.15u wp=0.8u
-xlpdone pdone vddp 0 model_load wn=1.2u wp=1.6u
+xlpdone pdone vddp 0 model_load wn=1.4u wp=2u
 xlwlup wlup vddp 0 model_load wn=1.35u wp=0.7u
 xlwldn wldn vddp 0 model_load wn=0.95u wp=0.7u
 xlqi0 qi0 vddp 0 model_load wn=0.4u wp=0.4u

@@ -1,13 +1,18 @@
 * model controller bench: the steps of a read and of a write
 
-* The controller and its isolation gates. Each sensed signal comes from a stand-in of the
-* gate that drives it in the macro, each output drives the gates that load it there. The
-* sensed signals follow the handshakes of doc/ctrl.md a step at a time, a read and then a
-* write on every supply plateau; the requests come from the pins' drivers.
+* The controller and its isolation gates, on the power header. Each sensed signal comes
+* from a stand-in of the gate that drives it in the macro, each output drives the gates
+* that load it there. The sensed signals follow the handshakes of doc/ctrl.md a step at a
+* time, a read and then a write on every supply plateau; the requests come from the pins'
+* drivers.
 
 * stimulus: the supply plateaus and the sources of INIT, the requests and the sensed
 * signals, with tstop and tmax, written by the runner for the supplies in hand
 .include stimulus.sp
+
+* the periphery's supply through the power header with both steps on, as in the running
+* macro, so that the benches see its drop
+xheader vddp one one vdd 0 header
 
 * stand-in driver: a small inverter, then one of the driving gate's strength
 .subckt model_drive OUT IN VDDP VSS wn=1u wp=2u
@@ -16,6 +21,32 @@ XPA mid IN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.8
 XNB OUT mid VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
 XPB OUT mid VDDP VDDP sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
 .ends model_drive
+
+* stand-in NAND3 output stage: the input at the foot of the stack switches last, the other
+* two are high, as column 15's group arrives last at the tree's output gate
+.subckt model_nand3 OUT IN VDDP VSS wn=0.8u wp=0.4u
+XNA mid IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPA mid IN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN0 OUT VDDP n1 VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XN1 n1 VDDP n2 VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XN2 n2 mid VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XP0 OUT VDDP VDDP VDDP sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XP1 OUT VDDP VDDP VDDP sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XP2 OUT mid VDDP VDDP sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+.ends model_nand3
+
+* stand-in NOR3 output stage: the input at the top of the PMOS stack switches last, the
+* other two are low
+.subckt model_nor3 OUT IN VDDP VSS wn=0.4u wp=2.4u
+XNA mid IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPA mid IN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XP0 p1 VSS VDDP VDDP sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XP1 p2 VSS p1 VDDP sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XP2 OUT mid p2 VDDP sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XN0 OUT VSS VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XN1 OUT VSS VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XN2 OUT mid VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+.ends model_nor3
 
 * gate load standing for the inputs that a signal drives in the macro
 .subckt model_load IN VDDP VSS wn=0.6u wp=0.6u
@@ -33,17 +64,17 @@ xlwr wr vddp 0 model_load wn=0.55u wp=0.84u
 * INIT from the sequencer's 4x buffer
 xinit init init_s vddp 0 model_drive wn=1u wp=2u
 
-* sensed signals: PDONE from the precharge row's output inverter, ALLB from the tree's
-* NAND3 (three 0.8 um NMOS in series), QUIET and WOK from the tree's inverters, WBADB from
-* its NOR3, WLUP and WLDN from the far-end sense's last gates; 3 fF of wire on each tree
-* output, as in cells/ctree.sp
+* sensed signals, each from a stand-in of the gate that drives it in the macro: PDONE from
+* the precharge row's output inverter, ALLB from the tree's NAND3, QUIET and WOK from its
+* inverters, WBADB from its NOR3, WLUP from the far-end sense's inverter and WLDN from its
+* NOR3; 3 fF of wire on each tree output, as in cells/ctree.sp
 xpdone pdone pdone_s vddp 0 model_drive wn=0.5u wp=1u
-xallb allb allb_s vddp 0 model_drive wn=0.27u wp=0.4u
+xallb allb allb_s vddp 0 model_nand3 wn=0.8u wp=0.4u
 xquiet quiet quiet_s vddp 0 model_drive wn=0.4u wp=0.8u
 xwok wok wok_s vddp 0 model_drive wn=0.4u wp=0.8u
-xwbadb wbadb wbadb_s vddp 0 model_drive wn=0.3u wp=0.4u
+xwbadb wbadb wbadb_s vddp 0 model_nor3 wn=0.3u wp=1.2u
 xwlup wlup wlup_s vddp 0 model_drive wn=1.2u wp=2.4u
-xwldn wldn wldn_s vddp 0 model_drive wn=0.4u wp=0.8u
+xwldn wldn wldn_s vddp 0 model_nor3 wn=0.4u wp=2.4u
 XCWallb allb 0 cparasitic c=3f
 XCWquiet quiet 0 cparasitic c=3f
 XCWwok wok 0 cparasitic c=3f

@@ -442,3 +442,61 @@ signoff renames such names only where a deck instantiates the extracted cell its
 through `cells/wattsi.sp`. The same run with the preload renamed by hand read every bit
 right (2.47 ns access, 508 mV margin). Open: the bench programs must name the extracted
 nodes once the core is drawn.
+
+## Model
+
+**Block benches dearer than the whole-macro reads.** The first array bench (decoder, core,
+write drivers, output latches and trees; a write pulse, a precharge and a read at one
+supply a run) took 1,695 Newton iterations, about 40 CPU-s, a supply: five supplies cost
+more than the three whole-macro reads of the model bench. About 430 of the iterations went
+into the power-on ramp alone, and an operating point at full supply needed gmin stepping
+for as many. Row 15 is now preloaded as the whole-macro benches preload the array, so the
+bench needs no write pulse, and one run steps its supply through the five plateaus of the
+fit: about 6,500 iterations for all five (model bench at tt, schematic).
+
+**Array bench stopped at its power-on.** With the supply ramped to 1.32 V at the default
+charge tolerance, the array bench stopped with a timestep too small at 1.6 ns ("trouble with
+node pren"). The benches now power on at 1e-15 C and return to the default at 7 ns, as the
+whole-macro benches do.
+
+**Capacitance sink too slow at 1.32 V.** The first sink, 20 uA per volt half a phase after
+the drive, had not taken BLB15 to the detector trip by the end of the 1.32 V phase. It now
+starts at 0.3 of the phase with 30 uA per volt.
+
+**Write pulse timed from the wrong sense.** The model's first write pulse ran from WLUP's
+rise, but WLEN falls only on WLUP high and WLDN low, and WLDN falls after WLUP rises (the
+figure extraction's test showed the 0.1 ns). The wordline is now up at the far end at the
+later of WLUP rising and WLDN falling, and down at the later of WLDN rising and WLUP falling,
+in the array and controller benches alike.
+
+**Wordline close slower on the extracted core.** On the drawn core the wordline fell at the
+far end (WLDN up) about 1 ns after WLEN at tt 1.32 V, against 0.47 ns on the schematic, and
+the array bench's close phase, half a phase long, ended first. Every phase is now a whole
+one, and phases are 4 ns at 1.08 V, scaled with the supply.
+
+**String cases in Icarus.** A `case` on a string compiled, then failed at run time with
+"%cmp/u operand width mismatch", and `string::getc` does not exist there. The model maps
+names to terms through an integer `case` and an `if` chain, and reads a fit line with
+`$sscanf`.
+
+**Include path.** Icarus looks for an included file from its working folder and the `-I`
+folders, not from the including file's folder. The model includes `model/wattsi_fit.svh`
+from the project's root, where signoff and the benches run, and every script passes the
+root with `-I`.
+
+**Faults that no row catches.** Two slips that the model sees were tried first as the
+circuit fault. The read detectors' first stages with their sizes swapped (pull-up 1/0.3 um,
+pull-down 0.15/0.2 um) move the detector trip from about 0.34 to 0.50 of the supply (detector
+bench, tt): the trip stays below the latch's, and the read margin is set by the bitline's
+fall during the tree and the acknowledge, so `read_margin` holds. Every wordline driver at a
+tenth of its width adds 0.6 ns to the array bench's read at ss 1.08 V (0.85 to 1.46 ns from
+WLEN to BL15 at the trip), and at 1.3 um long 1.15 ns: read access stays under 4.3 ns
+against 6. Neither moves `read_access` or `model_agreement` past its limit.
+
+**Faulted whole-macro reads stop.** The RD wire typed in picofarads (the planted fault)
+slows the tree many times over, but every faulted read bench run tried at 1.08 V (tt 0 and
+70 C, ss 0 C, ff 70 C, with both the former read deck and the present one) stopped with a
+timestep too small 2 to 14 ns into the first read. So did the wordline drivers drawn as
+thick-oxide PMOS (tt 1.08 V 0 C, 2 ns into the read; in its last step the pass gates' gate
+nodes moved from 0.30 to 0.55 V and three stack nodes of the controller stood 0.1 to 0.2 V
+outside the rails). The fault stands on the open list until such runs go through.

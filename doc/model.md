@@ -4,124 +4,150 @@
 ports of `cells/wattsi.sp` (Q[15:0], RA, WA, READY, A[3:0], D[15:0], RR, WR, PD, CLK), with
 the supply as a real input `VDD` in volts and the corner as the parameter `CORNER` (tt, ss,
 ff, sf or fs). It instantiates the power sequencer `rtl/seq.sv` itself, so that a client
-runs against the same sequencer as the transistor benches. You compile it with the
-sequencer and your client:
+runs against the same sequencer as the transistor benches. You compile it from the
+project's root (it includes `model/wattsi_fit.svh`), or give the root with `-I`:
 
-    iverilog -g2012 -o client.vvp client.sv model/wattsi_model.sv rtl/seq.sv
+    iverilog -g2012 -I . -o client.vvp client.sv model/wattsi_model.sv rtl/seq.sv
 
 The model holds the 16 words on the always-on supply, answers both four-phase handshakes
 with the delays below, and follows the sequencer through power-down: the header's weak and
 strong steps, INIT (controller reset, output latches low), ISO (Q, RA, WA and PDONE held
-low) and Ready. The supply is sampled at the start of each phase of an access, so you can
-move `VDD` during a run. Every timed figure is from the model unless this page says
+low) and Ready. The supply is sampled at the start of each step of an access, so you can
+move `VDD` during a run. Each corner runs at its own temperature (tt 27 C, ss 0 C, ff 70 C,
+sf 0 C, fs 70 C). Every timed figure on this page is from the model unless it says
 otherwise.
+
+## Handshakes
+
+The model follows the controller's handshakes of `doc/ctrl.md`. Every access ends its
+wordline on its own completion, and the return precharge follows the wordline's fall at
+the far end, whether or not the client still holds its request.
+
+| step | read | write |
+|---|---|---|
+| start | RR+ -> PRE- -> WLEN+, RE+ (`REQUEST`) | WR+ -> PRE- -> WE+ (`WSTART`) |
+| array | wordline, bitlines, detectors and tree until PDONE-, ALLB- | drive until WOK+, ALLB- (`t_drive`, `DRIVE_TREE`); PQ- -> WLEN+ (`PULSE_ON`), wordline up at the far end (`WLUP`), RB+ -> WLEN- (`PULSE_OFF`), wordline down (`WLDN`), WE- -> PRE+ (`WPRE_ON`), precharge from ground, PQ+ -> PRE- -> WLEN+ (`READBACK`), read-back as in a read |
+| acknowledge | PQ- -> RA+ (`ACK`) | PQ- -> WA+ (`WACK`) |
+| return | RE- -> WLEN- (`CLOSE`), wordline down (`WLDN`), PRE+ (`PRE_ON`), precharge, PQ+ | WLEN- (`WCLOSE`), wordline down, PRE+ (`WPRE_END`), precharge, PQ+ |
+| release | RR- and PQ+ -> RA- (`RELEASE`) | WR- and PQ+ -> WA- (`WRELEASE`) |
+
+A write whose read-back is wrong closes its wordline, precharges and drives again. The steps
+of that retry are timed as their counterparts in a right read-back (`WCLOSE`, `WLDN`,
+`WPRE_END`, the precharge, and `READBACK` for PQ+ -> PRE- -> WE+).
 
 ## Equations
 
-Each delay is a charge over a current, with every current on the alpha-power law:
+Each term is a law in the supply, fitted at each corner to the block benches below:
 
-    I(VDD) = I_ref / SPEED x ((VDD - VT) / (VREF - VT))^ALPHA
-    t_gate(VDD) = T_ref x SPEED x (VDD / VREF) x ((VREF - VT) / (VDD - VT))^ALPHA
+    delay:    t(VDD) = K VDD / (VDD - VT)^ALPHA              (ns)
+    current:  I(VDD) = K (VDD - VT)^ALPHA                    (uA)
+    line:     x(VDD) = A + B VDD                              (fF, or a fraction of VDD)
 
-I_ref and T_ref are a block's figures at the ss corner and VREF = 1.08 V, and SPEED scales
-them to the corner. Read access (RR+ to RA+) is
+Read access, RR+ to RA+, is
 
-    t_read = t_ctrl + t_wordline + C_BL (1 - R_VR) VDD / I_CELL + t_tree + t_ack
+    t_read = REQUEST + max(WORDLINE + C_BL (1 - VR) VDD / I_CELL + TREE, PDONE_READ) + ACK
 
-that is, the request releasing the precharge, the wordline reaching column 15, the bitline
-falling to the read detector trip, the detectors with the C-element tree and PQ, and the
-acknowledge. A write (WR+ to WA+) holds eight controller steps, the drive, the wordline
-pulse, a precharge from ground and the read-back:
+that is, the request releasing the precharge and raising WLEN, the wordline reaching column
+15's cells, the bitline falling from its precharged level to the read detector's trip, the
+detectors and the completion tree until ALLB falls (PDONE has fallen before it), and the
+controller's PQ and RA with the isolation gate. A write, WR+ to WA+, with a right read-back,
+is
 
-    t_write = 8 t_ctrl + C_BL (1 - R_VR) VDD / I_DRIVE + 2 t_tree + 2 t_wordline + t_wldn
-              + C_BL R_PDONE VDD / I_PRE + C_BL (1 - R_VR) VDD / I_CELL + t_ack
+    t_write = WSTART + WEBUF + C_BL (1 - VR) VDD / I_DRIVE + DRIVE_TREE
+              + PULSE_ON + WLUP + PULSE_OFF + WLDN + WPRE_ON + t_precharge(0)
+              + READBACK + (the read's array term) + WACK
 
-The return phase of either handshake (request fall to acknowledge fall) lowers the
-wordline, waits for the far-end sense, precharges from wherever the bitline has reached and
-acknowledges:
+and a precharge from a bitline level v_low takes
 
-    t_return = 3 t_ctrl + t_wldn + C_BL (R_PDONE VDD - V_low) / I_PRE + t_ack
+    t_precharge(v_low) = PREBUF + C_BL (VPDONE VDD - v_low) / I_PRE
 
-where V_low is the bitline's level, R_VR VDD less what the cell has pulled since it crossed
-the detector trip. A write whose read-back is wrong precharges and drives again, as the
-controller does. The wake follows the sequencer's edges: the weak header step charges the
-periphery (3 pF) in C VDD / I_WEAK, INIT holds the precharge on, and Ready comes from the
-registered sequencer, five CLK edges after PD falls, plus the sequencer's output delay.
+where v_low is the detector trip less what the cell has pulled since the bitline passed it,
+up to the wordline's fall at the far end. The wake follows the sequencer's edges: the weak
+header step charges the periphery (3 pF) with 540 uA at tt 1.2 V, scaled in supply as the
+precharge current, and Ready comes from the registered sequencer, five CLK edges after PD
+falls, plus its output buffers (0.1 ns at tt 1.2 V, scaled as `REQUEST`). These three
+figures come from `benches/blocks/header_tt.sp`, `cells/header.sp` and `cells/seq.sp`, not
+from the model's benches.
 
-## Parameters
+## Block benches
 
-No block bench gives these figures yet. Each parameter is named after the block bench that
-will; until then its value comes from the source in the last column. `model/fit.tcl` holds
-the figures that it was fitted to and prints every fitted value below.
+Three benches of the real cells give every term, each over 1.32, 1.20, 1.08, 0.90 and 0.75 V
+at the corner in hand. The array and controller benches step their supply from plateau to
+plateau within one run, since their power-on costs as much as a plateau; `model/blocks.tcl`
+writes their stimulus and `model/figures.tcl` takes their figures, each inside the phase of
+its own plateau, and fails when an answer does not come there.
 
-| parameter | value (ss, 1.08 V) | block bench to give it | present source |
+| bench | blocks | stimulus | terms |
 |---|---|---|---|
-| VT, ALPHA | 0.488 V, 1.88 | bitcell, each block | fit of read access at tt, 0.9 to 1.32 V (tt read runs) |
-| SPEED | ss 1.000, tt 0.806, ff 0.651, sf 0.805, fs 0.824 | each block | read access at 1.08 V against ss, the slower of 0 and 70 C (corner read run; tt read runs) |
-| T_CTRL | 1.290 ns | ctrl | joint fit of the ss read (corner read run) and the ss write (15.05 ns, CI) |
-| T_WORDLINE | 0.992 ns | decoder, wlsense | the ss read, split as the plan's budget (1.3 of 3.3 ns) |
-| C_BL | 15 fF | core | estimate beside the precharge devices in `cells/prerow.sp` |
-| I_CELL | 10.61 uA | bitcell | the ss read's bitline term (1.2 of 3.3 ns of the budget) |
-| I_DRIVE | 79.6 uA | wdriver | 7.5 x I_CELL, the ratio of the stand-in currents of `benches/blocks/ctrl_tt.sp` |
-| I_PRE | 41.0 uA | prerow | 15 fF past 0.6 VDD in 0.15 ns at tt 1.2 V (`cells/prerow.sp`) |
-| R_VR, R_PDONE | 0.40, 0.60 of VDD | trips, pdone_trip | trip points at 1.08 V in the plan |
-| T_TREE | 0.382 ns | ctree | the ss read, split as the budget (0.5 of 3.3 ns) |
-| T_ACK | 0.229 ns | ctrl, iso | the ss read, split as the budget (0.3 of 3.3 ns) |
-| T_WLDN | 0.477 ns | wlsense | 302 ps at tt (design notes, "WLDN slow") |
-| T_SEQ_OUT | 0.158 ns | seq | 0.1 ns at tt, an estimate from the bridge, logic and buffer delays of `cells/seq.sp` |
-| C_PERIPHERY, I_WEAK_TT | 3 pF, 540 uA at tt 1.2 V | header | `benches/blocks/header_tt.sp` and the note in `cells/header.sp` |
+| `model/benches/detector.sp` | outlatch | DC sweep of BL15 from ground up, every other bitline high | `VR`: BL15 where RD15 falls through VDD/2 |
+| `model/benches/array.sp` | decoder, core, wdriver, outlatch, ctree | controller outputs from two inverters, the second sized as the controller's output stage; loads of the controller's and the isolation gates' inputs; row 15 preloaded with 0x5555; per plateau: drive, a sink on BLB15, precharge from ground, read (D at the complement), wordline close, precharge from the read's level | `WORDLINE`, `I_CELL`, `C_BL`, `TREE`, `PDONE_READ`, `WLUP`, `WLDN`, `WEBUF`, `I_DRIVE`, `DRIVE_TREE`, `PREBUF`, `I_PRE`, `VPDONE` |
+| `model/benches/ctrl.sp` | ctrl, iso | the sensed signals from stand-ins of the gates that drive them, the requests from 2 kohm pins; loads of the gates that the outputs drive; per plateau one read and one write, a step of the handshake at a time | `REQUEST`, `ACK`, `CLOSE`, `PRE_ON`, `RELEASE`, `WSTART`, `PULSE_ON`, `PULSE_OFF`, `WPRE_ON`, `READBACK`, `WACK`, `WCLOSE`, `WPRE_END`, `WRELEASE` |
 
-The runs, all on the schematic:
+Each delay is taken between crossings of half the supply, from the last of the inputs that
+the step waits for; a bitline is taken where it passes the detector trip `VR` of the same
+supply. The figures that the terms come from:
 
-- tt read runs: `signoff sim signoff/wattsi.toml read --corner tt --samples 0` (1.08 V at 0
-  and 70 C, 1.2 V at 27 C) and the same with `--at vdd=0.9,1.32 --at temp=27`, 2026-12-20.
-  Read access 5.038 ns at 0.9 V, 3.069 ns at 1.08 V, 2.391 ns at 1.2 V, 1.976 ns at 1.32 V.
-- corner read run: `signoff sim signoff/wattsi.toml read --corner ss,ff,sf,fs --samples 0
-  --at vdd=1.08 --at temp=0,70`, 2026-12-20. Read access at 1.08 V, 0 and 70 C: ss 3.808
-  and 3.795 ns, ff 2.429 and 2.480 ns, sf 3.064 and 3.051 ns, fs 3.065 and 3.139 ns.
-- CI: the sign-off run of 2026-12-20 in `README.md`. Write time 15.05 ns at ss 1.08 V, 9.42
-  ns at ff 1.08 V, 9.33 ns at tt 1.2 V.
+| figure | from | to |
+|---|---|---|
+| `row` | WLEN rising | BL15 falling through `VR` (read) |
+| `icell` | | `C_BL` times the slope of BL15 from 0.8 VDD to `VR` (read) |
+| `cbl` | | 30 uA per volt of supply into BLB15, with the precharge and the wordlines off, over 0.9 VDD to `VR` |
+| `tree` | BL15 at `VR` | ALLB falling (read) |
+| `pdone_read` | WLEN rising | PDONE falling (read) |
+| `wlup` | WLEN rising | the later of WLUP rising and WLDN falling |
+| `wldn` | WLEN falling | the later of WLDN rising and WLUP falling |
+| `drive` | WE rising | BL15 through `VR` (drive of 0x5555) |
+| `idrive` | | `C_BL` times the slope of BL15 from 0.8 VDD to `VR` (drive) |
+| `drive_done` | WE rising | the last of PDONE, QUIET and ALLB falling and WOK rising |
+| `pre0` | PREN falling | the last of PDONE, ALLB and QUIET rising (from ground) |
+| `ipre` | | `C_BL` times the slope of BL15 from 0.2 to 0.5 VDD (from ground) |
+| `vpdone` | | BL15 when PDONE rises (from ground) |
 
-## Agreement with the runs
+and the terms that come from two of them: `WORDLINE = row - C_BL (VDD - VR) / I_CELL`,
+`WEBUF = drive - C_BL (VDD - VR) / I_DRIVE`, `DRIVE_TREE = drive_done - drive` and
+`PREBUF = pre0 - C_BL VPDONE / I_PRE`. The cell current is the one that the bitline sees in
+the read, with the wordline of the decoder and the loads of the output latch and the write
+driver on it.
 
-The model was fitted to the tt read runs, the read at 1.08 V at every corner and the write
-at ss 1.08 V. Against the schematic runs that it was not fitted to (`tclsh model/fit.tcl`):
+`model/fit.tcl` fits each term: `VT` on a 1 mV grid from 0 to 50 mV below the lowest supply,
+`K` and `ALPHA` by least squares in the logarithms; a line by least squares. The fit file
+lists each term's largest distance from a figure.
 
-| figure | schematic | model | error |
-|---|---|---|---|
-| write, ff 1.08 V | 9.42 ns | 9.80 ns | +4.0 % |
-| write, tt 1.2 V | 9.33 ns | 9.52 ns | +2.1 % |
-| wake, PD falling 1 ns after an edge, 1.08 V | 311.3 to 311.5 ns | 311.5 ns plus 0.16 ns (ss) | under 0.1 % |
+## Agreement with the transistors
 
-The alpha-power law fits the four tt read runs within 0.5 %. The comparison with the
-extracted layout (`model.read_error_pct`) is not made yet: no block is drawn.
+The model bench (`[[bench]] model` in `signoff/wattsi.toml`, `model/bench.tcl`) runs at each
+corner: the read bench's deck (`benches/read.sp` with its harness and client, two reads of
+opposite data, D at the complement of each word) on the whole macro at 0.75, 1.08 and
+1.32 V, the block benches and their fit, and the model at the same supplies in Icarus with
+that fit (`model/agreement.sv`, two reads at each supply). It prints each supply's read
+access from the transistors and the model and their difference, the fit's largest distance
+from a figure, and `read_error_pct`, the largest |model - transistors| / transistors, which
+`model_agreement` holds to 15 %. A whole-macro run that stops or leaves a read unanswered
+ends the bench with no figure.
 
-## Curves
+RESULTS
 
-Read access and write time against supply, from the model (`model/curves.sv`):
+## Default fit and curves
 
-| VDD (V) | read ss | read tt | read ff | write ss | write tt | write ff |
-|---|---|---|---|---|---|---|
-| 0.75 | 12.25 ns | 9.87 ns | 7.97 ns | 48.4 ns | 39.0 ns | 31.5 ns |
-| 0.90 | 6.28 ns | 5.06 ns | 4.09 ns | 24.8 ns | 20.0 ns | 16.1 ns |
-| 1.08 | 3.81 ns | 3.07 ns | 2.48 ns | 15.05 ns | 12.13 ns | 9.80 ns |
-| 1.20 | 2.99 ns | 2.41 ns | 1.95 ns | 11.8 ns | 9.53 ns | 7.69 ns |
-| 1.32 | 2.46 ns | 1.98 ns | 1.60 ns | 9.70 ns | 7.82 ns | 6.32 ns |
+`model/wattsi_fit.svh` holds the fit of every corner; `make model-parameters` runs the model
+bench at each corner through signoff and writes it again. A bench or a client that passes
+`+wattsi_fit=FILE` gets that fit instead. `make model-curves` writes read access and write
+time at every corner from 0.75 to 1.32 V, every 0.05 V and at 1.08 V, to
+`doc/model-curves.txt`.
 
-To print the whole table, every 0.05 V and at every corner:
-
-    iverilog -g2012 -o build/curves.vvp model/curves.sv model/wattsi_model.sv rtl/seq.sv
-    vvp -n build/curves.vvp
+CURVES
 
 ## Limits
 
-Every corner uses the VT and ALPHA of the tt fit, so below 0.9 V the slow corners are
-likely optimistic: no run at 0.75 V has completed yet. Temperature is not a parameter: each
-corner's SPEED is that of the slower of 0 and 70 C at 1.08 V. The model judges the supply
-in the specification's range alone: below 0.75 V the array's contents become unknown, and
-outside the range the periphery stops. A client that breaks the handshake contract (a
-request without Ready or with PD high, RR and WR together, A or D moving in a handshake) is
-reported and counted in `violations`.
+Temperature is not a parameter: each corner's fit holds at that corner's temperature only.
+The model has no mismatch, and the read access is that of column 15, the column with the
+most load on its bitlines. A fit holds between 0.75 and 1.32 V: below 0.75 V the array's
+contents become unknown, and outside the range the periphery stops. The stand-ins of the
+benches (the controller's output stages in the array bench, the drivers of the sensed
+signals and the loads in the controller bench) are sized as the gates they stand for, with
+their wire; a change to those gates must be followed in the benches. A client that breaks
+the handshake contract (a request without Ready or with PD high, RR and WR together, A or D
+moving in a handshake) is reported and counted in `violations`.
 
 For benches, the model also has `stuck`, a mask of columns whose cells never flip (a write
 to them reads back wrong and retries until the sequencer ends it), and `retries`, the count
