@@ -82,7 +82,7 @@ proc agreement::macro_read {setup folder vdd} {
     blocks::ngspice $folder $deck {read.dat}
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
   } trap BLOCKS message {
-    fail "the whole-macro read at $vdd V did not finish, so there is no figure: $message"
+    fail "the whole-macro read at $vdd V did not finish: $message"
   } finally {
     cd $old
   }
@@ -181,15 +181,30 @@ proc agreement::main {arguments} {
   dict for {name entry} $fitted { set loosest [expr {max($loosest, [lindex $entry 2])}] }
   set model [model_reads $folder $corner $fit_path]
 
+  # every supply is run, so that the log compares those that finish even when one stops
   set transistors {}
-  foreach vdd $supplies { dict set transistors $vdd [macro_read $setup $folder $vdd] }
+  set stopped {}
   foreach vdd $supplies {
     set key [format %.2f $vdd]
     if {![dict exists $model $key]} { fail "the model gave no read at $vdd V" }
+    if {[catch {macro_read $setup $folder $vdd} measured]} {
+      puts $measured
+      lappend stopped $vdd
+      continue
+    }
+    dict set transistors $vdd $measured
+    puts [format "model bench: at %.2f V the model reads in %.3f ns, the transistors in %.3f ns (%+.1f %%)" \
+      $vdd [dict get $model $key] $measured [expr {100.0 * ([dict get $model $key] - $measured) / $measured}]]
+  }
+  if {[llength $stopped] > 0} {
+    fail "no agreement figure: the whole-macro read at [join $stopped { and }] V did not finish"
+  }
+  foreach vdd $supplies {
     set measured [dict get $transistors $vdd]
+    set predicted [dict get $model [format %.2f $vdd]]
     say t_read_ns_[label $vdd] $measured
-    say model_read_ns_[label $vdd] [dict get $model $key]
-    say read_error_pct_[label $vdd] [expr {100.0 * ([dict get $model $key] - $measured) / $measured}]
+    say model_read_ns_[label $vdd] $predicted
+    say read_error_pct_[label $vdd] [expr {100.0 * ($predicted - $measured) / $measured}]
   }
   say fit_worst_pct [expr {100.0 * $loosest}]
   say read_error_pct [worst_error $transistors $model]

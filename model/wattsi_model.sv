@@ -62,11 +62,12 @@ module wattsi_model #(
   localparam int VPDONE = 27;     // BL15 at PDONE's rise over VDD
   localparam int TERMS = 28;
 
-  // header and sequencer, at tt 1.2 V: the gated periphery and the weak PMOS's current into
-  // it (benches/blocks/header_tt.sp, cells/header.sp), and the sequencer's output buffers
-  // (cells/seq.sp); each scales with the supply as the precharge current and the request
-  localparam real C_PERIPHERY = 3000.0;
-  localparam real I_WEAK_1V2 = 540.0;
+  // header and sequencer, at tt 1.2 V: the gated periphery with its decoupling (3 pF and
+  // 10 pF) and the weak PMOS's current into it (cells/header.sp), and the sequencer's output
+  // buffers (cells/seq.sp); each scales with the supply as the precharge current and the
+  // request
+  localparam real C_PERIPHERY = 13000.0;
+  localparam real I_WEAK_1V2 = 500.0;
   localparam real T_SEQ_OUT_1V2 = 0.10;
 
   // fitted terms

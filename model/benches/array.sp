@@ -1,17 +1,13 @@
 * model array bench: drive, precharge, read and bitline capacitance of column 15
 
 * The read datapath of the macro without its controller: decoder, core, write drivers,
-* output latches and completion trees, on the power header. Each controller output comes
-* from a stand-in of the controller's output stage. Row 15 holds 0x5555, so column 15
-* drives and reads on BL15. One run steps the supply through the plateaus of the fit.
+* output latches and completion trees. Each controller output comes from a stand-in of the
+* controller's output stage. Row 15 holds 0x5555, so column 15 drives and reads on BL15.
+* One run steps the supply through the plateaus of the fit.
 
 * stimulus: the supply plateaus, the controller outputs' and the data's sources and the
 * sink's gate, with tstop and tmax, written by the runner for the supplies in hand
 .include stimulus.sp
-
-* the periphery's supply through the power header with both steps on, as in the running
-* macro, so that the benches see its drop
-xheader vddp one one vdd 0 header
 
 * controller output stage: the C-element node, pulled down and up by single devices as
 * strong as the controller's access-path set stack (three 1 um NMOS) and reset stack (two

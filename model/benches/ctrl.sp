@@ -1,18 +1,13 @@
 * model controller bench: the steps of a read and of a write
 
-* The controller and its isolation gates, on the power header. Each sensed signal comes
-* from a stand-in of the gate that drives it in the macro, each output drives the gates
-* that load it there. The sensed signals follow the handshakes of doc/ctrl.md a step at a
-* time, a read and then a write on every supply plateau; the requests come from the pins'
-* drivers.
+* The controller and its isolation gates. Each sensed signal comes from a stand-in of the
+* gate that drives it in the macro, each output drives the gates that load it there. The
+* sensed signals follow the handshakes of doc/ctrl.md a step at a time, a read and then a
+* write on every supply plateau; the requests come from the pins' drivers.
 
 * stimulus: the supply plateaus and the sources of INIT, the requests and the sensed
 * signals, with tstop and tmax, written by the runner for the supplies in hand
 .include stimulus.sp
-
-* the periphery's supply through the power header with both steps on, as in the running
-* macro, so that the benches see its drop
-xheader vddp one one vdd 0 header
 
 * stand-in driver: a small inverter, then one of the driving gate's strength
 .subckt model_drive OUT IN VDDP VSS wn=1u wp=2u

@@ -452,7 +452,12 @@ more than the three whole-macro reads of the model bench. About 430 of the itera
 into the power-on ramp alone, and an operating point at full supply needed gmin stepping
 for as many. Row 15 is now preloaded as the whole-macro benches preload the array, so the
 bench needs no write pulse, and one run steps its supply through the five plateaus of the
-fit: about 6,500 iterations for all five (model bench at tt, schematic).
+fit: 6,300 to 7,400 iterations for all five on the drawn core (model bench, every corner).
+
+**Model bench over its CPU budget.** On the drawn core, with the machine's eight cores busy,
+a corner's model bench took about 12.5 CPU-min at fs (70 C): 3.7 for the array bench, 0.5
+for the controller and detector benches, and 2.5 to 2.8 for each of the three whole-macro
+reads, against the 1.5 that the plan counted for a read. The budget was about 8.
 
 **Array bench stopped at its power-on.** With the supply ramped to 1.32 V at the default
 charge tolerance, the array bench stopped with a timestep too small at 1.6 ns ("trouble with
@@ -473,6 +478,24 @@ in the array and controller benches alike.
 far end (WLDN up) about 1 ns after WLEN at tt 1.32 V, against 0.47 ns on the schematic, and
 the array bench's close phase, half a phase long, ended first. Every phase is now a whole
 one, and phases are 4 ns at 1.08 V, scaled with the supply.
+
+**Model 4 to 5 % fast on the drawn core.** With the controller's outputs from two plain
+inverters, the model's read at tt was 4.4 % (1.08 V) and 5.3 % (1.32 V) under the
+whole-macro read on the extracted core. Taken apart at 1.08 V, every segment was short:
+WLEN to BL15 at the trip 0.708 ns against 0.756 ns, BL15 to ALLB 0.697 against 0.741 ns,
+ALLB to RA 0.545 against 0.567 ns. The macro's WLEN rose in 133 ps (20 to 80 %) against the
+stand-in's 68 ps, and its periphery runs through the header. Each controller output in the
+array bench now comes from the controller's own output stage (gcstage_high) behind a node
+pulled as hard as its access-path stacks, with the controller's gates on it. The header
+under both benches took another 1.5 % off the difference at tt, but with it the array bench
+stopped with a timestep too small at ss, in the 0.75 V plateau's idle precharge and, with a
+shorter largest step, in the power-on ("trouble with node xheader.weak_gate"); the benches
+keep an ideal periphery supply, and the header's drop stays out of the model.
+
+**Stacked stand-in stopped the array bench.** The first stand-in of the controller's output
+stage pulled its node through the access path's own stacks (three 1 um NMOS, two 1.2 um PMOS)
+driven straight from the stimulus, and the array bench stopped with a timestep too small at
+146 ns. Single devices of the stacks' strength leave no stack node to float.
 
 **String cases in Icarus.** A `case` on a string compiled, then failed at run time with
 "%cmp/u operand width mismatch", and `string::getc` does not exist there. The model maps

@@ -63,16 +63,18 @@ and a precharge from a bitline level v_low takes
 
 where v_low is the detector trip less what the cell has pulled since the bitline passed it,
 up to the wordline's fall at the far end. The wake follows the sequencer's edges: the weak
-header step charges the periphery (3 pF) with 540 uA at tt 1.2 V, scaled in supply as the
-precharge current, and Ready comes from the registered sequencer, five CLK edges after PD
-falls, plus its output buffers (0.1 ns at tt 1.2 V, scaled as `REQUEST`). These three
-figures come from `benches/blocks/header_tt.sp`, `cells/header.sp` and `cells/seq.sp`, not
-from the model's benches.
+header step charges the periphery and its decoupling (3 and 10 pF) with 0.50 mA at tt
+1.2 V, scaled in supply as the precharge current, and Ready comes from the registered
+sequencer, five CLK edges after PD falls, plus its output buffers (0.1 ns at tt 1.2 V,
+scaled as `REQUEST`). These figures are typed in from `cells/header.sp` and `cells/seq.sp`,
+not taken from the model's benches.
 
 ## Block benches
 
 Three benches of the real cells give every term, each over 1.32, 1.20, 1.08, 0.90 and 0.75 V
-at the corner in hand. The array and controller benches step their supply from plateau to
+at the corner in hand, on the netlist that the sign-off simulates (the drawn core's
+extraction, the other blocks' schematics). Their periphery runs on an ideal supply, not
+through the power header. The array and controller benches step their supply from plateau to
 plateau within one run, since their power-on costs as much as a plateau; `model/blocks.tcl`
 writes their stimulus and `model/figures.tcl` takes their figures, each inside the phase of
 its own plateau, and fails when an answer does not come there.
@@ -80,8 +82,8 @@ its own plateau, and fails when an answer does not come there.
 | bench | blocks | stimulus | terms |
 |---|---|---|---|
 | `model/benches/detector.sp` | outlatch | DC sweep of BL15 from ground up, every other bitline high | `VR`: BL15 where RD15 falls through VDD/2 |
-| `model/benches/array.sp` | decoder, core, wdriver, outlatch, ctree | controller outputs from two inverters, the second sized as the controller's output stage; loads of the controller's and the isolation gates' inputs; row 15 preloaded with 0x5555; per plateau: drive, a sink on BLB15, precharge from ground, read (D at the complement), wordline close, precharge from the read's level | `WORDLINE`, `I_CELL`, `C_BL`, `TREE`, `PDONE_READ`, `WLUP`, `WLDN`, `WEBUF`, `I_DRIVE`, `DRIVE_TREE`, `PREBUF`, `I_PRE`, `VPDONE` |
-| `model/benches/ctrl.sp` | ctrl, iso | the sensed signals from stand-ins of the gates that drive them, the requests from 2 kohm pins; loads of the gates that the outputs drive; per plateau one read and one write, a step of the handshake at a time | `REQUEST`, `ACK`, `CLOSE`, `PRE_ON`, `RELEASE`, `WSTART`, `PULSE_ON`, `PULSE_OFF`, `WPRE_ON`, `READBACK`, `WACK`, `WCLOSE`, `WPRE_END`, `WRELEASE` |
+| `model/benches/array.sp` | decoder, core, wdriver, outlatch, ctree | controller outputs from a stand-in of the controller's output stage (its own gcstage_high) with the controller's gates on them; loads of the controller's and the isolation gates' inputs; row 15 preloaded with 0x5555; per plateau: drive, a sink on BLB15, precharge from ground, read (D at the complement), wordline close, precharge from the read's level | `WORDLINE`, `I_CELL`, `C_BL`, `TREE`, `PDONE_READ`, `WLUP`, `WLDN`, `WEBUF`, `I_DRIVE`, `DRIVE_TREE`, `PREBUF`, `I_PRE`, `VPDONE` |
+| `model/benches/ctrl.sp` | ctrl, iso | the sensed signals from stand-ins of the gates that drive them (the tree's NAND3 and NOR3, the inverters), the requests from 2 kohm pins; loads of the gates that the outputs drive; per plateau one read and one write, a step of the handshake at a time | `REQUEST`, `ACK`, `CLOSE`, `PRE_ON`, `RELEASE`, `WSTART`, `PULSE_ON`, `PULSE_OFF`, `WPRE_ON`, `READBACK`, `WACK`, `WCLOSE`, `WPRE_END`, `WRELEASE` |
 
 Each delay is taken between crossings of half the supply, from the last of the inputs that
 the step waits for; a bitline is taken where it passes the detector trip `VR` of the same
@@ -116,16 +118,38 @@ lists each term's largest distance from a figure.
 ## Agreement with the transistors
 
 The model bench (`[[bench]] model` in `signoff/wattsi.toml`, `model/bench.tcl`) runs at each
-corner: the read bench's deck (`benches/read.sp` with its harness and client, two reads of
-opposite data, D at the complement of each word) on the whole macro at 0.75, 1.08 and
-1.32 V, the block benches and their fit, and the model at the same supplies in Icarus with
-that fit (`model/agreement.sv`, two reads at each supply). It prints each supply's read
+corner: the block benches and their fit, the model in Icarus with that fit at 0.75, 1.08 and
+1.32 V (`model/agreement.sv`, two reads at each supply), and the read bench's deck
+(`benches/read.sp` with its harness and client, two reads of opposite data, D at the
+complement of each word) on the whole macro at the same supplies. It prints each supply's read
 access from the transistors and the model and their difference, the fit's largest distance
 from a figure, and `read_error_pct`, the largest |model - transistors| / transistors, which
 `model_agreement` holds to 15 %. A whole-macro run that stops or leaves a read unanswered
 ends the bench with no figure.
 
-RESULTS
+The model bench on the drawn core's extraction, run with `make model-parameters`
+(`signoff sim signoff/wattsi.toml model --corner C --samples 0`, 2026-12-20), and where the
+bench stopped, the read bench at 1.08 and 1.32 V (`signoff sim signoff/wattsi.toml read
+--corner ss,sf --samples 0 --at vdd=1.08,1.32 --at temp=0`; at tt, the model bench's
+whole-macro decks at 1.08 and 1.32 V run by hand), read access from the transistors against
+the model:
+
+| corner | 0.75 V | 1.08 V | 1.32 V | read_error_pct |
+|---|---|---|---|---|
+| tt, 27 C | stops; model 7.98 ns | 2.521 / 2.437 ns (-3.3 %) | 1.635 / 1.564 ns (-4.3 %) | none: the 0.75 V read stops |
+| ss, 0 C | stops; model 13.93 ns | 3.204 / 3.079 ns (-3.9 %) | 1.911 / 1.815 ns (-5.0 %) | none: the 0.75 V read stops |
+| ff, 70 C | 4.937 / 4.875 ns (-1.3 %) | 2.009 / 1.970 ns (-1.9 %) | 1.419 / 1.364 ns (-3.9 %) | 3.85 % |
+| sf, 0 C | stops; model 8.95 ns | 2.524 / 2.440 ns (-3.3 %) | 1.578 / 1.521 ns (-3.6 %) | none: the 0.75 V read stops |
+| fs, 70 C | 7.377 / 7.206 ns (-2.3 %) | 2.566 / 2.479 ns (-3.4 %) | 1.713 / 1.642 ns (-4.2 %) | 4.15 % |
+
+At tt, ss and sf the read bench's deck stops at 0.75 V with a timestep too small (the read
+bench itself does so too, at tt 0.75 V 27 C at the same time point), so the bench gives no
+figure there. Where the transistors finish, the model is 1 to 5 % fast. Part of that is the
+header's drop, which the benches leave out, and part the edges of the stand-ins: taken
+apart at tt 1.08 V, the array bench's wordline-to-trip time is 0.72 ns against the macro's
+0.76 ns. The fits lie within 4.2 % of every block figure. A corner's bench cost 12.5 CPU-min
+at fs with the machine's cores all busy: 4.2 for the block benches and 2.5 to 2.8 for each
+whole-macro read.
 
 ## Default fit and curves
 
@@ -135,14 +159,28 @@ bench at each corner through signoff and writes it again. A bench or a client th
 time at every corner from 0.75 to 1.32 V, every 0.05 V and at 1.08 V, to
 `doc/model-curves.txt`.
 
-CURVES
+From `doc/model-curves.txt` (the model, default fit), in ns:
+
+| VDD | read tt | read ss | read ff | read sf | read fs | write tt | write ss | write ff | write sf | write fs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.75 V | 7.98 | 13.93 | 4.88 | 8.94 | 7.21 | 34.6 | 63.0 | 20.8 | 37.5 | 32.5 |
+| 0.90 V | 4.04 | 5.74 | 2.94 | 4.21 | 3.93 | 17.6 | 25.6 | 12.5 | 17.9 | 17.5 |
+| 1.08 V | 2.44 | 3.08 | 1.97 | 2.44 | 2.48 | 10.6 | 13.7 | 8.38 | 10.5 | 10.9 |
+| 1.20 V | 1.91 | 2.30 | 1.61 | 1.88 | 1.98 | 8.34 | 10.2 | 6.86 | 8.10 | 8.69 |
+| 1.32 V | 1.56 | 1.81 | 1.36 | 1.52 | 1.64 | 6.83 | 8.08 | 5.81 | 6.57 | 7.20 |
+
+The write time was compared once: the write bench on the drawn core at tt 1.2 V 27 C
+(`signoff sim signoff/wattsi.toml write --corner tt --samples 0 --at vdd=1.2 --at temp=27`,
+2026-12-20) gives 8.364 ns, the worse of its two writes, and the model 8.339 ns (-0.3 %). No
+other corner or supply of the write was run against the model.
 
 ## Limits
 
 Temperature is not a parameter: each corner's fit holds at that corner's temperature only.
 The model has no mismatch, and the read access is that of column 15, the column with the
 most load on its bitlines. A fit holds between 0.75 and 1.32 V: below 0.75 V the array's
-contents become unknown, and outside the range the periphery stops. The stand-ins of the
+contents become unknown, and outside the range the periphery stops. The benches leave out
+the header's drop under load, so the model reads a few percent fast. The stand-ins of the
 benches (the controller's output stages in the array bench, the drivers of the sensed
 signals and the loads in the controller bench) are sized as the gates they stand for, with
 their wire; a change to those gates must be followed in the benches. A client that breaks
