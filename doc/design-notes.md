@@ -510,16 +510,20 @@ root with `-I`.
 **Faults that no row catches.** Two slips that the model sees were tried first as the
 circuit fault. The read detectors' first stages with their sizes swapped (pull-up 1/0.3 um,
 pull-down 0.15/0.2 um) move the detector trip from about 0.34 to 0.50 of the supply (detector
-bench, tt): the trip stays below the latch's, and the read margin is set by the bitline's
-fall during the tree and the acknowledge, so `read_margin` holds. Every wordline driver at a
-tenth of its width adds 0.6 ns to the array bench's read at ss 1.08 V (0.85 to 1.46 ns from
-WLEN to BL15 at the trip), and at 1.3 um long 1.15 ns: read access stays under 4.3 ns
-against 6. Neither moves `read_access` or `model_agreement` past its limit.
+bench, tt, schematic): still below the latch's trip, and the read margin at RA+ is set by the
+bitline's fall during the tree and the acknowledge, which takes the bitline near ground, so
+`read_margin` would hold. Every wordline driver at a tenth of its width adds 0.6 ns to the
+array bench's WLEN-to-trip time at ss 1.08 V on the schematic (0.85 to 1.46 ns), and drawn
+1.3 um long 1.15 ns, against a read access of 3.2 ns there: neither comes near the 6 ns of
+`read_access`. Neither was run on the whole macro.
 
 **Faulted whole-macro reads stop.** The RD wire typed in picofarads (the planted fault)
-slows the tree many times over, but every faulted read bench run tried at 1.08 V (tt 0 and
-70 C, ss 0 C, ff 70 C, with both the former read deck and the present one) stopped with a
-timestep too small 2 to 14 ns into the first read. So did the wordline drivers drawn as
+slows the tree twentyfold: the array bench, its phases stretched to hold it, gives 11.2 ns
+from BL15 at the trip to ALLB at tt 1.2 V against about 0.55 ns (schematic core, one
+plateau), so the model's read there would take about 12 ns. But every faulted read bench
+run tried at 1.08 V (tt 0 and 70 C and ss 0 C with the former read deck; tt 0 C, ff
+70 C and fs 70 C with the present one) stopped with a timestep too small 2 to 14 ns into
+the first read, so `read_access` gets no figure to fail. So did the wordline drivers drawn as
 thick-oxide PMOS (tt 1.08 V 0 C, 2 ns into the read; in its last step the pass gates' gate
 nodes moved from 0.30 to 0.55 V and three stack nodes of the controller stood 0.1 to 0.2 V
 outside the rails). The fault stands on the open list until such runs go through.
