@@ -21,6 +21,10 @@ include benches/review.mk
 # the write energy by block and phase at tt 1.2 V: make energy
 include benches/energy.mk
 
+# the timed model's block benches at every corner and its curves: make model-parameters,
+# make model-curves
+include model/model.mk
+
 # bench programs: the client's control commands, the expected data and the preload
 views: build/seq_cosim.so $(BENCHES:%=build/programs/%/program.txt) layout
 

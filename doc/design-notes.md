@@ -603,3 +603,88 @@ signoff renames such names only where a deck instantiates the extracted cell its
 through `cells/wattsi.sp`. The same run with the preload renamed by hand read every bit
 right (2.47 ns access, 508 mV margin). Open: the bench programs must name the extracted
 nodes once the core is drawn.
+
+## Model
+
+**Block benches dearer than the whole-macro reads.** The first array bench (decoder, core,
+write drivers, output latches and trees; a write pulse, a precharge and a read at one
+supply a run) took 1,695 Newton iterations, about 40 CPU-s, a supply: five supplies cost
+more than the three whole-macro reads of the model bench. About 430 of the iterations went
+into the power-on ramp alone, and an operating point at full supply needed gmin stepping
+for as many. Row 15 is now preloaded as the whole-macro benches preload the array, so the
+bench needs no write pulse, and one run steps its supply through the five plateaus of the
+fit: 6,300 to 7,400 iterations for all five on the drawn core (model bench, every corner).
+
+**Model bench over its CPU budget.** On the drawn core, with the machine's eight cores busy,
+a corner's model bench took about 12.5 CPU-min at fs (70 C): 3.7 for the array bench, 0.5
+for the controller and detector benches, and 2.5 to 2.8 for each of the three whole-macro
+reads, against the 1.5 that the plan counted for a read. The budget was about 8.
+
+**Array bench stopped at its power-on.** With the supply ramped to 1.32 V at the default
+charge tolerance, the array bench stopped with a timestep too small at 1.6 ns ("trouble with
+node pren"). The benches now power on at 1e-15 C and return to the default at 7 ns, as the
+whole-macro benches do.
+
+**Capacitance sink too slow at 1.32 V.** The first sink, 20 uA per volt half a phase after
+the drive, had not taken BLB15 to the detector trip by the end of the 1.32 V phase. It now
+starts at 0.3 of the phase with 30 uA per volt.
+
+**Write pulse timed from the wrong sense.** The model's first write pulse ran from WLUP's
+rise, but WLEN falls only on WLUP high and WLDN low, and WLDN falls after WLUP rises (the
+figure extraction's test showed the 0.1 ns). The wordline is now up at the far end at the
+later of WLUP rising and WLDN falling, and down at the later of WLDN rising and WLUP falling,
+in the array and controller benches alike.
+
+**Wordline close slower on the extracted core.** On the drawn core the wordline fell at the
+far end (WLDN up) about 1 ns after WLEN at tt 1.32 V, against 0.47 ns on the schematic, and
+the array bench's close phase, half a phase long, ended first. Every phase is now a whole
+one, and phases are 4 ns at 1.08 V, scaled with the supply.
+
+**Model 4 to 5 % fast on the drawn core.** With the controller's outputs from two plain
+inverters, the model's read at tt was 4.4 % (1.08 V) and 5.3 % (1.32 V) under the
+whole-macro read on the extracted core. Taken apart at 1.08 V, every segment was short:
+WLEN to BL15 at the trip 0.708 ns against 0.756 ns, BL15 to ALLB 0.697 against 0.741 ns,
+ALLB to RA 0.545 against 0.567 ns. The macro's WLEN rose in 133 ps (20 to 80 %) against the
+stand-in's 68 ps, and its periphery runs through the header. Each controller output in the
+array bench now comes from the controller's own output stage (gcstage_high) behind a node
+pulled as hard as its access-path stacks, with the controller's gates on it. The header
+under both benches took another 1.5 % off the difference at tt, but with it the array bench
+stopped with a timestep too small at ss, in the 0.75 V plateau's idle precharge and, with a
+shorter largest step, in the power-on ("trouble with node xheader.weak_gate"); the benches
+keep an ideal periphery supply, and the header's drop stays out of the model.
+
+**Stacked stand-in stopped the array bench.** The first stand-in of the controller's output
+stage pulled its node through the access path's own stacks (three 1 um NMOS, two 1.2 um PMOS)
+driven straight from the stimulus, and the array bench stopped with a timestep too small at
+146 ns. Single devices of the stacks' strength leave no stack node to float.
+
+**String cases in Icarus.** A `case` on a string compiled, then failed at run time with
+"%cmp/u operand width mismatch", and `string::getc` does not exist there. The model maps
+names to terms through an integer `case` and an `if` chain, and reads a fit line with
+`$sscanf`.
+
+**Include path.** Icarus looks for an included file from its working folder and the `-I`
+folders, not from the including file's folder. The model includes `model/wattsi_fit.svh`
+from the project's root, where signoff and the benches run, and every script passes the
+root with `-I`.
+
+**Faults that no row catches.** Two slips that the model sees were tried first as the
+circuit fault. The read detectors' first stages with their sizes swapped (pull-up 1/0.3 um,
+pull-down 0.15/0.2 um) move the detector trip from about 0.34 to 0.50 of the supply (detector
+bench, tt, schematic): still below the latch's trip, and the read margin at RA+ is set by the
+bitline's fall during the tree and the acknowledge, which takes the bitline near ground, so
+`read_margin` would hold. Every wordline driver at a tenth of its width adds 0.6 ns to the
+array bench's WLEN-to-trip time at ss 1.08 V on the schematic (0.85 to 1.46 ns), and drawn
+1.3 um long 1.15 ns, against a read access of 3.2 ns there: neither comes near the 6 ns of
+`read_access`. Neither was run on the whole macro.
+
+**Faulted whole-macro reads stop.** The RD wire typed in picofarads (a candidate fault,
+tried on copies and not entered as one) slows the tree twentyfold: the array bench, its phases stretched to hold it, gives 11.2 ns
+from BL15 at the trip to ALLB at tt 1.2 V against about 0.55 ns (schematic core, one
+plateau), so the model's read there would take about 12 ns. But every faulted read bench
+run tried at 1.08 V (tt 0 and 70 C and ss 0 C with the former read deck; tt 0 C, ff
+70 C and fs 70 C with the present one) stopped with a timestep too small 2 to 14 ns into
+the first read, so `read_access` gets no figure to fail. So did the wordline drivers drawn as
+thick-oxide PMOS (tt 1.08 V 0 C, 2 ns into the read; in its last step the pass gates' gate
+nodes moved from 0.30 to 0.55 V and three stack nodes of the controller stood 0.1 to 0.2 V
+outside the rails); those runs took 5 ns steps. The fault stands on the open list.
