@@ -5,10 +5,10 @@ BENCHES := march read write wake pd sine directed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views check signoff tests pending clean review review-dr1 review-mismatch
+.PHONY: all views check signoff tests pending clean review review-dr1 review-mismatch march
 
 all: views
-	$(SIGNOFF) sim signoff/wattsi.toml march --corner tt
+	$(SIGNOFF) sim benches/review.toml march --corner tt --samples 0
 
 include rtl/cosim.mk
 
@@ -58,6 +58,11 @@ review-dr1: views
 	  $(SIGNOFF) sim benches/review.toml directed --corner $$corner --samples 0 \
 	    --out build/review-dr1/$$corner || exit 1; \
 	done
+
+# the whole march at every corner and supply its rows name, outside the sign-off, whose
+# time it does not fit (eleven runs of 80 to 140 minutes each with eight side by side)
+march: views
+	$(SIGNOFF) sim benches/review.toml march --samples 0 --out build/march
 
 review-mismatch: views
 	for corner in ss sf fs; do \

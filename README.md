@@ -98,6 +98,7 @@ open list, `signoff/pending`.
 | `make review` | the design-review block decks (trip points, write trip) at the locked corners, as a table |
 | `make crossed` | every block's shortest bench at the crossed corners and the locked ones, as a table (`doc/review.md`) |
 | `make review-retry` | the write bench at tt on a copy with column 15 made hard to write (a deliberate test bug), to show the write retry |
+| `make march` | the whole march at every corner and supply its rows name, outside the sign-off (eleven runs of 80 to 140 minutes) |
 | `make review-dr1` | the DR-1 directed words at tt and sf 0.75 V (`benches/review.toml`) |
 | `make review-mismatch` | the read with D at the complement of each word, 20 mismatch samples at ss, sf and fs 0.75 V |
 | `make energy` | the write energy by block and phase at tt 1.2 V (`doc/design-notes.md`, Write energy) |

@@ -411,6 +411,15 @@ control section took the node `vdd`, a whole waveform, for the supply parameter,
 `meas` with `val=$&half` failed. Decks with a node called `vdd` pass the supply to the
 control section under another name (`.csparam supply={vdd}`).
 
+**The march does not fit the sign-off.** In the sign-off run of 2026-12-20 (0.25 ns steps,
+1e-15 C), the eleven march runs started first, eight side by side; after 15 minutes they had
+done 7 to 12 of their 64 operations each (ss 0.75 V the fewest), so a run would take 80 to
+140 minutes, and the eleven together more than CI's 120. A Newton iteration of the whole
+macro takes about 21 ms alone and 40 to 45 ms with seven other runs beside it; 85 % of it is
+the transistor model's evaluation, and an operation takes 700 to 1,800 iterations. The
+sign-off stops the march after 5 minutes and its rows stand open; `make march` runs it in
+full.
+
 ## Power header and isolation
 
 **Strong header step dropped 7 to 11 % at 0.75 V.** The header bench's strong step (a
