@@ -53,33 +53,33 @@ RR and WR rise only while READY is high and PD low, and never both at once.
 
 ## Results
 
-Every row of the locked limits (`signoff/wattsi.limits.toml`). All figures are from the
-schematic: no block is drawn yet, so nothing here is extracted. "CI" is the sign-off run of
-`.ci/run` on a clean clone, 2026-12-20 (commit 438c5b9); "wake run" is
-`signoff sim signoff/wattsi.toml wake --samples 0` of the same day, with the wake bench at
-the analog truncation tolerance and the client's time waits as they now stand. Rows not met, or not yet measured, stand on
-`signoff/pending` with their reasons.
+Every row of the locked limits (`signoff/wattsi.limits.toml`). Every whole-macro figure
+simulates the drawn core's capacitance extraction with the rest of the periphery as
+schematic ("extracted core"). "CI" is the sign-off run of `.ci/run` on a clean clone,
+2026-12-20, which took 59 minutes on 8 cores (18,739 CPU-s of ngspice). Rows not met, or
+not measured in CI, stand on `signoff/pending` with their reasons.
 
 | row | limit | figure | corners | view | run |
 |---|---|---|---|---|---|
-| function_typical | 0 bit errors | 0 | tt 1.2 V | schematic | CI |
-| function_typical_reads | at least 512 bits | 512 | tt 1.2 V | schematic | CI |
-| bit_errors | 0 bits at 0.75 and 1.32 V | 0 at 1.32 V (all five); none at 0.75 V: every corner stops with a timestep too small | all five | schematic | CI |
-| bits_read | at least 512 bits at 0.75 and 1.32 V | 512 at 1.32 V (all five); none at 0.75 V | all five | schematic | CI |
-| read_access | at most 6 ns at 1.08 V, 0 and 70 C | 3.81 ns worst (ss, 0 C); 2.43 to 3.81 ns | all five | schematic | CI |
-| read_margin | at least 150 mV | 278 mV at sf 0.75 V, 512 mV tt, 599 mV ff; none at ss and fs 0.75 V (timestep too small) | all five | schematic | CI |
-| read_margin_mismatch | at least 150 mV, 20 samples | 492 mV worst of 20 | tt 1.2 V | schematic | CI |
-| wake_time | at most 400 ns at 1.08 V | 311.3 to 311.5 ns at eight runs; none at ff (0 and 70 C): the first read after the 2 us idle stops with a timestep too small | all five | schematic | wake run |
-| wake_retention | 0 bits at 1.08 V | 0 at eight runs; none at ff | all five | schematic | wake run |
-| wake_reads | at least 256 bits at 1.08 V | 256 at eight runs; none at ff | all five | schematic | wake run |
-| pd_current | at most 1 uA at 1.32 V, 70 C | 0.449 uA worst (ff); 0.012 to 0.126 uA elsewhere | all five | schematic | CI |
-| write_energy | at most 4 pJ at 1.2 V | 4.12 pJ (not met) | tt | schematic | CI |
-| write_time (stretch) | at most 10 ns at 1.08 V | 9.42 (ff) to 15.05 ns (ss), nine of ten runs; sf 0 C stops with a timestep too small at power-on; 9.33 ns at tt 1.2 V | all five | schematic | CI |
-| sine_supply, sine_reads | 0 bits, at least 64 bits | no bench yet | | | |
-| model_agreement | at most 15 % | no model yet | | | |
-| logic_bench, logic_checks, logic_reset | 0 failures, at least 20 checks, 0 unknowns | no bench yet (the Icarus reset test runs in `make tests`) | | | |
-| flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | 0 violations, slack at least 0, derate at least 5 % | no flow yet | | | |
-| read_snm (stretch) | mean - 3 sigma at least 100 mV at 1.08 V | no bench yet | | | |
+| function_typical, function_typical_reads | 0 bit errors, at least 512 bits | not measured in CI: the 64-operation march is stopped after 5 minutes there (a run takes 80 to 140 minutes with eight side by side) | tt 1.2 V | | CI |
+| bit_errors, bits_read | 0 bits, at least 512 bits, at 0.75 and 1.32 V | not measured in CI (as above); outside it, 0 bit errors and 512 bits at ss and sf 0.75 V | ss, sf at 0.75 V | extracted core | `signoff sim signoff/wattsi.toml march --corner C --at vdd=0.75 --samples 0`, 2026-12-20, 0.25 ns steps at the default charge tolerance after Ready |
+| read_access | at most 6 ns at 1.08 V, 0 and 70 C | 3.354 ns worst (ss, 0 C); 2.07 to 3.35 ns | all five | extracted core | CI |
+| read_margin | at least 150 mV | 194.7 mV worst (ss 0.75 V); 245.5 fs, 283.3 sf, 505.7 tt, 609.4 ff | all five | extracted core | CI |
+| read_margin_mismatch | at least 150 mV, 20 samples | 486.2 mV worst of 20 | tt 1.2 V | extracted core | CI |
+| wake_time | at most 400 ns at 1.08 V | 311.3 to 311.5 ns at nine runs; at tt 0 C the run stops with a timestep too small in the reads after the 2 us idle | all five | extracted core | CI |
+| wake_retention, wake_reads | 0 bits, at least 256 bits, at 1.08 V | 0 and 256 at nine runs; none at tt 0 C | all five | extracted core | CI |
+| pd_current | at most 1 uA at 1.32 V, 70 C | 0.477 uA worst (ff); 0.015 to 0.121 uA elsewhere | all five | extracted core | CI |
+| write_energy | at most 4 pJ at 1.2 V | 4.38 pJ (not met) | tt | extracted core | CI |
+| sine_supply, sine_reads | 0 bits, at least 64 bits | 0 bit errors, 64 bits, accesses from 0.77 to 1.30 V | tt | extracted core | CI |
+| model_agreement | at most 15 % | not in the sign-off yet; 3.85 % (ff) and 4.15 % (fs), no figure at tt, ss and sf, where the read at 0.75 V stopped with 5 ns steps | ff, fs | model against extracted core | `make model-parameters`, 2026-12-20 |
+| logic_bench, logic_checks, logic_reset | 0 failures, at least 20 checks, 0 unknowns | 0 failures, 143 checks, 0 unknown bits | | model and RTL | CI |
+| flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | 0 violations, slack at least 0, derate at least 5 % | 0 violations; setup 0.913 / 1.479 ns, hold 0.400 / 0.108 ns (slow / fast); 5 % | slow, fast Liberty | routed sequencer | CI |
+| write_time (stretch) | at most 10 ns at 1.08 V | 8.50 (ff) to 14.11 ns (ss); 8.53 ns at tt 1.2 V | all five | extracted core | CI |
+| read_snm (stretch) | mean - 3 sigma at least 100 mV at 1.08 V | 166.0 mV (50 samples) | tt | schematic bitcell | CI |
+
+The drawn core on its own (`signoff/core.toml`): zero DRC errors, an LVS match, column 15's
+discharge within its 3 ns at all five corners, and 4668.6 um2 (18.2 um2 a bit), SIGNOFF
+PASS in CI.
 
 ## Building and checking
 

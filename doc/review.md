@@ -48,7 +48,7 @@ is not built or not yet run stand on `signoff/pending` under a `review-` key.
 | DR-10 | the controller's exhaustive check (`tests/ctrl_explore.tcl`), which resets RB on WA with WR low and on a wrong read-back; one drive pulse a write in back-to-back writes | the check passes (`make tests`: 215 passed, 0 failed); back-to-back writes: 6 drive pulses for 6 writes in the DR-1 run at tt 1.2 V, and 2 for 2 in the DR-6 copy at tt | `make tests`, 2026-12-20; review runs, tt, 2026-12-20 |
 | DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 above: every read that ran resolved all 16 columns (0 untripped) with 0 bit errors | review runs, 2026-12-20 |
 | DR-12 | `make energy` (`benches/energy.mk`): a flipping write at tt 1.2 V split by block and phase | 4.38 pJ against 4 pJ: precharge row 1.49, output latches 0.96, completion trees 0.61, controller 0.60, decoder 0.23, wordline sense 0.19 pJ (schematic core, before the completion trees were halved); with the extracted core the write bench gives 4.42 pJ (DR-1 run) and 4.41 pJ (DR-6 copy) at tt | `make energy`, 2026-12-20; review runs; pending `write_energy` |
-| DR-13 | the cost per operation (time points and Newton iterations per read and write, at tt and at ss 0.75 V), and each run's time in the CI log | iterations a read at 0.25 ns steps and 1e-15 C: 736 to 790 at tt, ss, sf and fs (read deck, one run each; `doc/design-notes.md`, Benches); CI time: the sign-off run of this landing, figure to be filled | design notes, 2026-12-20; the sign-off run of this landing |
+| DR-13 | the cost per operation (time points and Newton iterations per read and write, at tt and at ss 0.75 V), and each run's time in the CI log | iterations a read at 0.25 ns steps and 1e-15 C: 736 to 790 at tt, ss, sf and fs (read deck, one run each; `doc/design-notes.md`, Benches); a whole-macro Newton iteration costs about 21 ms alone and 40 to 45 ms with seven runs beside it; CI: 59 minutes, 18,739 CPU-s, with the march stopped after 5 minutes a run | design notes, 2026-12-20; CI, 2026-12-20 |
 | R2-1 | `benches/wake.sp`: first read 2 us after the last wake, clock stopped | 0 bit errors, 256 bits read, at eight runs at 1.08 V; at ff the first read after the 2 us idle stopped with a timestep too small; before the controller's rebuild, not run since | wake run |
 | R2-2 | `benches/read.sp`: words of opposite data (word 0, 0x5555; word 15, 0xAAAA) read back to back | 0 bit errors in every read of the mismatch runs at ss and sf 0.75 V below (review runs); earlier, 0 bit errors in every CI read run that completed, worst t_access 3.81 ns at ss 1.08 V 0 C, before the controller's rebuild | review runs, 2026-12-20; CI |
 | R2-3 | the retry path in the controller's equations, checked by `tests/ctrl_explore.tcl` over every reachable state; the DR-6 copy above forces a failed write | equations: pass; the DR-6 copy no longer fails a write (above), so the retry is not shown on transistors | `make tests`, 2026-12-20; `make review-retry`, 2026-12-20; pending `review-dr6-retry` |
@@ -56,10 +56,10 @@ is not built or not yet run stand on `signoff/pending` under a `review-` key.
 | R2-4, logic bench | the same sequence in `tests/logic/bench.sv` | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
 | R3-1 | stacks at most three devices deep in the controller, the completion trees and the wordline sense (`doc/ctrl.md`, `doc/design-notes.md`) | read from the netlists and the design notes; no check counts stack depth | not a run |
 | R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` with mismatch at sf 0.75 V 0 C: `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`, stopped at the end of its time | the nominal run and 3 of 20 samples (sample 4 stopped unfinished): 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.7 to 39.4 ns; every finished run ran to its end. No sample drawn so far leaves a cell unwritten, so the retry on a weak cell is not shown | review run, 2026-12-20; pending `review-r2-5-write-mismatch` |
-| R3-2 | CI time: each run's CPU seconds and the total printed by `.ci/run`; the cost per operation in `doc/design-notes.md` | see DR-13; the whole sign-off's time is that of the sign-off run of this landing | the sign-off run of this landing |
-| R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | sf 0.75 V 0 C: 0 bit errors, 512 bits read, the whole march on the extracted core (2002 CPU-s, with 0.25 ns steps at the default charge tolerance); the other corners in the sign-off run | `signoff sim signoff/wattsi.toml march --corner sf --at vdd=0.75 --samples 0`, 2026-12-20; the sign-off run of this landing |
-| R3-4 | every access ends its wordline on its own completion and the return precharge follows the wordline's fall (`doc/ctrl.md`; the exhaustive check) | the check passes (44 checks); the write bench at tt gives 0 ps of wordline over an open precharge | `make tests`; the sign-off run of this landing |
-| R3-5 | the sinusoidal-supply bench (`benches/sine.sp`) and the read-SNM bench (`benches/snm.sp`) | SNM: 166.0 mV, mean less three sigma of 50 samples at tt 1.08 V (stretch, met); sine: see the sign-off run | `signoff sim signoff/wattsi.toml snm --corner tt --at vdd=1.08 --samples 50`, 2026-12-20; the sign-off run of this landing |
+| R3-2 | CI time: each run's CPU seconds and the total printed by `.ci/run`; the cost per operation in `doc/design-notes.md` | the whole CI, 59 minutes on 8 cores, 18,739 CPU-s of ngspice, with the march stopped after 5 minutes a run; the march in full does not fit (80 to 140 minutes a run with eight side by side): open | CI, 2026-12-20 |
+| R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | sf and ss 0.75 V 0 C: 0 bit errors, 512 bits read each, the whole march on the extracted core (2002 and 2799 CPU-s, with 0.25 ns steps at the default charge tolerance after Ready); the other corners and supplies not run: in CI the march is stopped after 5 minutes a run, as its eleven runs do not fit (make march) | `signoff sim signoff/wattsi.toml march --corner sf (ss) --at vdd=0.75 --samples 0`, 2026-12-20 |
+| R3-4 | every access ends its wordline on its own completion and the return precharge follows the wordline's fall (`doc/ctrl.md`; the exhaustive check) | the check passes (44 checks); the write bench at tt gives 0 ps of wordline over an open precharge | `make tests`; CI, 2026-12-20 |
+| R3-5 | the sinusoidal-supply bench (`benches/sine.sp`) and the read-SNM bench (`benches/snm.sp`) | SNM: 166.0 mV, mean less three sigma of 50 samples at tt 1.08 V (stretch, met); sine: 0 bit errors, 64 bits read, accesses from 0.77 to 1.30 V (tt) | `signoff sim signoff/wattsi.toml snm --corner tt --at vdd=1.08 --samples 50`, 2026-12-20; CI, 2026-12-20 |
 
 ## Crossed corners
 
