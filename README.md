@@ -117,4 +117,4 @@ open list, `signoff/pending`.
 | `benches/` | whole-macro benches, the harness and `program.tcl`, which writes each bench's client, and `figures.tcl`, which turns their waveforms into figures; `benches/blocks/` holds block benches, `review.mk` runs the design-review and crossed-corner ones, and `review.toml` the whole-macro review runs |
 | `signoff/` | the sign-off configurations (the macro's rows, the drawn core), the locked limits and the open list |
 | `tests/` | the project's own tests and their inputs (`cases/`), and deliberate test bugs (`faults/`) |
-| `doc/` | blocks and ports, the controller, the layout, the model, the design review and its status, design notes |
+| `doc/` | the datasheet and its curves (`gnuplot doc/plots.gp`), blocks and ports, the controller, the layout, the model, the design review and its status, design notes |
