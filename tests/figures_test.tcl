@@ -8,13 +8,6 @@ source [file join [file dirname [info script]] testlib.tcl]
 
 set folder [test_folder figures]
 
-# Piecewise-linear vector on a common time grid: points is a list of {time value}
-proc pwl {times points} {
-  set out {}
-  foreach t $times { lappend out [figures::value_at [lmap p $points {lindex $p 0}] [lmap p $points {lindex $p 1}] $t] }
-  return $out
-}
-
 proc write_dump {path names columns} {
   set channel [open $path w]
   puts $channel [join $names " "]
@@ -23,18 +16,6 @@ proc write_dump {path names columns} {
     puts $channel [join [lmap column $columns {format %.9e [lindex $column $i]}] " "]
   }
   close $channel
-}
-
-# Figures that a bench procedure prints, as "name = value" lines
-proc capture {script} {
-  set ::captured ""
-  rename figures::say figures::say_original
-  proc figures::say {name value} { append ::captured "$name = $value\n" }
-  set status [catch {uplevel 1 $script} message]
-  rename figures::say ""
-  rename figures::say_original figures::say
-  if {$status} { error $message }
-  return $::captured
 }
 
 proc grid {from to step} {

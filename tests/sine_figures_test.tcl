@@ -6,22 +6,6 @@ source [file join [file dirname [info script]] testlib.tcl]
 set folder [test_folder sine_figures]
 set script [file join [file dirname [info script]] .. benches figures.tcl]
 
-proc pwl {times points} {
-  set point_times [lmap p $points {lindex $p 0}]
-  set point_values [lmap p $points {lindex $p 1}]
-  lmap t $times { figures::value_at $point_times $point_values $t }
-}
-
-proc capture {script} {
-  set ::captured ""
-  rename figures::say figures::say_original
-  proc figures::say {name value} { append ::captured "$name = $value\n" }
-  set status [catch {uplevel 1 $script} message]
-  rename figures::say ""
-  rename figures::say_original figures::say
-  if {$status} { error $message }
-  return $::captured
-}
 
 proc figure {output name} {
   if {![regexp -line "^$name = (\\S+)$" $output -> value]} { error "no $name in '$output'" }

@@ -29,3 +29,23 @@ proc test_folder {name} {
   file mkdir $folder
   return $folder
 }
+
+# For the tests of benches/figures.tcl, which they source first
+# piecewise-linear vector on a common time grid: points is a list of {time value}
+proc pwl {times points} {
+  set point_times [lmap p $points {lindex $p 0}]
+  set point_values [lmap p $points {lindex $p 1}]
+  lmap t $times { figures::value_at $point_times $point_values $t }
+}
+
+# figures that a bench procedure prints, as "name = value" lines
+proc capture {script} {
+  set ::captured ""
+  rename figures::say figures::say_original
+  proc figures::say {name value} { append ::captured "$name = $value\n" }
+  set status [catch {uplevel 1 $script} message]
+  rename figures::say ""
+  rename figures::say_original figures::say
+  if {$status} { error $message }
+  return $::captured
+}
