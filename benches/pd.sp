@@ -69,7 +69,9 @@ xloadready loadready ready vload 0 sg13g2_inv_1
 * rshunt: 1 pS from every node to ground gives floating nodes (internal nodes of off
 * stacks, cold) a path; at most about 10 nA in all, on the safe side for the power-down
 * current (doc/design-notes.md)
-.option method=gear reltol=1e-3 rshunt=1e12
+* klu: the sparse solver for the whole macro's 10,900 equations; the same time points
+* and iterations, and 40 % less CPU, as factoring took a third of the time (doc/design-notes.md)
+.option klu method=gear reltol=1e-3 rshunt=1e12
 .tran 0.1n 1u 0 5n
 .save i(vdd) v(vdd)
 

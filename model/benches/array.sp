@@ -134,7 +134,8 @@ bpreload15 xcore.xarray.xr15c15.q 0 i = v(xcore.xarray.xr15c15.q) * v(preloadgat
 * that the bitline settles at ground
 btest blb15 0 i = v(testgate) * min(30u * v(vdd), max(v(blb15), 0) * 1e-4)
 
-.option method=gear reltol=1e-3
+* klu: the sparse solver, as in the whole-macro benches
+.option klu method=gear reltol=1e-3
 .save v(pren) v(we) v(wlen) v(bl15) v(blb15) v(allb) v(quiet) v(wok) v(pdone) v(wlup) v(wldn)
 + v(testgate)
 .tran 10p {tstop} 0 {tmax}
