@@ -174,9 +174,15 @@ linear in the node voltage), held through the operating point and the first nano
 faded out by 2 ns (`build/programs/NAME/preload.sp`). The operating point takes about 500
 iterations (20 s) and a read about 30 CPU-s at tt.
 
-**KLU no faster.** The sparse solver takes under 15 % of a run; 85 % is the PSP model's own
-evaluation (perf). KLU was tried and dropped: it changed nothing that mattered and is one
-more thing that can differ between runs.
+**KLU no faster, then 40 % faster.** On the first netlists the sparse solver took under 15 %
+of a run and KLU changed nothing that mattered. On the drawn core's extraction the circuit has
+10,927 equations (66,297 non-zeros and 32,904 fill-ins in Sparse 1.3), and factoring took
+30 % of a run: the pd deck at ff (3,641 transient iterations, 825 accepted and 173 rejected
+time points) took 162.5 s, of which 99.1 s loading the devices, 48.5 s factoring and 10.0 s
+solving. With `.option klu` the same deck took the same iterations and time points, 96.7 s,
+with 84.0 s loading, 7.4 s factoring and 1.0 s solving (both with four other runs beside it,
+2026-12-20). The read bench at ss and the write bench at tt gave the same figures to the last
+digit (194.72 mV, 3.354 ns, 4.38289 pJ). Every whole-macro deck now solves with KLU.
 
 **Libraries binding to each other's code.** Two Verilator libraries in one process share
 class names (vlnggen fixes the prefix), and with global symbols one library's calls bound
@@ -240,6 +246,14 @@ other runs beside it, a write about 2.4 times a read, and every run about a minu
 operating point and the sequencer's wake. The tt runs of 2026-12-20 took 144 s (read, two
 reads), about 16 min (wake) and about 15 min (write) with five runs side by side, against
 the plan's 1.5 to 4 CPU-min. The march (48 operations) is the dearest run.
+
+**Power-on two thirds of a read run.** Counted with `rusage` at each step of the read
+bench at tt (drawn core, 0.25 ns steps, 1e-15 C, 2026-12-20): power-on up to Ready took
+2,952 transient iterations and 958 accepted time points, the first read 341 iterations up to
+RA+ and 442 more up to RA-, the second 347 and 429: 4,511 in all, of which the two reads
+are 1,559. The 313 ns from the supply's ramp to Ready are mostly quiet, but every step of
+them is at most 0.25 ns. A 64-operation march pays the power-on once; the read, write and
+pd benches pay it in every one of their some 70 runs.
 
 **Write energy over its limit.** The write bench at tt 1.2 V gave 4.12 pJ per write that
 flips all 16 bits against 4 pJ (tt run of `write`, 2026-12-20; the plan budgeted 3 pJ), and
