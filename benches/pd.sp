@@ -6,11 +6,11 @@ vdd vdd 0 pwl(0 0 5n {vdd})
 vload vload 0 pwl(0 0 5n {vdd})
 
 * PD high throughout; the sequencer starts in its off state and must stay there through
-* twelve CLK periods, after which the clock stops low; every request, address and data
+* four CLK periods, after which the clock stops low; every request, address and data
 * input is held low by its driver
 vpd spd 0 {vdd}
 rpd spd pd 2k
-vclk sclk 0 pulse(0 {vdd} 1n 200p 200p 31.05n 62.5n 12)
+vclk sclk 0 pulse(0 {vdd} 1n 200p 200p 31.05n 62.5n 4)
 rclk sclk clk 2k
 vlow slow 0 0
 rrr slow rr 2k
@@ -72,7 +72,10 @@ xloadready loadready ready vload 0 sg13g2_inv_1
 * klu: the sparse solver for the whole macro's 10,900 equations; the same time points
 * and iterations, and 40 % less CPU, as factoring took a third of the time (doc/design-notes.md)
 .option klu method=gear reltol=1e-3 rshunt=1e12
-.tran 0.1n 1u 0 5n
+* i_pd_ua is the mean over the last 200 ns, which start 50 ns after the clock's last edge;
+* at ff the 1 us run with twelve periods gave 0.478 uA there, this one 0.475 uA, at 41 %
+* of the iterations (doc/design-notes.md)
+.tran 0.1n 0.5u 0 5n
 .save i(vdd) v(vdd)
 
 .control
