@@ -73,7 +73,7 @@ xloadready loadready ready vload 0 sg13g2_inv_1
 * and iterations, and 40 % less CPU, as factoring took a third of the time (doc/design-notes.md)
 .option klu method=gear reltol=1e-3 rshunt=1e12
 * i_pd_ua is the mean over the last 200 ns, which start 50 ns after the clock's last edge;
-* at ff the 1 us run with twelve periods gave 0.478 uA there, this one 0.475 uA, at 41 %
+* at ff the 1 us run with twelve periods gave 0.477 uA there, this one 0.474 uA, at 41 %
 * of the iterations (doc/design-notes.md)
 .tran 0.1n 0.5u 0 5n
 .save i(vdd) v(vdd)

@@ -257,11 +257,11 @@ pd benches pay it in every one of their some 70 runs.
 
 **A microsecond of power-down dearer than a read.** The pd deck (1 us, twelve CLK periods
 with PD high, 5 ns steps) took 3,641 transient iterations and 998 time points at ff: each of
-the clock's 24 edges, 200 ps through 2 kohm into the sequencer's input, cost some twenty
-steps at 1e-15 C. With four periods and 0.5 us it takes 1,481 iterations and 438 time points
-(43.7 s against 96.7 s, KLU), and the mean over its last 200 ns gives 0.475 uA against
-0.478 uA (ff 1.32 V 70 C, drawn core, 2026-12-20). The sequencer still sees eight edges with
-PD high and stays off.
+the clock's 24 edges, 200 ps through 2 kohm into the sequencer's input, cost some thirty
+time points at 1e-15 C. With four periods and 0.5 us it takes 1,481 iterations and 438 time points
+(43.7 s against 96.7 s, KLU), and the mean over its last 200 ns gives 0.474 uA against
+0.477 uA (`signoff sim signoff/wattsi.toml pd --corner ff --samples 0`, drawn core, 2026-12-20).
+The sequencer still sees eight edges with PD high.
 
 **Write energy over its limit.** The write bench at tt 1.2 V gave 4.12 pJ per write that
 flips all 16 bits against 4 pJ (tt run of `write`, 2026-12-20; the plan budgeted 3 pJ), and
