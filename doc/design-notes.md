@@ -417,6 +417,18 @@ are one run a setting and corner; a later stop at another corner would say that 
 failure still has a cause in the circuit or the models that none of these settings
 removes.
 
+**A write at 27 C stops as PQ flips.** The write bench at tt 1.08 V 27 C, run outside the
+sign-off for the datasheet's energy curve (its rows run at 0 and 70 C), stopped with a
+timestep too small at 190.17 ns, in its first write, with KLU and without it alike (drawn
+core, 2026-12-20). Rerun with every node saved: in the last accepted step (155 ps) the
+controller's PQ fell from 1.10 to 0.55 V and PQB rose from 0.57 to 0.91 V, as QUIET and
+ALLB fell; the inner nodes q1 and q3 of PQ's NMOS set stack, cut off with PDONE low, had
+been pulled to -0.40 V by their falling gates, and the inner nodes of the QUIET tree's
+NAND and NOR stacks stood at -0.28 and +1.33 V against a 1.08 V supply. The next step then
+failed to converge at every size. The same picture as at 0.75 V: a regenerative node in
+the middle of its flip while stack nodes sit outside the rails. Not mended; the locked
+corners' write runs go through.
+
 **Controller deck hung at 0.75 V.** The controller's block deck gave no figures at ss, sf
 and fs 0.75 V: its client changed D at a fixed 55 ns, while the first write (37.8 ns at ss)
 was still in its read-back, so the read-back disagreed, the write retried with the new D
