@@ -5,7 +5,7 @@ BENCHES := march read write wake pd sine directed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views check signoff tests pending clean review review-dr1 review-mismatch march
+.PHONY: all views check signoff tests pending clean review review-dr1 review-mismatch march plots
 
 all: views
 	$(SIGNOFF) sim benches/review.toml march --corner tt --samples 0
@@ -36,8 +36,14 @@ build/programs/sine/program.txt: benches/program.tcl benches/sine_client.tcl
 	tclsh benches/sine_client.tcl build/programs/sine
 
 
+# the datasheet's curves from their committed tables, drawn into build/plots (gnuplot
+# doc/plots.gp draws the committed pictures in doc/)
+plots:
+	mkdir -p build/plots
+	gnuplot -e "out='build/plots'" doc/plots.gp
+
 # the whole sign-off: every configuration, the open list, the project's own tests
-check: views
+check: views plots
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

@@ -447,12 +447,29 @@ control section under another name (`.csparam supply={vdd}`).
 
 **The march does not fit the sign-off.** In the sign-off run of 2026-12-20 (0.25 ns steps,
 1e-15 C), the eleven march runs started first, eight side by side; after 15 minutes they had
-done 7 to 12 of their 64 operations each (ss 0.75 V the fewest), so a run would take 80 to
-140 minutes, and the eleven together more than CI's 120. A Newton iteration of the whole
-macro takes about 21 ms alone and 40 to 45 ms with seven other runs beside it; 85 % of it is
-the transistor model's evaluation, and an operation takes 700 to 1,800 iterations. The
+done 7 to 12 of their 64 operations each (ss 0.75 V the fewest, all of them writes, which
+come first). A Newton iteration of the whole macro takes about 21 ms alone and 40 to 45 ms
+with seven other runs beside it, and an operation takes 700 to 1,800 iterations. The
 sign-off stops the march after 5 minutes and its rows stand open; `make march` runs it in
-full.
+full. Three attempts to make it fit, each recorded above:
+1. Bench costs (first cut): the clock gated off while the sequencer waits, 5 ns steps in
+   idle, power-on from an unpowered start: 38 to 41 CPU-min a run for 48 operations, with
+   the 0.75 V runs stopping early.
+2. Step and tolerance settings (the tables under "Timestep too small at 0.75 V"): every
+   setting cheaper than 0.25 ns steps at 1e-15 C stopped some deck, and that setting costs
+   about twice the time points of the default.
+3. The solver and the dearest overheads: KLU (40 % less CPU for the same iterations), the
+   pd deck cut to 41 % of its iterations. The whole march at tt 1.2 V then took 2,305
+   CPU-s (38 CPU-min) for 64 operations with seven to nine runs beside it, 0 bit errors
+   and 512 bits (`signoff sim benches/review.toml march --corner tt --at vdd=1.2 --samples
+   0`, drawn core, 2026-12-20); at sf and ss 0.75 V it took 2,002 and 2,799 CPU-s before
+   KLU.
+Analysis: eleven runs at 30 to 45 CPU-min come to 330 to 500 CPU-min, the other rows to
+about 250, against 480 CPU-min of 8 cores in 60 minutes; the longest run alone would take
+most of the hour. The march fits only with the cost of an operation cut by more than half
+again: fewer devices evaluated per iteration (the periphery holds half of the 3,044), or
+fewer iterations per time point (4 to 5 in the accesses, against 2 to 3 that a quiet
+circuit takes).
 
 ## Power header and isolation
 
