@@ -13,6 +13,7 @@ set grid
 set key top right
 set xlabel "VDD (V)"
 set xrange [0.72:1.35]
+set datafile missing "-"
 
 # read access
 set output out."/read-access.png"
@@ -41,12 +42,20 @@ set output out."/write-energy.png"
 set ylabel "write energy, all 16 bits flipping (pJ)"
 set key top left
 set yrange [0:*]
-plot "doc/datasheet-supply.txt" using 1:2 with linespoints pt 7 lw 2 title "transistors, tt 27 C", \
+# a charge of C VDD per write: C fitted to the 27 C points
+set fit quiet
+set fit logfile "/dev/null"
+c = 3.0
+e(v) = c * v**2
+fit e(x) "doc/datasheet-supply.txt" using 1:($2 == 27 ? $3 : NaN) via c
+plot "doc/datasheet-supply.txt" using 1:($2 == 27 ? $3 : NaN) with points pt 7 ps 1.2 title "transistors, tt 27 C", \
+     "" using 1:($2 != 27 ? $3 : NaN) with points pt 6 ps 1.4 title "transistors, tt 0 and 70 C", \
+     e(x) with lines lw 2 title sprintf("%.2f pF x VDD^2", c), \
      4 with lines dt 2 lc rgb "black" title "limit at 1.2 V"
 
 # wake time
 set output out."/wake-time.png"
 set ylabel "wake-up, PD- to READY+ (ns)"
 set yrange [0:450]
-plot "doc/datasheet-supply.txt" using 1:3 with linespoints pt 7 lw 2 title "transistors, tt 27 C", \
+plot "doc/datasheet-supply.txt" using 1:($2 == 27 ? $4 : NaN) with linespoints pt 7 lw 2 title "transistors, tt 27 C", \
      400 with lines dt 2 lc rgb "black" title "limit at 1.08 V"

@@ -112,13 +112,22 @@ energy): the precharge row takes 1.49 pJ, the output latches 0.96, the completio
 
 Read access and write time against VDD: the lines are the timed model with its default fit
 (`doc/model-curves.txt`, `make model-curves`), the points the transistors in CI
-(`doc/datasheet-points.txt`). `gnuplot doc/plots.gp` draws both pictures. The model is 7 to
+(`doc/datasheet-points.txt`). `gnuplot doc/plots.gp` draws every picture of this section. The model is 7 to
 8 % fast at ss (3.08 against 3.35 ns at 1.08 V, 13.93 against 15.19 ns at 0.75 V).
 
 ![Read access against VDD](read-access.png)
 
 ![Write time against VDD](write-time.png)
 
-Write energy against VDD and wake time against VDD have no curve yet: the write energy was
-measured at 1.08 and 1.2 V only, and the wake time is set by the sequencer's five CLK edges
-(311.3 to 311.5 ns at 1.08 V at every corner that ran).
+Write energy and wake-up against VDD at tt: the points are the transistors
+(`doc/datasheet-supply.txt`, the runs it names, schematic periphery with the drawn core's
+extraction, 2026-12-20). The write energy follows a charge of 3.05 pF times VDD for every
+write that flips all 16 bits (the line, fitted to the 27 C points): 1.67 pJ at 0.75 V, 2.42
+at 0.9 V, 4.38 at 1.2 V and 5.37 at 1.32 V. The write at 1.08 V 27 C stopped in the
+simulator with a timestep too small, so 1.08 V shows the sign-off's 0 and 70 C runs (3.50
+and 3.55 pJ). The wake-up is set by the sequencer's five CLK edges: 311.6 ns at 0.75 V,
+311.4 ns at 1.08 V and 311.3 ns at 1.32 V.
+
+![Write energy against VDD](write-energy.png)
+
+![Wake-up against VDD](wake-time.png)
