@@ -25,8 +25,31 @@ proc agreement::label {vdd} { string map {. v} [format %.2f $vdd] }
 
 # ---------------------------------------------------------------- whole macro
 
+# The read bench's program cut to its first read (word 0, 0x5555, D at the complement):
+# column 15 reads a 0 on BL15, as in the array bench, and a second read would add a fifth
+# of the run's cost for a figure that the model does not give
+proc agreement::read_program {folder} {
+  variable root
+  set child [interp create]
+  try {
+    $child eval [list set argv0 ""]
+    $child eval [list source [file join $root benches program.tcl]]
+    $child eval {
+      proc program_model {} {
+        lassign [program_read] preload operations
+        list $preload [lrange $operations 0 0]
+      }
+    }
+    $child eval [list write_program model $folder]
+  } on error message {
+    fail "the read program: $message"
+  } finally {
+    interp delete $child
+  }
+}
+
 # The read bench's deck at one supply: the models and cells of the corner, the hierarchy of
-# cells/wattsi.sp, the sequencer, and benches/read.sp with its program in the run's folder
+# cells/wattsi.sp, the sequencer, and benches/read.sp with the program in the run's folder
 proc agreement::read_deck {setup folder vdd} {
   global env
   variable root
@@ -49,6 +72,8 @@ proc agreement::read_deck {setup folder vdd} {
       }
       set line ".include $path"
     }
+    # report time points and iterations too
+    if {[regexp -nocase {^\s*rusage\s} $line]} { set line "rusage time totiter tranpoints" }
     lappend lines $line
   }
   blocks::flat_nodes [join $lines \n]\n [blocks::flat_cells [dict get $setup netlist]]
@@ -71,16 +96,13 @@ proc agreement::macro_read {setup folder vdd} {
   variable root
   set folder [file join $folder read_[label $vdd]]
   file mkdir $folder
-  if {[catch {exec tclsh [file join $root benches program.tcl] read [file join $folder program]} message]} {
-    fail "the read bench's program: $message"
-  }
+  read_program [file join $folder program]
   set deck [read_deck $setup $folder $vdd]
   set old [pwd]
   cd $folder
   try {
-    set start [clock milliseconds]
-    blocks::ngspice $folder $deck {read.dat}
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set log [blocks::ngspice $folder $deck {read.dat}]
+    blocks::say_cost [format "whole-macro read at %.2f V" $vdd] $log
   } trap BLOCKS message {
     fail "the whole-macro read at $vdd V did not finish: $message"
   } finally {
@@ -97,7 +119,7 @@ proc agreement::macro_read {setup folder vdd} {
     fail "the whole-macro read at $vdd V: [dict get $figures unanswered_reads] reads unanswered,\
       [dict get $figures read_bit_errors] bits wrong"
   }
-  puts [format "model bench: whole-macro read at %.2f V, %.3f ns (%.0f s)" $vdd [dict get $figures t_access_ns] $seconds]
+  puts [format "model bench: whole-macro read at %.2f V, %.3f ns" $vdd [dict get $figures t_access_ns]]
   dict get $figures t_access_ns
 }
 

@@ -10,7 +10,9 @@
 
 namespace eval blocks {
   variable root [file dirname [file dirname [file normalize [info script]]]]
-  variable supplies {1.32 1.20 1.08 0.90 0.75}
+  # the three supplies of the agreement and one more, so that each law of three
+  # parameters keeps a residual
+  variable supplies {1.32 1.08 0.90 0.75}
   variable cells {core wdriver outlatch ctree ctrl decoder header iso}
   variable edge 100e-12
 }
@@ -351,6 +353,25 @@ proc blocks::compose {setup bench} {
   flat_nodes $deck [flat_cells [dict get $setup netlist]]
 }
 
+# The cost of a run from its ngspice log: a dict of points, iterations and seconds, each
+# the last that the log reports (a run that resumes reports its totals more than once); a
+# run with no count has not reached its end
+proc blocks::cost {text} {
+  set cost [dict create points 0 iterations 0 seconds 0.0]
+  foreach {key pattern} {points {Transient timepoints = (\d+)} iterations {Total iterations = (\d+)}
+                         seconds {Total analysis time \(seconds\) = ([0-9.eE+-]+)}} {
+    foreach {-> value} [regexp -all -inline $pattern $text] { dict set cost $key $value }
+  }
+  if {[dict get $cost iterations] == 0} { fail "no iteration count in the ngspice log" }
+  return $cost
+}
+
+proc blocks::say_cost {what text} {
+  set cost [cost $text]
+  puts [format "cost: %s, %d time points, %d Newton iterations, %.0f CPU-s" $what \
+    [dict get $cost points] [dict get $cost iterations] [dict get $cost seconds]]
+}
+
 # ngspice in the bench's own folder; any error, a stopped analysis or a missing output
 # fails the run
 proc blocks::ngspice {folder deck outputs} {
@@ -376,7 +397,8 @@ proc blocks::run_detector {setup folder supplies} {
   set old [pwd]
   cd $folder
   try {
-    ngspice $folder $deck [lmap vdd $supplies {format detector_%s.dat $vdd}]
+    set log [ngspice $folder $deck [lmap vdd $supplies {format detector_%s.dat $vdd}]]
+    say_cost "detector bench at [dict get $setup name]" $log
   } finally {
     cd $old
   }
@@ -399,9 +421,7 @@ proc blocks::run_bench {setup folder supplies bench} {
   } finally {
     cd $old
   }
-  if {[regexp {Total iterations = (\d+)} $log -> iterations]} {
-    puts "blocks: $bench bench, [dict get $setup name]: $iterations Newton iterations"
-  }
+  say_cost "$bench bench at [dict get $setup name]" $log
   list [modelfig::read_table [file join $folder $bench.dat]] $schedule
 }
 

@@ -407,3 +407,80 @@ check pwl_follows_supply {
   near [modelfig::value_at $ts $vs 5.9e-9] 0.0 1e-9
   near [modelfig::value_at $ts $vs 16e-9] 0.0 1e-9
 }
+
+# ---------------------------------------------------------------- run cost
+
+check cost_last_report {
+  set log "Total analysis time (seconds) = 82.8\nTotal iterations = 2765\nTransient timepoints = 979\n"
+  append log "Total analysis time (seconds) = 105.7\nTotal iterations = 3501\nTransient timepoints = 1115\n"
+  set cost [blocks::cost $log]
+  equal [dict get $cost iterations] 3501
+  equal [dict get $cost points] 1115
+  near [dict get $cost seconds] 105.7 1e-9
+}
+
+check cost_dc_run {
+  set cost [blocks::cost "Total analysis time (seconds) = 13.2\nTotal iterations = 2839\n"]
+  equal [dict get $cost iterations] 2839
+  equal [dict get $cost points] 0
+}
+
+check cost_unreported {
+  fails { blocks::cost "doAnalyses: TRAN:  Timestep too small\n" } "*no iteration count*"
+}
+
+# ---------------------------------------------------------------- whole-macro read
+
+check read_program_first_read {
+  set ours [file join $folder program_model]
+  set theirs [file join $folder program_read]
+  agreement::read_program $ours
+  exec tclsh [file join $here .. benches program.tcl] read $theirs
+  set channel [open [file join $ours program.txt] r]
+  set lines [lmap line [split [string trim [read $channel]] \n] {
+    if {[string match #* $line]} continue
+    set line
+  }]
+  close $channel
+  equal [join $lines |] "read 0 0x5555|end"
+  set preloads {}
+  foreach path [list [file join $ours preload.sp] [file join $theirs preload.sp]] {
+    set channel [open $path r]
+    lappend preloads [lrange [split [read $channel] \n] 1 end]
+    close $channel
+  }
+  if {[lindex $preloads 0] ne [lindex $preloads 1]} { error "the preload differs from the read bench's" }
+}
+
+# A bench whose whole-macro read stops at one supply prints no figure and fails, whichever
+# supply stops
+foreach stopped {0.75 1.32} {
+  check no_figure_when_read_stops_$stopped {
+    set ::said {}
+    set ::stopped $stopped
+    rename agreement::say agreement::say_kept
+    rename blocks::setup blocks::setup_kept
+    rename blocks::run blocks::run_kept
+    rename fit::read_blocks fit::read_blocks_kept
+    rename agreement::model_reads agreement::model_reads_kept
+    rename agreement::macro_read agreement::macro_read_kept
+    proc agreement::say {name value} { lappend ::said $name }
+    proc blocks::setup {folder corner} { file mkdir $folder; dict create name tt temp 27 header "" netlist "" }
+    proc blocks::run {folder corner} {}
+    proc fit::read_blocks {path} { known_blocks }
+    proc agreement::model_reads {folder corner fit} { dict create 0.75 8.0 1.08 2.5 1.32 1.6 }
+    proc agreement::macro_read {setup folder vdd} {
+      if {$vdd == $::stopped} { agreement::fail "the whole-macro read at $vdd V did not finish: test" }
+      dict get {0.75 8.2 1.08 2.6 1.32 1.7} $vdd
+    }
+    try {
+      fails { agreement::main [list [file join $folder stops] tt] } "*no agreement figure*$stopped V*"
+    } finally {
+      foreach name {agreement::say blocks::setup blocks::run fit::read_blocks agreement::model_reads agreement::macro_read} {
+        rename $name ""
+        rename ${name}_kept $name
+      }
+    }
+    equal [llength $::said] 0
+  }
+}

@@ -25,4 +25,5 @@ xoutlatch qi0 qi1 qi2 qi3 qi4 qi5 qi6 qi7 qi8 qi9 qi10 qi11 qi12 qi13 qi14 qi15
 set wr_singlescale
 set wr_vecnames
 .include detector.ctl
+rusage time totiter
 .endc
