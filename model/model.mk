@@ -3,7 +3,7 @@
 #                           corners through signoff, two at a time: the block benches, their
 #                           fit and the agreement with the whole-macro read, on the netlist
 #                           that the sign-off simulates; then the model's default fit,
-#                           model/wattsi_fit.svh, from the five fits (about 8 CPU-min a corner)
+#                           model/wattsi_fit.svh, from the five fits (7 to 9 CPU-min a corner)
 #   make model-curves       read access and write time from the model, 0.75 to 1.32 V at
 #                           every corner: build/model/curves.txt, copied to doc/model-curves.txt
 # (or make -f model/model.mk TARGET)

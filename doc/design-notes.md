@@ -696,4 +696,47 @@ run tried at 1.08 V (tt 0 and 70 C and ss 0 C with the former read deck; tt 0 C,
 the first read, so `read_access` gets no figure to fail. So did the wordline drivers drawn as
 thick-oxide PMOS (tt 1.08 V 0 C, 2 ns into the read; in its last step the pass gates' gate
 nodes moved from 0.30 to 0.55 V and three stack nodes of the controller stood 0.1 to 0.2 V
-outside the rails); those runs took 5 ns steps. The fault stands on the open list.
+outside the rails); those runs took 5 ns steps. With the whole-macro decks' steps of at most
+0.25 ns at 1e-15 C, the faulted read runs to its end at nine of the ten runs of `read_access`
+(24.25 ns at tt 0 C, 17.15 ns at ff 70 C, 22.78 ns at sf 0 C, 34.84 and 34.38 ns at ss 0 and
+70 C); at ff 0 C it stops with a timestep too small at 204.6 ns, in the first read. It is now
+the circuit fault that the model sees (`tests/faults/rd_wire_in_picofarads.patch`, against
+`read_access`).
+
+**Swapped detector sizes leave the read margin.** Run on the whole macro (read bench, ss
+0.75 V 0 C, extracted core), the detectors' first stages with their sizes swapped give a
+read margin of 195.57 mV at column 7, against 194.7 mV without the swap: at RA+ the
+bitline's level does not follow the detector's trip, and `read_margin` holds, as argued
+above.
+
+**Model bench cut for the sign-off.** With the whole-macro decks at 0.25 ns steps every read
+of the model bench ran to its end (ss 0.75 V too), but a corner cost about 10 CPU-min. The
+array and controller benches now step through four supply plateaus (1.32, 1.08, 0.90 and
+0.75 V), the three of the agreement and one more that leaves each three-parameter law a
+residual, in place of five; their points and iterations go with the count of plateaus, not
+with the phases' length (about 230 points a plateau at 1.32 V and at 0.75 V alike). The
+whole-macro read is cut to the first of the read bench's two reads, word 0 with column 15
+on BL15 as in the array bench; the second read cost a fifth of the run. What is left is
+mostly the wake: power-on to Ready takes five CLK edges at 16 MHz (about 190 ns at tt) in
+steps of at most 0.25 ns, 979 of a run's 1,115 points and 2,765 of its 3,501 iterations at
+tt 0.75 V, three times a corner. The bench stays above its budget of about 6 CPU-min.
+
+| part, tt 27 C | before: points, iterations, CPU-s | after: points, iterations, CPU-s |
+|---|---|---|
+| detector bench (DC) | five sweeps, not counted | four sweeps: -, 2,624, 10 |
+| array bench | 1,429, 6,731, 177 | 1,154, 5,492, 129 |
+| controller bench | 2,252, 9,766, 23 | 1,823, 7,948, 13 |
+| whole-macro read, 0.75 V | about 1,250, about 4,240, 138 | 1,115, 3,501, 92 |
+| whole-macro read, 1.08 V | not counted, 134 | 1,177, 3,655, 91 |
+| whole-macro read, 1.32 V | not counted, 144 | 1,221, 3,804, 96 |
+| corner | over 616 CPU-s, 10.3 CPU-min | 431 CPU-s, 7.2 CPU-min |
+| read_error_pct | 4.27 % | 3.97 % |
+
+Both columns are `signoff sim signoff/wattsi.toml model --corner tt --samples 0` with the
+0.25 ns steps and the machine's cores busy, before and after the cut (2026-12-20); the
+whole-macro decks reported only their CPU time before. The 0.75 V deck of "before" was run
+again by hand with `rusage` after the wake and after each read: 979 points and 2,765
+iterations to Ready, 136 points and 736 iterations for the first read, 128 CPU-s in all. At ss the bench after the cut cost 523 CPU-s: 13 for the detector
+bench, 157 for the array bench (1,189 points, 5,965 iterations), 16 for the controller
+bench and 136, 98 and 103 for the reads at 0.75, 1.08 and 1.32 V (5,112, 3,871 and 3,827
+iterations).

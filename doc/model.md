@@ -71,8 +71,9 @@ not taken from the model's benches.
 
 ## Block benches
 
-Three benches of the real cells give every term, each over 1.32, 1.20, 1.08, 0.90 and 0.75 V
-at the corner in hand, on the netlist that the sign-off simulates (the drawn core's
+Three benches of the real cells give every term, each over 1.32, 1.08, 0.90 and 0.75 V at
+the corner in hand (the supplies of the agreement and one more, so that each law of three
+parameters keeps a residual), on the netlist that the sign-off simulates (the drawn core's
 extraction, the other blocks' schematics). Their periphery runs on an ideal supply, not
 through the power header. The array and controller benches step their supply from plateau to
 plateau within one run, since their power-on costs as much as a plateau; `model/blocks.tcl`
@@ -117,16 +118,19 @@ lists each term's largest distance from a figure.
 
 ## Agreement with the transistors
 
-The model bench (`[[bench]] model` in `benches/review.toml`, `model/bench.tcl`; not yet a
-bench of the sign-off, whose `model_agreement` row stays on the open list) runs at each
-corner: the block benches and their fit, the model in Icarus with that fit at 0.75, 1.08 and
-1.32 V (`model/agreement.sv`, two reads at each supply), and the read bench's deck
-(`benches/read.sp` with its harness and client, two reads of opposite data, D at the
-complement of each word) on the whole macro at the same supplies. It prints each supply's read
+The model bench (`[[bench]] model` in `signoff/wattsi.toml`, and the same entry in
+`benches/review.toml` for `make model-parameters`; `model/bench.tcl`) runs at each corner:
+the block benches and their fit, the model in Icarus with that fit at 0.75, 1.08 and 1.32 V
+(`model/agreement.sv`, two reads at each supply), and the read bench's deck
+(`benches/read.sp` with its harness and client) on the whole macro at the same supplies,
+with the first of the read bench's two reads alone: word 0 (0x5555) with D at its
+complement, so that column 15 reads on BL15 as in the array bench. It prints each supply's read
 access from the transistors and the model and their difference, the fit's largest distance
 from a figure, and `read_error_pct`, the largest |model - transistors| / transistors, which
-`model_agreement` holds to 15 %. A whole-macro run that stops or leaves a read unanswered
-ends the bench with no figure.
+`model_agreement` holds to 15 %. A simulation that fails, a whole-macro run that stops or
+leaves a read unanswered, ends the bench with exit status 1, the reason on its error output
+and no figure. Each run's cost (time points, Newton iterations and CPU seconds from ngspice's
+`rusage`) is written to the bench's log as a `cost:` line.
 
 The model bench on the drawn core's extraction, run with `make model-parameters`
 (`signoff sim benches/review.toml model --corner C --samples 0`, 2026-12-20, with the benches'
