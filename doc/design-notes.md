@@ -701,7 +701,12 @@ outside the rails); those runs took 5 ns steps. With the whole-macro decks' step
 (24.25 ns at tt 0 C, 17.15 ns at ff 70 C, 22.78 ns at sf 0 C, 34.84 and 34.38 ns at ss 0 and
 70 C); at ff 0 C it stops with a timestep too small at 204.6 ns, in the first read. It is now
 the circuit fault that the model sees (`tests/faults/rd_wire_in_picofarads.patch`, against
-`read_access`).
+`read_access`, `signoff sim signoff/wattsi.toml read --corner C --samples 0 --at vdd=1.08
+--at temp=0,70` on a patched copy, 2026-12-20). In the model it is TREE: the array bench on
+the drawn core at tt, on a patched copy with its phases eight times as long, gives 8.75 ns at
+1.08 V and 38.7 ns at 0.75 V from BL15 at the trip to ALLB, against 0.80 and 2.77 ns without
+the fault (the longer bench then stopped at the 1.32 V return precharge, where QUIET did not
+rise within the phase).
 
 **Swapped detector sizes leave the read margin.** Run on the whole macro (read bench, ss
 0.75 V 0 C, extracted core), the detectors' first stages with their sizes swapped give a
