@@ -745,4 +745,7 @@ again by hand with `rusage` after the wake and after each read: 979 points and 2
 iterations to Ready, 136 points and 736 iterations for the first read, 128 CPU-s in all. At ss the bench after the cut cost 523 CPU-s: 13 for the detector
 bench, 157 for the array bench (1,189 points, 5,965 iterations), 16 for the controller
 bench and 136, 98 and 103 for the reads at 0.75, 1.08 and 1.32 V (5,112, 3,871 and 3,827
-iterations).
+iterations). Three plateaus (1.32, 1.08 and 0.75 V) were tried at tt on a copy: the array
+bench took 895 points, 4,235 iterations and 103 CPU-s, the controller bench 12 CPU-s, and
+the model read 2.9, 3.2 and 3.8 % fast, but every delay's law then passes through its three
+figures and shows no residual, for 29 CPU-s a corner; the bench keeps the fourth plateau.

@@ -132,35 +132,36 @@ leaves a read unanswered, ends the bench with exit status 1, the reason on its e
 and no figure. Each run's cost (time points, Newton iterations and CPU seconds from ngspice's
 `rusage`) is written to the bench's log as a `cost:` line.
 
-The model bench on the drawn core's extraction, run with `make model-parameters`
-(`signoff sim benches/review.toml model --corner C --samples 0`, 2026-12-20, with the benches'
-5 ns steps of that day), and where the
-bench stopped, the read bench at 1.08 and 1.32 V (`signoff sim signoff/wattsi.toml read
---corner ss,sf --samples 0 --at vdd=1.08,1.32 --at temp=0`; at tt, the model bench's
-whole-macro decks at 1.08 and 1.32 V run by hand), read access from the transistors against
-the model:
+The model bench in the sign-off's configuration on the drawn core's extraction
+(`signoff sim signoff/wattsi.toml model --corner C --samples 0`, 2026-12-20, two corners at
+a time on a busy machine), read access from the transistors against the model:
 
-| corner | 0.75 V | 1.08 V | 1.32 V | read_error_pct |
-|---|---|---|---|---|
-| tt, 27 C | stops; model 7.98 ns | 2.521 / 2.437 ns (-3.3 %) | 1.635 / 1.564 ns (-4.3 %) | none: the 0.75 V read stops |
-| ss, 0 C | stops; model 13.93 ns | 3.204 / 3.079 ns (-3.9 %) | 1.911 / 1.815 ns (-5.0 %) | none: the 0.75 V read stops |
-| ff, 70 C | 4.937 / 4.875 ns (-1.3 %) | 2.009 / 1.970 ns (-1.9 %) | 1.419 / 1.364 ns (-3.9 %) | 3.85 % |
-| sf, 0 C | stops; model 8.95 ns | 2.524 / 2.440 ns (-3.3 %) | 1.578 / 1.521 ns (-3.6 %) | none: the 0.75 V read stops |
-| fs, 70 C | 7.377 / 7.206 ns (-2.3 %) | 2.566 / 2.479 ns (-3.4 %) | 1.713 / 1.642 ns (-4.2 %) | 4.15 % |
+| corner | 0.75 V | 1.08 V | 1.32 V | read_error_pct | fit's largest distance |
+|---|---|---|---|---|---|
+| tt, 27 C | 8.585 / 8.300 ns (-3.3 %) | 2.607 / 2.533 ns (-2.8 %) | 1.687 / 1.620 ns (-4.0 %) | 3.97 % | 4.06 % |
+| ss, 0 C | 15.191 / 14.712 ns (-3.2 %) | 3.354 / 3.223 ns (-3.9 %) | 1.989 / 1.902 ns (-4.4 %) | 4.37 % | 4.71 % |
+| ff, 70 C | 5.109 / 4.992 ns (-2.3 %) | 2.080 / 2.034 ns (-2.2 %) | 1.450 / 1.407 ns (-3.0 %) | 2.98 % | 1.89 % |
+| sf, 0 C | 9.591 / 9.240 ns (-3.7 %) | 2.625 / 2.531 ns (-3.6 %) | 1.633 / 1.583 ns (-3.0 %) | 3.66 % | 2.42 % |
+| fs, 70 C | 7.684 / 7.459 ns (-2.9 %) | 2.665 / 2.584 ns (-3.1 %) | 1.766 / 1.697 ns (-3.9 %) | 3.88 % | 2.13 % |
 
-At tt, ss and sf the read bench's deck stops at 0.75 V with a timestep too small (the read
-bench itself does so too, at tt 0.75 V 27 C at the same time point), so the bench gives no
-figure there. Where the transistors finish, the model is 1 to 5 % fast. Part of that is the
+Every read ran to its end, and the model is 2.2 to 4.4 % fast everywhere. Part of that is the
 header's drop, which the benches leave out, and part the edges of the stand-ins: taken
 apart at tt 1.08 V, the array bench's wordline-to-trip time is 0.72 ns against the macro's
-0.76 ns. The fits lie within 4.2 % of every block figure. A corner's bench cost 12.5 CPU-min
-at fs with the machine's cores all busy: 4.2 for the block benches and 2.5 to 2.8 for each
-whole-macro read.
+0.76 ns.
+
+A corner costs 431 (tt), 523 (ss), 433 (ff), 477 (sf) and 448 (fs) CPU-s with the machine's
+cores busy, 38.5 CPU-min for the five. At tt that is 10 CPU-s for the detector bench, 129
+for the array bench (1,154 time points, 5,492 Newton iterations), 13 for the controller
+bench (1,823 points, 7,948 iterations of a much smaller circuit) and 91 to 96 for each
+whole-macro read (1,115 to 1,221 points, 3,501 to 3,804 iterations). About three quarters of
+a whole-macro read is its wake from power-on to Ready, five CLK edges at 16 MHz in steps of
+at most 0.25 ns.
 
 ## Default fit and curves
 
 `model/wattsi_fit.svh` holds the fit of every corner; `make model-parameters` runs the model
-bench at each corner through signoff and writes it again. A bench or a client that passes
+bench at each corner through signoff and writes it again. The fit in it now is that of the
+runs in the table above. A bench or a client that passes
 `+wattsi_fit=FILE` gets that fit instead. `make model-curves` writes read access and write
 time at every corner from 0.75 to 1.32 V, every 0.05 V and at 1.08 V, to
 `doc/model-curves.txt`.
@@ -169,16 +170,16 @@ From `doc/model-curves.txt` (the model, default fit), in ns:
 
 | VDD | read tt | read ss | read ff | read sf | read fs | write tt | write ss | write ff | write sf | write fs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.75 V | 7.98 | 13.93 | 4.88 | 8.94 | 7.21 | 34.6 | 63.0 | 20.8 | 37.5 | 32.5 |
-| 0.90 V | 4.04 | 5.74 | 2.94 | 4.21 | 3.93 | 17.6 | 25.6 | 12.5 | 17.9 | 17.5 |
-| 1.08 V | 2.44 | 3.08 | 1.97 | 2.44 | 2.48 | 10.6 | 13.7 | 8.38 | 10.5 | 10.9 |
-| 1.20 V | 1.91 | 2.30 | 1.61 | 1.88 | 1.98 | 8.34 | 10.2 | 6.86 | 8.10 | 8.69 |
-| 1.32 V | 1.56 | 1.81 | 1.36 | 1.52 | 1.64 | 6.83 | 8.08 | 5.81 | 6.57 | 7.20 |
+| 0.75 V | 8.30 | 14.71 | 4.99 | 9.24 | 7.46 | 35.5 | 65.3 | 21.1 | 38.6 | 33.3 |
+| 0.90 V | 4.21 | 6.02 | 3.03 | 4.36 | 4.11 | 18.1 | 26.5 | 12.8 | 18.4 | 18.0 |
+| 1.08 V | 2.53 | 3.22 | 2.03 | 2.53 | 2.58 | 10.9 | 14.1 | 8.57 | 10.7 | 11.2 |
+| 1.20 V | 1.98 | 2.41 | 1.66 | 1.95 | 2.05 | 8.55 | 10.5 | 7.01 | 8.31 | 8.90 |
+| 1.32 V | 1.62 | 1.90 | 1.41 | 1.58 | 1.70 | 6.99 | 8.32 | 5.94 | 6.74 | 7.35 |
 
 The write time was compared once: the write bench on the drawn core at tt 1.2 V 27 C
 (`signoff sim signoff/wattsi.toml write --corner tt --samples 0 --at vdd=1.2 --at temp=27`,
-2026-12-20) gives 8.364 ns, the worse of its two writes, and the model 8.339 ns (-0.3 %). No
-other corner or supply of the write was run against the model.
+2026-12-20) gives 8.364 ns, the worse of its two writes, and the model with its default fit
+8.549 ns (+2.2 %). No other corner or supply of the write was run against the model.
 
 ## Limits
 
