@@ -484,3 +484,70 @@ foreach stopped {0.75 1.32} {
     equal [llength $::said] 0
   }
 }
+
+# ---------------------------------------------------------------- a run that stops
+
+# A stand-in for ngspice on the PATH that writes the given log and output files, so that
+# the checks on a finished run see a stopped one
+proc fake_ngspice {bin log outputs status} {
+  file mkdir $bin
+  set path [file join $bin ngspice]
+  set channel [open $path w]
+  puts $channel "#!/bin/sh"
+  puts $channel "cat <<'LOG'\n$log\nLOG"
+  foreach output $outputs { puts $channel "echo 0 > $output" }
+  puts $channel "exit $status"
+  close $channel
+  file attributes $path -permissions 0755
+}
+
+proc with_fake_ngspice {bin run script} {
+  global env
+  set kept $env(PATH)
+  set old [pwd]
+  set env(PATH) "[file normalize $bin]:$kept"
+  cd $run
+  try {
+    uplevel 1 $script
+  } finally {
+    set env(PATH) $kept
+    cd $old
+  }
+}
+
+check ngspice_timestep_too_small {
+  set run [file normalize [file join $folder stopped]]
+  file mkdir $run
+  fake_ngspice [file join $folder bin_stop] "doAnalyses: TRAN:  Timestep too small; time = 2.04636e-07\nTotal iterations = 10" {read.dat} 0
+  with_fake_ngspice [file join $folder bin_stop] $run {
+    fails { blocks::ngspice $run "* deck\n" {read.dat} } "*Timestep too small*"
+  }
+}
+
+check ngspice_missing_output {
+  set run [file normalize [file join $folder unwritten]]
+  file mkdir $run
+  fake_ngspice [file join $folder bin_none] "Total iterations = 10" {} 0
+  with_fake_ngspice [file join $folder bin_none] $run {
+    fails { blocks::ngspice $run "* deck\n" {read.dat} } "*wrote no read.dat*"
+  }
+}
+
+check ngspice_exit_status {
+  set run [file normalize [file join $folder crashed]]
+  file mkdir $run
+  fake_ngspice [file join $folder bin_exit] "Total iterations = 10" {read.dat} 1
+  with_fake_ngspice [file join $folder bin_exit] $run {
+    fails { blocks::ngspice $run "* deck\n" {read.dat} } "*ended with*"
+  }
+}
+
+check ngspice_finished {
+  set run [file normalize [file join $folder finished]]
+  file mkdir $run
+  fake_ngspice [file join $folder bin_ok] "Total iterations = 10\nTransient timepoints = 4" {read.dat} 0
+  with_fake_ngspice [file join $folder bin_ok] $run {
+    set log [blocks::ngspice $run "* deck\n" {read.dat}]
+    equal [dict get [blocks::cost $log] iterations] 10
+  }
+}
