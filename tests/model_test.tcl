@@ -517,6 +517,7 @@ proc with_fake_ngspice {bin run script} {
 
 check ngspice_timestep_too_small {
   set run [file normalize [file join $folder stopped]]
+  file delete -force $run
   file mkdir $run
   fake_ngspice [file join $folder bin_stop] "doAnalyses: TRAN:  Timestep too small; time = 2.04636e-07\nTotal iterations = 10" {read.dat} 0
   with_fake_ngspice [file join $folder bin_stop] $run {
@@ -526,6 +527,7 @@ check ngspice_timestep_too_small {
 
 check ngspice_missing_output {
   set run [file normalize [file join $folder unwritten]]
+  file delete -force $run
   file mkdir $run
   fake_ngspice [file join $folder bin_none] "Total iterations = 10" {} 0
   with_fake_ngspice [file join $folder bin_none] $run {
@@ -535,6 +537,7 @@ check ngspice_missing_output {
 
 check ngspice_exit_status {
   set run [file normalize [file join $folder crashed]]
+  file delete -force $run
   file mkdir $run
   fake_ngspice [file join $folder bin_exit] "Total iterations = 10" {read.dat} 1
   with_fake_ngspice [file join $folder bin_exit] $run {
@@ -544,6 +547,7 @@ check ngspice_exit_status {
 
 check ngspice_finished {
   set run [file normalize [file join $folder finished]]
+  file delete -force $run
   file mkdir $run
   fake_ngspice [file join $folder bin_ok] "Total iterations = 10\nTransient timepoints = 4" {read.dat} 0
   with_fake_ngspice [file join $folder bin_ok] $run {
