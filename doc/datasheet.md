@@ -112,8 +112,9 @@ energy): the precharge row takes 1.49 pJ, the output latches 0.96, the completio
 
 Read access and write time against VDD: the lines are the timed model with its default fit
 (`doc/model-curves.txt`, `make model-curves`), the points the transistors in CI
-(`doc/datasheet-points.txt`). `gnuplot doc/plots.gp` draws every picture of this section. The model is 7 to
-8 % fast at ss (3.08 against 3.35 ns at 1.08 V, 13.93 against 15.19 ns at 0.75 V).
+(`doc/datasheet-points.txt`). `gnuplot doc/plots.gp` draws every picture of this section. The model is 2 to
+4 % fast (3.22 against 3.35 ns at ss 1.08 V, 14.71 against 15.19 ns at ss 0.75 V); the
+model bench in the sign-off gives its largest read-access error at each corner.
 
 ![Read access against VDD](read-access.png)
 
