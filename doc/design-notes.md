@@ -255,6 +255,14 @@ are 1,559. The 313 ns from the supply's ramp to Ready are mostly quiet, but ever
 them is at most 0.25 ns. A 64-operation march pays the power-on once; the read, write and
 pd benches pay it in every one of their some 70 runs.
 
+**Power-on with the step bound lifted stops.** ngspice sets the largest step again at every
+resume: from the `.tran` step, or from a fiftieth of the stop time under `set
+nostepsizelimit`, so a client can lift the bound between accesses (the wake bench does,
+below). Lifted from 10 ns to Ready in the read bench (40 ns at its 2 us stop), the read runs
+at ss took 136 and 117 CPU-s against 165 and 131, and the run at ss 1.08 V 70 C stopped with
+a timestep too small at 14.5 ns, as the weak header charged VDDP (2026-12-20). Power-on keeps
+the 0.25 ns bound.
+
 **A microsecond of power-down dearer than a read.** The pd deck (1 us, twelve CLK periods
 with PD high, 5 ns steps) took 3,641 transient iterations and 998 time points at ff: each of
 the clock's 24 edges, 200 ps through 2 kohm into the sequencer's input, cost some thirty
