@@ -5,7 +5,8 @@ BENCHES := march read write wake pd sine directed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views check signoff tests pending clean review review-dr1 review-mismatch march
+.PHONY: all views check signoff tests pending clean review review-dr1 review-mismatch march \
+  review-write-mismatch
 
 all: views
 	$(SIGNOFF) sim benches/review.toml march --corner tt --samples 0
@@ -50,25 +51,39 @@ check: views
 tests:
 	tclsh tests/run.tcl
 
-# design-review runs of the whole macro, too long for the sign-off: DR-1's directed words at
-# tt and sf 0.75 V; DR-2 and DR-11, the read with D at the complement of each word, 20
-# mismatch samples at each 0.75 V corner
-review-dr1: views
-	for corner in tt sf; do \
-	  $(SIGNOFF) sim benches/review.toml directed --corner $$corner --samples 0 \
-	    --out build/review-dr1/$$corner || exit 1; \
-	done
+# Design-review runs of the whole macro, too long for the sign-off, each with one ngspice and
+# its table (benches/review_runs.tcl), which reads every run, also one that stopped early.
+# signoff's own verdict is in the .log beside each folder; a run that stops is a result.
+# DR-1: the directed words at tt and sf 0.75 V
+review-dr1: review-dr1-tt review-dr1-sf
+
+review-dr1-%: views
+	@mkdir -p build/review-dr1
+	-$(SIGNOFF) sim benches/review.toml directed --corner $* --samples 0 -j 1 \
+	  --out build/review-dr1/$* > build/review-dr1/$*.log 2>&1
+	tclsh benches/review_runs.tcl directed build/review-dr1/$* build/programs/directed/program.txt
+
+# R2-5: the write bench with 20 mismatch samples at sf 0.75 V 0 C
+review-write-mismatch: views
+	@mkdir -p build
+	-$(SIGNOFF) sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 \
+	  --out build/review-r25 > build/review-r25.log 2>&1
+	tclsh benches/review_runs.tcl write build/review-r25 build/programs/write/program.txt
 
 # the whole march at every corner and supply its rows name, outside the sign-off, whose
 # time it does not fit (eleven runs of 80 to 140 minutes each with eight side by side)
 march: views
 	$(SIGNOFF) sim benches/review.toml march --samples 0 --out build/march
 
-review-mismatch: views
-	for corner in ss sf fs; do \
-	  $(SIGNOFF) sim signoff/wattsi.toml read --corner $$corner --at vdd=0.75 --samples 20 \
-	    --out build/review-mismatch/$$corner || exit 1; \
-	done
+# DR-2 and DR-11: the read with D at the complement of each word, 20 mismatch samples at each
+# 0.75 V corner at its own temperature (benches/review.mk)
+review-mismatch: review-mismatch-ss review-mismatch-sf review-mismatch-fs
+
+review-mismatch-%: views
+	@mkdir -p build/review-mismatch
+	-$(SIGNOFF) sim signoff/wattsi.toml read --corner $* --at vdd=0.75 --at temp=$(word 5,$(REVIEW_$*)) \
+	  --samples 20 -j 1 --out build/review-mismatch/$* > build/review-mismatch/$*.log 2>&1
+	tclsh benches/review_runs.tcl read build/review-mismatch/$* build/programs/read/program.txt
 
 clean:
 	rm -rf build
