@@ -1,10 +1,13 @@
 # Crossed-corner table
 #
 #   tclsh benches/crossed_table.tcl DIR CORNER...
+#   tclsh benches/crossed_table.tcl -macro DIR CORNER...
 #
 # Reads the figures ("name = number") of every run DIR/DECK/CORNER from its ngspice.log and,
 # where there is one, its post.log, and prints one Markdown row a criterion with a column a
-# corner, then each failure. Exits 1 if any criterion fails or any figure is missing.
+# corner, then each failure. Exits 1 if any criterion fails or any figure is missing. With
+# -macro it judges the whole-macro read instead (make crossed-macro), whose post.log is
+# written for every run that was made, also one that stopped, and says whether it completed.
 
 namespace eval crossed {}
 
@@ -43,6 +46,19 @@ set crossed::criteria {
   {ctrl {write, WR to WA (ns)} {ctrl_tt.t_write_ns} {} {}}
 }
 
+# the whole-macro read bench, its figures from benches/review_runs.tcl -lines
+set crossed::macro_criteria {
+  {read {run completed} {read.completed} == 1}
+  {read {bit errors} {read.read_bit_errors} == 0}
+  {read {unanswered reads} {read.unanswered_reads} == 0}
+  {read {columns that never tripped} {read.untripped_columns} == 0}
+  {read {margin at RA+ (mV)} {read.margin_mv} >= 150}
+  {read {column of the least margin} {read.margin_column} {} {}}
+  {read {access, RR to RA (ns)} {read.t_access_ns} {} {}}
+  {read {column 15's lower bitline at PDONE+ (V), DR-3} {read.bl15_at_pdone_v} {} {}}
+  {read {analysis time (s)} {read.analysis_s} {} {}}
+}
+
 proc crossed::fail {message} {
   return -code error -errorcode CROSSED "crossed_table: $message"
 }
@@ -55,12 +71,15 @@ proc crossed::slurp {path} {
 }
 
 # The figures of one run as a dict. A run must have its ngspice.log and the ok that
-# benches/review.mk writes only after a clean run; post.log is read too where it exists. A
-# figure printed twice with two values is refused.
-proc crossed::figures {dir run} {
+# benches/review.mk writes only after a clean run (or, for the whole macro, the post.log
+# written once the run was made); post.log is read too where it exists. A figure printed
+# twice with two values is refused.
+proc crossed::figures {dir run {made ok}} {
   set log [file join $dir $run ngspice.log]
   if {![file readable $log]} { fail "$run: no log $log" }
-  if {![file exists [file join $dir $run ok]]} { fail "$run: the run did not finish cleanly (no ok)" }
+  if {![file exists [file join $dir $run $made]]} {
+    fail "$run: the run did not finish cleanly (no $made)"
+  }
   set text [slurp $log]
   set post [file join $dir $run post.log]
   if {[file readable $post]} { append text \n [slurp $post] }
@@ -119,15 +138,20 @@ proc crossed::meets {value comparison limit} {
 }
 
 # The corner's MOS, RES, CAP, VDD and temperature, from the header of any of its decks
+# (benches/review.mk's, or the deck that signoff wrote for a whole-macro run)
 proc crossed::corner_of {dir corner decks} {
   foreach deck $decks {
     set path [file join $dir $deck $corner deck.sp]
     if {![file readable $path]} continue
     set header [slurp $path]
     set sections {}
-    foreach {- section} [regexp -all -inline -line {^\.lib \S+ (\S+)$} $header] { lappend sections $section }
-    if {[llength $sections] == 3 && [regexp -line {^\.param vdd=(\S+)$} $header - vdd]
-        && [regexp -line {^\.temp (\S+)$} $header - temp]} {
+    foreach library {cornerMOSlv cornerRES cornerCAP} {
+      if {[regexp -line "^\\.lib \\S*/$library\\.lib (\\S+)\\s*\$" $header - section]} {
+        lappend sections $section
+      }
+    }
+    if {[llength $sections] == 3 && [regexp -line {^\.param vdd=(\S+)\s*$} $header - vdd]
+        && [regexp -line {^\.temp (\S+)\s*$} $header - temp]} {
       return [list {*}$sections $vdd $temp]
     }
   }
@@ -135,7 +159,7 @@ proc crossed::corner_of {dir corner decks} {
 }
 
 # Prints the tables and returns the failures, each a line of text
-proc crossed::table {dir corners criteria {channel stdout}} {
+proc crossed::table {dir corners criteria {channel stdout} {made ok}} {
   set decks {}
   foreach criterion $criteria {
     foreach deck [decks_of [lindex $criterion 2]] {
@@ -156,7 +180,7 @@ proc crossed::table {dir corners criteria {channel stdout}} {
   foreach corner $corners {
     dict set runs $corner [dict create]
     foreach deck $decks {
-      if {[catch {figures $dir $deck/$corner} figures]} {
+      if {[catch {figures $dir $deck/$corner $made} figures]} {
         lappend failures "MISSING $deck/$corner: [string map [list "crossed_table: $deck/$corner: " {}] $figures]"
         continue
       }
@@ -206,10 +230,17 @@ proc crossed::table {dir corners criteria {channel stdout}} {
 }
 
 proc crossed::main {arguments} {
-  if {[llength $arguments] < 2} { fail "usage: tclsh benches/crossed_table.tcl DIR CORNER..." }
+  set criteria $::crossed::criteria
+  set made ok
+  if {[lindex $arguments 0] eq "-macro"} {
+    set criteria $::crossed::macro_criteria
+    set made post.log
+    set arguments [lrange $arguments 1 end]
+  }
+  if {[llength $arguments] < 2} { fail "usage: tclsh benches/crossed_table.tcl \[-macro\] DIR CORNER..." }
   set dir [lindex $arguments 0]
   if {![file isdirectory $dir]} { fail "no folder $dir" }
-  set failures [table $dir [lrange $arguments 1 end] $::crossed::criteria]
+  set failures [table $dir [lrange $arguments 1 end] $criteria stdout $made]
   expr {[llength $failures] > 0}
 }
 

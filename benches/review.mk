@@ -116,3 +116,32 @@ review-retry:
 	@cat $(REVIEW_RETRY)/figures.txt
 	@grep -q "^drive_pulses = " $(REVIEW_RETRY)/figures.txt \
 	  || { echo "review-retry: no drive_pulses figure"; exit 1; }
+
+# The read bench on the whole macro at each crossing (benches/crossed.toml, which names the
+# crossings above as corners), one ngspice at a time unless MACRO_JOBS says more. Each
+# crossing keeps signoff's folder, its log (sim.log), the run's deck and ngspice log, and
+# post.log, the run's figures from benches/review_runs.tcl, written for every run that was
+# made, also one that stopped; crossed_table.tcl -macro then judges them. Needs make views.
+MACRO_DIR := build/review-macro
+MACRO_JOBS ?= 1
+MACRO_INPUTS := build/programs/read/program.txt build/seq_cosim.so build/layout/core.gds \
+  benches/crossed.toml benches/read.sp benches/review_runs.tcl benches/figures.tcl
+
+.PHONY: crossed-macro crossed-macro-runs
+crossed-macro:
+	-@$(MAKE) --no-print-directory -k -f $(REVIEW_MK) -j$(MACRO_JOBS) crossed-macro-runs
+	@tclsh benches/crossed_table.tcl -macro $(MACRO_DIR) $(CROSSINGS)
+
+crossed-macro-runs: $(CROSSINGS:%=$(MACRO_DIR)/read/%/post.log)
+
+$(MACRO_DIR)/read/%/post.log: $(MACRO_INPUTS)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@echo "crossed-macro: read at $*"
+	@set -- $(REVIEW_$*) && test $$# = 5 || { echo "crossed-macro: no crossing $*"; exit 1; }
+	-@set -- $(REVIEW_$*) && signoff sim benches/crossed.toml read --corner $* --at vdd=$$4 \
+	  --at temp=$$5 --samples 0 -j 1 --out $(@D)/signoff > $(@D)/sim.log 2>&1
+	@cat $(@D)/sim.log
+	@run=$$(ls -d $(@D)/signoff/spec/read/*/ | head -1) && test -n "$$run" \
+	  && cp $$run/run.sp $(@D)/deck.sp && cp $$run/run.log $(@D)/ngspice.log
+	@tclsh benches/review_runs.tcl -lines read $(@D)/signoff build/programs/read/program.txt > $@.new
+	@mv $@.new $@

@@ -86,7 +86,9 @@ proc review::parse_figures {text} {
     set line [string trim $line]
     if {$line eq ""} continue
     if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line - name value]} {
-      if {![string is double -strict $value]} { fail "$name = '$value' is not a number" }
+      if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        fail "$name = '$value' is not a number"
+      }
       if {[dict exists $figures $name]} { fail "$name is printed twice" }
       dict set figures $name $value
     } else {

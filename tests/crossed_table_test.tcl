@@ -160,3 +160,54 @@ check command_fails_on_missing {
   if {![string match "*MISSING write_trip/tt*" $output]} { error "no missing run named" }
   if {![catch {exec tclsh $script [file join $dir nowhere] tt} output]} { error "exit 0 with no folder" }
 }
+
+# The whole-macro read: signoff's deck header, with six kit libraries, gives the corner
+check macro_header_known {
+  set dir [fresh macro_header]
+  place $dir read/ff-0v75 signoff_deck.sp deck.sp
+  equal [crossed::corner_of $dir ff-0v75 {read}] {mos_ff res_bcs cap_bcs 0.75 70}
+}
+
+# a made run needs its post.log, not an ok; one that stopped fails its completion row and
+# has no margin, and a margin of 142.6 mV fails against 150 mV where 194.7 mV passes
+check macro_table_known {
+  set dir [fresh macro]
+  foreach {corner post} {ss-70c macro_post.log ff-0v75 macro_post_stopped.log fs-0c macro_post_narrow.log} {
+    place $dir read/$corner macro_ngspice.log
+    place $dir read/$corner $post post.log
+    file delete [file join $dir read $corner ok]
+  }
+  set channel [open [file join $folder macro.out] w]
+  set failures [crossed::table $dir {ss-70c ff-0v75 fs-0c} $crossed::macro_criteria $channel post.log]
+  close $channel
+  set expected {
+    "FAIL read, run completed at ff-0v75: 0 FAIL (must be == 1)"
+    "FAIL read, bit errors at ff-0v75: no figure read_bit_errors"
+    "FAIL read, unanswered reads at ff-0v75: no figure unanswered_reads"
+    "FAIL read, columns that never tripped at ff-0v75: no figure untripped_columns"
+    "FAIL read, margin at RA+ (mV) at ff-0v75: no figure margin_mv"
+    "FAIL read, margin at RA+ (mV) at fs-0c: 142.6 FAIL (must be >= 150)"
+  }
+  foreach line $expected {
+    set found 0
+    foreach failure $failures { if {[string match "$line*" [string map [list "read/ff-0v75: " ""] $failure]]} { set found 1 } }
+    if {!$found} { error "no failure '$line' in:\n[join $failures \n]" }
+  }
+  equal [llength $failures] [llength $expected]
+}
+
+check macro_run_not_made_fails {
+  set dir [fresh macro_missing]
+  place $dir read/ss-70c macro_ngspice.log
+  fails { crossed::figures $dir read/ss-70c post.log } "*no post.log*"
+}
+
+check macro_command_known {
+  set dir [fresh macro_command]
+  place $dir read/ss-70c macro_ngspice.log
+  place $dir read/ss-70c macro_post.log post.log
+  set output [exec tclsh $script -macro $dir ss-70c]
+  if {![string match "*| read | margin at RA+ (mV) | >= 150 | 194.7 |*" $output]} { error "no margin row in:\n$output" }
+  if {![catch {exec tclsh $script -macro $dir ss-70c fs-0c} output]} { error "exit 0 with a crossing missing" }
+  if {![string match "*MISSING read/fs-0c*" $output]} { error "no missing run named in:\n$output" }
+}
