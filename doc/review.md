@@ -7,6 +7,11 @@ The runs are named thus:
 - "review run" is a run of 2026-12-20 on the rebuilt controller and completion trees
   (`doc/ctrl.md`): the schematic periphery with the extracted core (capacitance), steps of
   at most 0.25 ns at a charge tolerance of 1e-15 C; the row gives its command.
+- "KLU review run" is the same, on the circuit that solves every whole-macro deck with KLU
+  (commit "Whole-macro decks solve with KLU"), run from 2026-12-20 22:44 to 2026-12-21 with
+  at most three runs of these beside each other on a machine shared with other work; each
+  row gives its make target and command. Its tables come from `benches/review_runs.tcl`,
+  which reads every run of a `signoff sim` folder, also one that ngspice stopped early.
 - "CI" is the sign-off run of 2026-12-20 (`.ci/run`) on the schematic, before the
   controller's rebuild, and "wake run" is `signoff sim signoff/wattsi.toml wake --samples 0`
   of the same day, also before the rebuild. A result from either says nothing of the
@@ -18,15 +23,16 @@ The runs are named thus:
   self-checking bench around its timed model and its reset test, in Icarus.
 
 Where a mismatch run was stopped at the end of its time, the samples that finished are
-given and the rest were not run. The read figures at ss 0.75 V are read with
-`benches/figures.tcl`'s procedures from Ready's lasting rise, as that script fails on a
-Ready glitch in the supply ramp there (`doc/design-notes.md`, Benches). Cases whose test
-is not built or not yet run stand on `signoff/pending` under a `review-` key.
+given and the rest were not run. The read figures at ss 0.75 V of the review runs were read
+from Ready's lasting rise, as `benches/figures.tcl` then failed on a Ready glitch in the
+supply ramp there; it now starts at Ready's first rise after 10 ns (`doc/design-notes.md`,
+Benches), and the KLU review runs use it as it stands. Cases whose test is not built or not
+yet run stand on `signoff/pending` under a `review-` key.
 
 | case | test or run | latest result | run |
 |---|---|---|---|
 | DR-1 | `benches/directed.sp` (`benches/review.toml`): 0x7FFF over 0x0000, 0x8000 over 0xFFFF, then 0x0000 and 0xFFFF, each with column 15 already holding its bit, and two words that flip all 16 bits; the four directed words read back; reports the wordline/precharge overlap at column 15 and the wordline/WE overlap at column 0. Run: `make review-dr1`, that is `signoff sim benches/review.toml directed --corner CORNER --samples 0 --out build/review-dr1/CORNER` at tt, then sf | tt 1.2 V 27 C: 0 bit errors of 64 bits read; 6 drive pulses for 6 writes, WA after each; worst write time 8.60 ns; wordline/precharge overlap 0 ps; wordline/WE overlap 8937 ps (by design: the drive stays on through the wordline pulse); 4.42 pJ for the worst flipping write; the run ran to its end (283.2 ns, 458 s of analysis) | review run, tt, 2026-12-20 |
-| DR-1 at sf 0.75 V | the same run at sf (`make review-dr1`, second corner) | not run: at about 7.6 min at tt, the run at 0.75 V did not fit the time of these review runs | pending `review-dr1-sf` |
+| DR-1 at sf 0.75 V | the same run at sf: `make review-dr1-sf`, that is `signoff sim benches/review.toml directed --corner sf --samples 0 -j 1 --out build/review-dr1/sf` | sf 0.75 V 0 C: 0 bit errors of 64 bits read; 6 drive pulses for 6 writes (no retry), WA after each, 0 unanswered writes; worst write time 38.84 ns; wordline/precharge overlap 0 ps; wordline/WE overlap 37,697 ps (by design, as at tt); 1.67 pJ for the worst flipping write; the run ran to its end (475.5 s of analysis) | KLU review run, sf, 2026-12-20 |
 | DR-2 | read detector in every column and a C-element tree (`cells/outlatch.sp`, `cells/ctree.sp`); `benches/read.sp` (word 0, 0x5555, then word 15, 0xAAAA, D held at the complement of each); with mismatch at ss, sf and fs 0.75 V: `make review-mismatch` runs 20 samples at each, and the runs made were `signoff sim signoff/wattsi.toml read --corner CORNER --at vdd=0.75 --at temp=T --samples 20 -j 1 --out build/review-mismatch/CORNER` (T 0 C at ss and sf, 70 C at fs, the corners' own), stopped at the end of their time | ss 0.75 V 0 C: the nominal run and 3 of 20 samples (sample 4 not started); worst margin 180.95 mV at column 4 (sample 2), 194.7 mV at column 15 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every run ran to its end; access 15.2 to 16.2 ns. sf 0.75 V 0 C: the nominal run and 8 of 20 samples (sample 9 stopped unfinished); worst margin 265.9 mV at column 12 (sample 7), 283.3 mV at column 7 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every finished run ran to its end; access 9.6 to 10.2 ns. fs 0.75 V 70 C: the nominal run and 4 of 20 samples (sample 5 stopped unfinished); worst margin 238.5 mV at column 15 (sample 1), 245.5 mV at column 11 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every finished run ran to its end; access 7.7 to 7.9 ns. At ss signoff gave no figure: its post failed with "ra rises before rr" on every run (Ready glitch in the ramp); the ss figures are read from Ready's lasting rise | review runs, 2026-12-20; pending `review-dr2-mismatch` |
 | DR-2 at tt | `read_margin_mismatch` (20 fixed-seed samples at tt) in CI | worst margin 492 mV of 20 samples, no bit errors; before the controller's rebuild, not run since | CI |
 | DR-6, retry | `make review-retry`: the write bench at tt (two writes that flip all 16 bits, at both ends of the decoder, each read back) on a copy whose column-15 write foot is 0.15/1.30 um (`tests/faults/column15_hard_to_write.patch`) | 2 drive pulses for 2 writes: no retry; WA rose after each write (198.5 and 212.0 ns); 0 bit errors of 32 bits read; write time 10.37 ns; the run ran to its end at 226.7 ns. The rebuilt controller waits for the slow column's detector, so the weak foot only stretches the drive, and the copy no longer shows the retry | `make review-retry`, tt 1.2 V 27 C, review run, 2026-12-20; pending `review-dr6-retry` |
