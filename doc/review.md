@@ -61,7 +61,7 @@ yet run stand on `signoff/pending` under a `review-` key.
 | R2-4 | `tests/seq_reset.sv`: a wake with RR still high holds INIT high and Ready low until RR falls | passes | `make tests`, 2026-12-20 |
 | R2-4, logic bench | the same sequence in `tests/logic/bench.sv` | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
 | R3-1 | stacks at most three devices deep in the controller, the completion trees and the wordline sense (`doc/ctrl.md`, `doc/design-notes.md`) | read from the netlists and the design notes; no check counts stack depth | not a run |
-| R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` with mismatch at sf 0.75 V 0 C: `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`, stopped at the end of its time | the nominal run and 3 of 20 samples (sample 4 stopped unfinished): 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.7 to 39.4 ns; every finished run ran to its end. No sample drawn so far leaves a cell unwritten, so the retry on a weak cell is not shown | review run, 2026-12-20; pending `review-r2-5-write-mismatch` |
+| R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` (two writes that flip all 16 bits, words 0 and 15, each read back) with 20 fixed-seed mismatch samples at sf 0.75 V 0 C: `make review-write-mismatch`, that is `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`; per sample under Mismatch runs, below | the nominal run and 19 of 20 samples ran to their end: 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.29 to 40.32 ns (worst sample 12), 1.65 to 1.67 pJ. Sample 13 stopped with a timestep too small at 266.49 ns (166 s of analysis), in the second write (word 15), as column 15's precharge turned on after the drive pulse (WE0 down at 265.1 ns, the precharge gate through 0.46 V at 265.7 ns); both writes had driven and written their wordline, and no read was made, so its 32 "bit errors" are reads that never ran, not wrong bits. No sample leaves a cell unwritten, so the retry on a weak cell is not shown | KLU review run, 2026-12-20 and 21; pending `review-r2-5-write-mismatch`, `corners-timestep` |
 | R3-2 | CI time: each run's CPU seconds and the total printed by `.ci/run`; the cost per operation in `doc/design-notes.md` | the whole CI, 59 minutes on 8 cores, 18,739 CPU-s of ngspice, with the march stopped after 5 minutes a run; the march in full does not fit (80 to 140 minutes a run with eight side by side): open | CI, 2026-12-20 |
 | R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | sf and ss 0.75 V 0 C: 0 bit errors, 512 bits read each, the whole march on the extracted core (2002 and 2799 CPU-s, with 0.25 ns steps at the default charge tolerance after Ready); the other corners and supplies not run: in CI the march is stopped after 5 minutes a run, as its eleven runs do not fit (make march) | `signoff sim signoff/wattsi.toml march --corner sf (ss) --at vdd=0.75 --samples 0`, 2026-12-20 |
 | R3-4 | every access ends its wordline on its own completion and the return precharge follows the wordline's fall (`doc/ctrl.md`; the exhaustive check) | the check passes (44 checks); the write bench at tt gives 0 ps of wordline over an open precharge | `make tests`; CI, 2026-12-20 |
