@@ -118,7 +118,8 @@ review-retry:
 	  || { echo "review-retry: no drive_pulses figure"; exit 1; }
 
 # The read bench on the whole macro at each crossing (benches/crossed.toml, which names the
-# crossings above as corners), one ngspice at a time unless MACRO_JOBS says more. Each
+# crossings above as corners) and at the locked corners for reference, one ngspice at a
+# time unless MACRO_JOBS says more. Each
 # crossing keeps signoff's folder, its log (sim.log), the run's deck and ngspice log, and
 # post.log, the run's figures from benches/review_runs.tcl, written for every run that was
 # made, also one that stopped; crossed_table.tcl -macro then judges them. Needs make views.
@@ -130,9 +131,9 @@ MACRO_INPUTS := build/programs/read/program.txt build/seq_cosim.so build/layout/
 .PHONY: crossed-macro crossed-macro-runs
 crossed-macro:
 	-@$(MAKE) --no-print-directory -k -f $(REVIEW_MK) -j$(MACRO_JOBS) crossed-macro-runs
-	@tclsh benches/crossed_table.tcl -macro $(MACRO_DIR) $(CROSSINGS)
+	@tclsh benches/crossed_table.tcl -macro $(MACRO_DIR) $(CROSSED_CORNERS)
 
-crossed-macro-runs: $(CROSSINGS:%=$(MACRO_DIR)/read/%/post.log)
+crossed-macro-runs: $(CROSSED_CORNERS:%=$(MACRO_DIR)/read/%/post.log)
 
 $(MACRO_DIR)/read/%/post.log: $(MACRO_INPUTS)
 	@rm -rf $(@D) && mkdir -p $(@D)

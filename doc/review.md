@@ -38,7 +38,7 @@ yet run stand on `signoff/pending` under a `review-` key.
 | DR-6, retry | `make review-retry`: the write bench at tt (two writes that flip all 16 bits, at both ends of the decoder, each read back) on a copy whose column-15 write foot is 0.15/1.30 um (`tests/faults/column15_hard_to_write.patch`) | 2 drive pulses for 2 writes: no retry; WA rose after each write (198.5 and 212.0 ns); 0 bit errors of 32 bits read; write time 10.37 ns; the run ran to its end at 226.7 ns. The rebuilt controller waits for the slow column's detector, so the weak foot only stretches the drive, and the copy no longer shows the retry | `make review-retry`, tt 1.2 V 27 C, review run, 2026-12-20; pending `review-dr6-retry` |
 | DR-3 | `benches/blocks/trips.sp` and `benches/blocks/pdone_trip.sp` at all five corners | latch trip above detector trip by 116 mV (ss) to 313 mV (ff); PDONE trip 0.557 (fs) to 0.661 (ff) of VDD, above the latch trip at every corner | make review, 2026-12-20; the same figures at the locked corners in make crossed, 2026-12-20 |
 | DR-3 at the crossings | the same two decks at the eight crossings (below) | latch trip above detector trip by 107.5 mV (fs 0.75 V 0 C) to 313.2 mV; PDONE trip above the latch trip by 35.7 mV (fs 0.75 V 0 C) to 149.6 mV | make crossed, 2026-12-20 |
-| DR-3, bitline at PDONE+ and RE+ | column 15's bitline logged by the read deck at PDONE+ and RE+ | not built: the read deck does not save PDONE or RE yet | pending `review-dr3-bitline` |
+| DR-3, bitline at PDONE+ and RE+ | column 15's lower bitline at each rise of PDONE and of RE, least over the run (`bl15_at_pdone_v`, `bl15_at_re_v` of `benches/figures.tcl`, read deck) | at 0.75 V, every KLU review run of the read (ss, sf, fs with mismatch, and the crossings at 0.75 V): at PDONE+ 0.742 V (ff-0v75) to 0.748 V, at most 8 mV below the supply; 1.179 V at tt 1.2 V and 1.290 to 1.300 V at 1.32 V, 20 to 30 mV below. At RE+ the bitline sits at or a few mV above the supply (0.758 to 0.765 V at 0.75 V). Column 15 is precharged when its detector and the latches are armed | KLU review runs, 2026-12-20 and 21 (DR-2 and the crossed read below) |
 | DR-4 | `benches/write.sp` and `benches/directed.sp` report `wl_precharge_overlap_ps`, any wordline above 0.3 VDD while column 15's precharge gate is below 0.7 VDD | 0 ps in the DR-1 run at tt 1.2 V (six writes) and in the DR-6 copy at tt (two writes); earlier, 0 ps in every CI write run that completed, before the controller's rebuild | review runs, tt, 2026-12-20; CI |
 | DR-5 | `benches/blocks/write_trip.sp`: least level of a 1 ns wordline pulse that writes the cell through the real driver | wordline to spare: 500.6 mV (tt), 124.8 mV (sf 0.75 V 0 C), 110.7 mV (ss 0.75 V 0 C) | make review, 2026-12-20; the same figures in make crossed, 2026-12-20 |
 | DR-5 at the crossings | the same deck at the eight crossings (below) | wordline to spare: 112.5 mV at ss 0.75 V 0 C with best-case resistors and capacitors, the least of the crossings (110.7 mV at the locked ss corner); 151.2 mV at ss 0.75 V 70 C, 163.5 mV at sf 0.75 V 70 C | make crossed, 2026-12-20 |
@@ -50,7 +50,7 @@ yet run stand on `signoff/pending` under a `review-` key.
 | DR-7, logic | `tests/logic/bench.sv`: wakes with PD- 1 ns after, mid-period and 1 ns before an edge | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
 | DR-8 | `benches/wake.sp`: 0xFFFF read before power-down; `i_strong_peak_ma` and `vddp_weak_end_v` | 0.23 to 0.32 mA peak at the strong step; VDDP 1.079 to 1.080 V when the weak step ends; eight runs at 1.08 V, none at ff; before the controller's rebuild and the larger strong header step, not run since | wake run |
 | DR-8, pd | `benches/pd.sp` starts from the operating point in power-down, where the output latches sit on the unpowered VDDP; a read before power-down cannot change that state, so the deck does not read | `i_pd_ua` 0.449 uA at ff (1.32 V, 70 C), 0.012 to 0.126 uA at the other corners; before the controller's rebuild and the larger strong header step (whose leakage at ff 1.32 V 70 C rose from 101 to 143 nA in the header deck), not run since | CI |
-| DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | before the controller's rebuild and the 0.25 ns steps: march 38 to 41 min (48 operations), read 2.4 to 3.6 min, write 14 to 17 min, pd 1.2 to 1.6 min, each with seven other runs beside it; the whole run 95 min wall (578 CPU-min), against the plan's 30. Review runs of 2026-12-20, three beside each other and other work on the machine: the read at 0.75 V 126 s (sf) to 194 s (ss) of analysis, the DR-1 run at tt (six writes, four reads) 458 s. Over budget: open | CI; review runs |
+| DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | before the controller's rebuild and the 0.25 ns steps: march 38 to 41 min (48 operations), read 2.4 to 3.6 min, write 14 to 17 min, pd 1.2 to 1.6 min, each with seven other runs beside it; the whole run 95 min wall (578 CPU-min), against the plan's 30. Review runs of 2026-12-20, three beside each other and other work on the machine: the read at 0.75 V 126 s (sf) to 194 s (ss) of analysis, the DR-1 run at tt (six writes, four reads) 458 s. KLU review runs, three beside each other and other work on the machine: the read at 0.75 V 115 to 167 s of analysis at sf, 163 to 242 s at ss; the write at sf 0.75 V 186 to 247 s; the DR-1 run at sf (six writes, four reads) 476 s; the read at 1.32 V 101 to 127 s. Over budget: open | CI; review runs; KLU review runs |
 | DR-10 | the controller's exhaustive check (`tests/ctrl_explore.tcl`), which resets RB on WA with WR low and on a wrong read-back; one drive pulse a write in back-to-back writes | the check passes (`make tests`: 215 passed, 0 failed); back-to-back writes: 6 drive pulses for 6 writes in the DR-1 run at tt 1.2 V, and 2 for 2 in the DR-6 copy at tt | `make tests`, 2026-12-20; review runs, tt, 2026-12-20 |
 | DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 above: every read that ran resolved all 16 columns (0 untripped) with 0 bit errors | review runs, 2026-12-20 |
 | DR-12 | `make energy` (`benches/energy.mk`): a flipping write at tt 1.2 V split by block and phase | 4.38 pJ against 4 pJ: precharge row 1.49, output latches 0.96, completion trees 0.61, controller 0.60, decoder 0.23, wordline sense 0.19 pJ (schematic core, before the completion trees were halved); with the extracted core the write bench gives 4.42 pJ (DR-1 run) and 4.41 pJ (DR-6 copy) at tt | `make energy`, 2026-12-20; review runs; pending `write_energy` |
@@ -145,3 +145,35 @@ was still in its read-back, which then retried and ran past the next request. Th
 spaces its client five times wider below 1 V and fails when a handshake outlasts its slot.
 The isolation deck first judged its outputs from 2.5 ns after ISO rose, before they had
 fallen at ss 0.75 V (2.6 ns), and now judges them from 10 ns.
+
+### Whole-macro read at the crossings
+
+`make crossed-macro` (`benches/review.mk`) runs the read bench (`benches/read.sp`: word 0,
+0x5555, then word 15, 0xAAAA, with D at the complement of each) on the whole macro, the
+schematic periphery with the extracted core, at each crossing and at the five locked
+corners, one `signoff sim benches/crossed.toml read --corner C --at vdd=V --at temp=T
+--samples 0 -j 1` a corner. `benches/crossed.toml` names the crossings as corners of its own
+and stays out of `signoff/`. `benches/review_runs.tcl -lines` reads each run, also one that
+stopped, and `benches/crossed_table.tcl -macro` judges the completion, the bit errors, the
+unanswered reads, the columns that never tripped and the margin at RA+ against the
+specification's 150 mV. The 6 ns access limit is given at 1.08 V, and these runs are at
+each corner's own supply, so access is printed and not judged.
+
+Result, 2026-12-20 and 21 (crossings 23:52 to 00:10 one at a time, the locked corners two at
+a time after them, beside one other review run): every run completed, with 0 bit errors,
+no unanswered read and every column tripped; 65 checks passed, 0 failed. The least margin is
+191.0 mV (fs 0.75 V 0 C, column 12), then 192.7 mV (ss 0.75 V 0 C with best-case resistors
+and capacitors, column 7) and 194.7 mV at the locked ss corner (column 15). The slowest read
+is 15.19 ns at ss 0.75 V 0 C, then 14.81 ns at ss-rcbcs and 12.17 ns at ss-70c.
+
+| block | figure | criterion | tt | ss | ff | sf | fs | ss-70c | ss-1v32 | ff-0c | ff-0v75 | sf-70c | fs-0c | ff-rcwcs | ss-rcbcs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| read | run completed | == 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| read | bit errors | == 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| read | unanswered reads | == 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| read | columns that never tripped | == 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| read | margin at RA+ (mV) | >= 150 | 505.7 | 194.7 | 609.4 | 283.3 | 249.9 | 232.2 | 544 | 591.9 | 314.3 | 320.7 | 191 | 602 | 192.7 |
+| read | column of the least margin | - | 3 | 15 | 15 | 7 | 11 | 11 | 2 | 7 | 0 | 15 | 12 | 3 | 7 |
+| read | access, RR to RA (ns) | - | 2.049 | 15.19 | 1.45 | 9.591 | 7.684 | 12.17 | 1.989 | 1.373 | 5.109 | 7.983 | 9.217 | 1.48 | 14.81 |
+| read | column 15's lower bitline at PDONE+ (V), DR-3 | - | 1.179 | 0.7475 | 1.29 | 0.7476 | 0.7427 | 0.7469 | 1.3 | 1.292 | 0.7422 | 0.7473 | 0.7446 | 1.291 | 0.7476 |
+| read | analysis time (s) | - | 101 | 137.5 | 105.9 | 106.8 | 109.6 | 162.6 | 126.5 | 118 | 98.81 | 99.18 | 103.9 | 101 | 148.9 |
