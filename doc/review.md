@@ -33,12 +33,12 @@ yet run stand on `signoff/pending` under a `review-` key.
 |---|---|---|---|
 | DR-1 | `benches/directed.sp` (`benches/review.toml`): 0x7FFF over 0x0000, 0x8000 over 0xFFFF, then 0x0000 and 0xFFFF, each with column 15 already holding its bit, and two words that flip all 16 bits; the four directed words read back; reports the wordline/precharge overlap at column 15 and the wordline/WE overlap at column 0. Run: `make review-dr1`, that is `signoff sim benches/review.toml directed --corner CORNER --samples 0 --out build/review-dr1/CORNER` at tt, then sf | tt 1.2 V 27 C: 0 bit errors of 64 bits read; 6 drive pulses for 6 writes, WA after each; worst write time 8.60 ns; wordline/precharge overlap 0 ps; wordline/WE overlap 8937 ps (by design: the drive stays on through the wordline pulse); 4.42 pJ for the worst flipping write; the run ran to its end (283.2 ns, 458 s of analysis) | review run, tt, 2026-12-20 |
 | DR-1 at sf 0.75 V | the same run at sf: `make review-dr1-sf`, that is `signoff sim benches/review.toml directed --corner sf --samples 0 -j 1 --out build/review-dr1/sf` | sf 0.75 V 0 C: 0 bit errors of 64 bits read; 6 drive pulses for 6 writes (no retry), WA after each, 0 unanswered writes; worst write time 38.84 ns; wordline/precharge overlap 0 ps; wordline/WE overlap 37,697 ps (by design, as at tt); 1.67 pJ for the worst flipping write; the run ran to its end (475.5 s of analysis) | KLU review run, sf, 2026-12-20 |
-| DR-2 | read detector in every column and a C-element tree (`cells/outlatch.sp`, `cells/ctree.sp`); `benches/read.sp` (word 0, 0x5555, then word 15, 0xAAAA, D held at the complement of each); with mismatch at ss, sf and fs 0.75 V: `make review-mismatch` runs 20 samples at each, and the runs made were `signoff sim signoff/wattsi.toml read --corner CORNER --at vdd=0.75 --at temp=T --samples 20 -j 1 --out build/review-mismatch/CORNER` (T 0 C at ss and sf, 70 C at fs, the corners' own), stopped at the end of their time | ss 0.75 V 0 C: the nominal run and 3 of 20 samples (sample 4 not started); worst margin 180.95 mV at column 4 (sample 2), 194.7 mV at column 15 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every run ran to its end; access 15.2 to 16.2 ns. sf 0.75 V 0 C: the nominal run and 8 of 20 samples (sample 9 stopped unfinished); worst margin 265.9 mV at column 12 (sample 7), 283.3 mV at column 7 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every finished run ran to its end; access 9.6 to 10.2 ns. fs 0.75 V 70 C: the nominal run and 4 of 20 samples (sample 5 stopped unfinished); worst margin 238.5 mV at column 15 (sample 1), 245.5 mV at column 11 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every finished run ran to its end; access 7.7 to 7.9 ns. At ss signoff gave no figure: its post failed with "ra rises before rr" on every run (Ready glitch in the ramp); the ss figures are read from Ready's lasting rise | review runs, 2026-12-20; pending `review-dr2-mismatch` |
+| DR-2 | read detector in every column and a C-element tree (`cells/outlatch.sp`, `cells/ctree.sp`); `benches/read.sp` (word 0, 0x5555, then word 15, 0xAAAA, D held at the complement of each) with 20 fixed-seed mismatch samples at ss, sf and fs 0.75 V, each at its corner's own temperature: `make review-mismatch` (`make review-mismatch-C` for one corner), that is `signoff sim signoff/wattsi.toml read --corner C --at vdd=0.75 --at temp=T --samples 20 -j 1 --out build/review-mismatch/C` (T 0 C at ss and sf, 70 C at fs); per sample under Mismatch runs, below | every run ran to its end: the nominal run and all 20 samples at each corner. ss 0.75 V 0 C: worst margin 175.61 mV at column 5 (sample 13), 194.72 mV at column 15 without mismatch; access 15.19 to 16.25 ns. sf 0.75 V 0 C: worst 263.74 mV at column 7 (sample 9), 283.30 mV without mismatch; access 9.59 to 10.20 ns. fs 0.75 V 70 C: worst 231.08 mV at column 5 (sample 13), 249.88 mV without mismatch; access 7.68 to 7.95 ns. At every corner 0 bit errors, 0 unanswered reads and 0 untripped columns in every run. The specification's 150 mV is met in every sample; the least, at ss, is 25.6 mV above it, and falls by 19 mV from the nominal run over 20 samples | KLU review runs, 2026-12-20 and 21 |
 | DR-2 at tt | `read_margin_mismatch` (20 fixed-seed samples at tt) in CI | worst margin 492 mV of 20 samples, no bit errors; before the controller's rebuild, not run since | CI |
 | DR-6, retry | `make review-retry`: the write bench at tt (two writes that flip all 16 bits, at both ends of the decoder, each read back) on a copy whose column-15 write foot is 0.15/1.30 um (`tests/faults/column15_hard_to_write.patch`) | 2 drive pulses for 2 writes: no retry; WA rose after each write (198.5 and 212.0 ns); 0 bit errors of 32 bits read; write time 10.37 ns; the run ran to its end at 226.7 ns. The rebuilt controller waits for the slow column's detector, so the weak foot only stretches the drive, and the copy no longer shows the retry | `make review-retry`, tt 1.2 V 27 C, review run, 2026-12-20; pending `review-dr6-retry` |
 | DR-3 | `benches/blocks/trips.sp` and `benches/blocks/pdone_trip.sp` at all five corners | latch trip above detector trip by 116 mV (ss) to 313 mV (ff); PDONE trip 0.557 (fs) to 0.661 (ff) of VDD, above the latch trip at every corner | make review, 2026-12-20; the same figures at the locked corners in make crossed, 2026-12-20 |
 | DR-3 at the crossings | the same two decks at the eight crossings (below) | latch trip above detector trip by 107.5 mV (fs 0.75 V 0 C) to 313.2 mV; PDONE trip above the latch trip by 35.7 mV (fs 0.75 V 0 C) to 149.6 mV | make crossed, 2026-12-20 |
-| DR-3, bitline at PDONE+ and RE+ | column 15's lower bitline at each rise of PDONE and of RE, least over the run (`bl15_at_pdone_v`, `bl15_at_re_v` of `benches/figures.tcl`, read deck) | at 0.75 V, every KLU review run of the read (ss, sf, fs with mismatch, and the crossings at 0.75 V): at PDONE+ 0.742 V (ff-0v75) to 0.748 V, at most 8 mV below the supply; 1.179 V at tt 1.2 V and 1.290 to 1.300 V at 1.32 V, 20 to 30 mV below. At RE+ the bitline sits at or a few mV above the supply (0.758 to 0.765 V at 0.75 V). Column 15 is precharged when its detector and the latches are armed | KLU review runs, 2026-12-20 and 21 (DR-2 and the crossed read below) |
+| DR-3, bitline at PDONE+ and RE+ | column 15's lower bitline at each rise of PDONE and of RE, least over the run (`bl15_at_pdone_v`, `bl15_at_re_v` of `benches/figures.tcl`, read deck) | at 0.75 V, every KLU review run of the read (ss, sf, fs with mismatch, and the crossings at 0.75 V): at PDONE+ 0.739 V (fs, sample 13) to 0.748 V, at most 11 mV below the supply; 1.179 V at tt 1.2 V and 1.290 to 1.300 V at 1.32 V, 20 to 30 mV below. At RE+ the bitline sits at or a few mV above the supply (0.758 to 0.765 V at 0.75 V). Column 15 is precharged when its detector and the latches are armed | KLU review runs, 2026-12-20 and 21 (DR-2 and the crossed read below) |
 | DR-4 | `benches/write.sp` and `benches/directed.sp` report `wl_precharge_overlap_ps`, any wordline above 0.3 VDD while column 15's precharge gate is below 0.7 VDD | 0 ps in the DR-1 run at tt 1.2 V (six writes) and in the DR-6 copy at tt (two writes); earlier, 0 ps in every CI write run that completed, before the controller's rebuild | review runs, tt, 2026-12-20; CI |
 | DR-5 | `benches/blocks/write_trip.sp`: least level of a 1 ns wordline pulse that writes the cell through the real driver | wordline to spare: 500.6 mV (tt), 124.8 mV (sf 0.75 V 0 C), 110.7 mV (ss 0.75 V 0 C) | make review, 2026-12-20; the same figures in make crossed, 2026-12-20 |
 | DR-5 at the crossings | the same deck at the eight crossings (below) | wordline to spare: 112.5 mV at ss 0.75 V 0 C with best-case resistors and capacitors, the least of the crossings (110.7 mV at the locked ss corner); 151.2 mV at ss 0.75 V 70 C, 163.5 mV at sf 0.75 V 70 C | make crossed, 2026-12-20 |
@@ -52,7 +52,7 @@ yet run stand on `signoff/pending` under a `review-` key.
 | DR-8, pd | `benches/pd.sp` starts from the operating point in power-down, where the output latches sit on the unpowered VDDP; a read before power-down cannot change that state, so the deck does not read | `i_pd_ua` 0.449 uA at ff (1.32 V, 70 C), 0.012 to 0.126 uA at the other corners; before the controller's rebuild and the larger strong header step (whose leakage at ff 1.32 V 70 C rose from 101 to 143 nA in the header deck), not run since | CI |
 | DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | before the controller's rebuild and the 0.25 ns steps: march 38 to 41 min (48 operations), read 2.4 to 3.6 min, write 14 to 17 min, pd 1.2 to 1.6 min, each with seven other runs beside it; the whole run 95 min wall (578 CPU-min), against the plan's 30. Review runs of 2026-12-20, three beside each other and other work on the machine: the read at 0.75 V 126 s (sf) to 194 s (ss) of analysis, the DR-1 run at tt (six writes, four reads) 458 s. KLU review runs, three beside each other and other work on the machine: the read at 0.75 V 115 to 167 s of analysis at sf, 163 to 242 s at ss; the write at sf 0.75 V 186 to 247 s; the DR-1 run at sf (six writes, four reads) 476 s; the read at 1.32 V 101 to 127 s. Over budget: open | CI; review runs; KLU review runs |
 | DR-10 | the controller's exhaustive check (`tests/ctrl_explore.tcl`), which resets RB on WA with WR low and on a wrong read-back; one drive pulse a write in back-to-back writes | the check passes (`make tests`: 215 passed, 0 failed); back-to-back writes: 6 drive pulses for 6 writes in the DR-1 run at tt 1.2 V, and 2 for 2 in the DR-6 copy at tt | `make tests`, 2026-12-20; review runs, tt, 2026-12-20 |
-| DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 above: every read that ran resolved all 16 columns (0 untripped) with 0 bit errors | review runs, 2026-12-20 |
+| DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 above: every read of the 63 runs resolved all 16 columns (0 untripped) with 0 bit errors, and so did every read of the whole-macro read at the crossings (below) | KLU review runs, 2026-12-20 and 21 |
 | DR-12 | `make energy` (`benches/energy.mk`): a flipping write at tt 1.2 V split by block and phase | 4.38 pJ against 4 pJ: precharge row 1.49, output latches 0.96, completion trees 0.61, controller 0.60, decoder 0.23, wordline sense 0.19 pJ (schematic core, before the completion trees were halved); with the extracted core the write bench gives 4.42 pJ (DR-1 run) and 4.41 pJ (DR-6 copy) at tt | `make energy`, 2026-12-20; review runs; pending `write_energy` |
 | DR-13 | the cost per operation (time points and Newton iterations per read and write, at tt and at ss 0.75 V), and each run's time in the CI log | iterations a read at 0.25 ns steps and 1e-15 C: 736 to 790 at tt, ss, sf and fs (read deck, one run each; `doc/design-notes.md`, Benches); a whole-macro Newton iteration costs about 21 ms alone and 40 to 45 ms with seven runs beside it; CI: 59 minutes, 18,739 CPU-s, with the march stopped after 5 minutes a run | design notes, 2026-12-20; CI, 2026-12-20 |
 | R2-1 | `benches/wake.sp`: first read 2 us after the last wake, clock stopped | 0 bit errors, 256 bits read, at eight runs at 1.08 V; at ff the first read after the 2 us idle stopped with a timestep too small; before the controller's rebuild, not run since | wake run |
@@ -66,6 +66,66 @@ yet run stand on `signoff/pending` under a `review-` key.
 | R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | sf and ss 0.75 V 0 C: 0 bit errors, 512 bits read each, the whole march on the extracted core (2002 and 2799 CPU-s, with 0.25 ns steps at the default charge tolerance after Ready); the other corners and supplies not run: in CI the march is stopped after 5 minutes a run, as its eleven runs do not fit (make march) | `signoff sim signoff/wattsi.toml march --corner sf (ss) --at vdd=0.75 --samples 0`, 2026-12-20 |
 | R3-4 | every access ends its wordline on its own completion and the return precharge follows the wordline's fall (`doc/ctrl.md`; the exhaustive check) | the check passes (44 checks); the write bench at tt gives 0 ps of wordline over an open precharge | `make tests`; CI, 2026-12-20 |
 | R3-5 | the sinusoidal-supply bench (`benches/sine.sp`) and the read-SNM bench (`benches/snm.sp`) | SNM: 166.0 mV, mean less three sigma of 50 samples at tt 1.08 V (stretch, met); sine: 0 bit errors, 64 bits read, accesses from 0.77 to 1.30 V (tt) | `signoff sim signoff/wattsi.toml snm --corner tt --at vdd=1.08 --samples 50`, 2026-12-20; CI, 2026-12-20 |
+
+## Mismatch runs
+
+Each sample's figures from the KLU review runs of DR-2 and R2-5, as
+`benches/review_runs.tcl` tables them (`make review-mismatch`, `make
+review-write-mismatch`; the full tables, with the figures this page leaves out, are printed
+by those targets). Sample N is the same fixed seed at every corner. The margin is the least
+over both reads and all 16 columns, with the column that gave it.
+
+Read with D at the complement of every word, 0.75 V (ss and sf at 0 C, fs at 70 C):
+
+| sample | ss margin (mV), column | ss access (ns) | sf margin (mV), column | sf access (ns) | fs margin (mV), column | fs access (ns) | bit errors (ss, sf, fs) |
+|---|---|---|---|---|---|---|---|
+| nominal | 194.72, 15 | 15.191 | 283.3, 7 | 9.5912 | 249.88, 11 | 7.6839 | 0, 0, 0 |
+| 1 | 181.01, 14 | 15.469 | 268.09, 14 | 9.7771 | 238.48, 15 | 7.7852 | 0, 0, 0 |
+| 2 | 180.95, 4 | 15.511 | 269.6, 15 | 9.7414 | 239.75, 4 | 7.7773 | 0, 0, 0 |
+| 3 | 185.33, 12 | 16.177 | 269.67, 12 | 10.196 | 246.98, 9 | 7.7273 | 0, 0, 0 |
+| 4 | 181.5, 8 | 16.101 | 266.23, 7 | 10.09 | 238.49, 6 | 7.9492 | 0, 0, 0 |
+| 5 | 181.87, 0 | 15.489 | 272.41, 12 | 9.7259 | 240.51, 12 | 7.7612 | 0, 0, 0 |
+| 6 | 178.3, 7 | 15.517 | 271.03, 13 | 9.8091 | 242.97, 6 | 7.7425 | 0, 0, 0 |
+| 7 | 182.9, 12 | 15.97 | 265.88, 12 | 10.064 | 235.58, 12 | 7.863 | 0, 0, 0 |
+| 8 | 183.68, 5 | 15.486 | 271.88, 14 | 9.7768 | 247.35, 14 | 7.7359 | 0, 0, 0 |
+| 9 | 175.88, 7 | 15.389 | 263.74, 7 | 9.7064 | 242.23, 10 | 7.6987 | 0, 0, 0 |
+| 10 | 182.72, 1 | 15.501 | 271.49, 8 | 9.7125 | 239.61, 8 | 7.7116 | 0, 0, 0 |
+| 11 | 179.11, 2 | 15.716 | 269.74, 5 | 9.8776 | 238.72, 1 | 7.7813 | 0, 0, 0 |
+| 12 | 178.46, 6 | 15.49 | 267.13, 6 | 9.813 | 241.66, 2 | 7.7976 | 0, 0, 0 |
+| 13 | 175.61, 5 | 16.254 | 272.42, 9 | 10.142 | 231.08, 5 | 7.9089 | 0, 0, 0 |
+| 14 | 183.35, 3 | 15.749 | 266.49, 3 | 9.9058 | 243.33, 12 | 7.8426 | 0, 0, 0 |
+| 15 | 186.27, 3 | 15.482 | 268, 3 | 9.7893 | 241.25, 10 | 7.7644 | 0, 0, 0 |
+| 16 | 178.83, 1 | 16.015 | 266.31, 1 | 10.091 | 239.73, 13 | 7.8749 | 0, 0, 0 |
+| 17 | 183.06, 13 | 15.542 | 271.89, 14 | 9.731 | 238.3, 14 | 7.8281 | 0, 0, 0 |
+| 18 | 177.78, 6 | 15.338 | 272.25, 3 | 9.6526 | 233.67, 6 | 7.7425 | 0, 0, 0 |
+| 19 | 182.41, 10 | 15.926 | 268.43, 10 | 10.088 | 244.71, 1 | 7.9011 | 0, 0, 0 |
+| 20 | 176.08, 13 | 15.575 | 267.88, 13 | 9.821 | 233.92, 13 | 7.772 | 0, 0, 0 |
+
+Write, sf 0.75 V 0 C (sample 13 stopped; see R2-5 above):
+
+| sample | bit errors (of 32 read) | write time (ns) | drive pulses (2 writes) | wordline/precharge overlap (ps) | energy, flipping write (pJ) |
+|---|---|---|---|---|---|
+| nominal | 0 | 38.661 | 2 | 0 | 1.6599 |
+| 1 | 0 | 38.708 | 2 | 0 | 1.6626 |
+| 2 | 0 | 38.944 | 2 | 0 | 1.6466 |
+| 3 | 0 | 39.449 | 2 | 0 | 1.6577 |
+| 4 | 0 | 40.01 | 2 | 0 | 1.6545 |
+| 5 | 0 | 39.209 | 2 | 0 | 1.6659 |
+| 6 | 0 | 38.904 | 2 | 0 | 1.6611 |
+| 7 | 0 | 39.748 | 2 | 0 | 1.6557 |
+| 8 | 0 | 39.142 | 2 | 0 | 1.662 |
+| 9 | 0 | 39.06 | 2 | 0 | 1.6554 |
+| 10 | 0 | 39.517 | 2 | 0 | 1.6549 |
+| 11 | 0 | 38.657 | 2 | 0 | 1.6599 |
+| 12 | 0 | 40.318 | 2 | 0 | 1.6591 |
+| 13 | none: stopped with a timestep too small at 266.49 ns, in the second write | 40.24 at the stop (second write unanswered) | 2 | 0 | none |
+| 14 | 0 | 39.608 | 2 | 0 | 1.6514 |
+| 15 | 0 | 39.969 | 2 | 0 | 1.6571 |
+| 16 | 0 | 39.082 | 2 | 0 | 1.6536 |
+| 17 | 0 | 40.045 | 2 | 0 | 1.6625 |
+| 18 | 0 | 38.859 | 2 | 0 | 1.6511 |
+| 19 | 0 | 39.856 | 2 | 0 | 1.6542 |
+| 20 | 0 | 38.294 | 2 | 0 | 1.6557 |
 
 ## Crossed corners
 
