@@ -118,7 +118,7 @@ Write, sf 0.75 V 0 C (sample 13 stopped; see R2-5 above):
 | 10 | 0 | 39.517 | 2 | 0 | 1.6549 |
 | 11 | 0 | 38.657 | 2 | 0 | 1.6599 |
 | 12 | 0 | 40.318 | 2 | 0 | 1.6591 |
-| 13 | none: stopped with a timestep too small at 266.49 ns, in the second write | 40.24 at the stop (second write unanswered) | 2 | 0 | none |
+| 13 | none: stopped with a timestep too small at 266.49 ns, in the second write | 40.24, the first write (the second unanswered at the stop) | 2 | 0 | none |
 | 14 | 0 | 39.608 | 2 | 0 | 1.6514 |
 | 15 | 0 | 39.969 | 2 | 0 | 1.6571 |
 | 16 | 0 | 39.082 | 2 | 0 | 1.6536 |
