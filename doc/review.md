@@ -7,6 +7,11 @@ The runs are named thus:
 - "review run" is a run of 2026-12-20 on the rebuilt controller and completion trees
   (`doc/ctrl.md`): the schematic periphery with the extracted core (capacitance), steps of
   at most 0.25 ns at a charge tolerance of 1e-15 C; the row gives its command.
+- "KLU review run" is the same, on the circuit that solves every whole-macro deck with KLU
+  (commit "Whole-macro decks solve with KLU"), run from 2026-12-20 22:44 to 2026-12-21 with
+  at most three runs of these beside each other on a machine shared with other work; each
+  row gives its make target and command. Its tables come from `benches/review_runs.tcl`,
+  which reads every run of a `signoff sim` folder, also one that ngspice stopped early.
 - "CI" is the sign-off run of 2026-12-20 (`.ci/run`) on the schematic, before the
   controller's rebuild, and "wake run" is `signoff sim signoff/wattsi.toml wake --samples 0`
   of the same day, also before the rebuild. A result from either says nothing of the
@@ -18,21 +23,22 @@ The runs are named thus:
   self-checking bench around its timed model and its reset test, in Icarus.
 
 Where a mismatch run was stopped at the end of its time, the samples that finished are
-given and the rest were not run. The read figures at ss 0.75 V are read with
-`benches/figures.tcl`'s procedures from Ready's lasting rise, as that script fails on a
-Ready glitch in the supply ramp there (`doc/design-notes.md`, Benches). Cases whose test
-is not built or not yet run stand on `signoff/pending` under a `review-` key.
+given and the rest were not run. The read figures at ss 0.75 V of the review runs were read
+from Ready's lasting rise, as `benches/figures.tcl` then failed on a Ready glitch in the
+supply ramp there; it now starts at Ready's first rise after 10 ns (`doc/design-notes.md`,
+Benches), and the KLU review runs use it as it stands. Cases whose test is not built or not
+yet run stand on `signoff/pending` under a `review-` key.
 
 | case | test or run | latest result | run |
 |---|---|---|---|
 | DR-1 | `benches/directed.sp` (`benches/review.toml`): 0x7FFF over 0x0000, 0x8000 over 0xFFFF, then 0x0000 and 0xFFFF, each with column 15 already holding its bit, and two words that flip all 16 bits; the four directed words read back; reports the wordline/precharge overlap at column 15 and the wordline/WE overlap at column 0. Run: `make review-dr1`, that is `signoff sim benches/review.toml directed --corner CORNER --samples 0 --out build/review-dr1/CORNER` at tt, then sf | tt 1.2 V 27 C: 0 bit errors of 64 bits read; 6 drive pulses for 6 writes, WA after each; worst write time 8.60 ns; wordline/precharge overlap 0 ps; wordline/WE overlap 8937 ps (by design: the drive stays on through the wordline pulse); 4.42 pJ for the worst flipping write; the run ran to its end (283.2 ns, 458 s of analysis) | review run, tt, 2026-12-20 |
-| DR-1 at sf 0.75 V | the same run at sf (`make review-dr1`, second corner) | not run: at about 7.6 min at tt, the run at 0.75 V did not fit the time of these review runs | pending `review-dr1-sf` |
-| DR-2 | read detector in every column and a C-element tree (`cells/outlatch.sp`, `cells/ctree.sp`); `benches/read.sp` (word 0, 0x5555, then word 15, 0xAAAA, D held at the complement of each); with mismatch at ss, sf and fs 0.75 V: `make review-mismatch` runs 20 samples at each, and the runs made were `signoff sim signoff/wattsi.toml read --corner CORNER --at vdd=0.75 --at temp=T --samples 20 -j 1 --out build/review-mismatch/CORNER` (T 0 C at ss and sf, 70 C at fs, the corners' own), stopped at the end of their time | ss 0.75 V 0 C: the nominal run and 3 of 20 samples (sample 4 not started); worst margin 180.95 mV at column 4 (sample 2), 194.7 mV at column 15 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every run ran to its end; access 15.2 to 16.2 ns. sf 0.75 V 0 C: the nominal run and 8 of 20 samples (sample 9 stopped unfinished); worst margin 265.9 mV at column 12 (sample 7), 283.3 mV at column 7 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every finished run ran to its end; access 9.6 to 10.2 ns. fs 0.75 V 70 C: the nominal run and 4 of 20 samples (sample 5 stopped unfinished); worst margin 238.5 mV at column 15 (sample 1), 245.5 mV at column 11 without mismatch; 0 untripped columns, 0 bit errors, 0 unanswered reads; every finished run ran to its end; access 7.7 to 7.9 ns. At ss signoff gave no figure: its post failed with "ra rises before rr" on every run (Ready glitch in the ramp); the ss figures are read from Ready's lasting rise | review runs, 2026-12-20; pending `review-dr2-mismatch` |
+| DR-1 at sf 0.75 V | the same run at sf: `make review-dr1-sf`, that is `signoff sim benches/review.toml directed --corner sf --samples 0 -j 1 --out build/review-dr1/sf` | sf 0.75 V 0 C: 0 bit errors of 64 bits read; 6 drive pulses for 6 writes (no retry), WA after each, 0 unanswered writes; worst write time 38.84 ns; wordline/precharge overlap 0 ps; wordline/WE overlap 37,697 ps (by design, as at tt); 1.67 pJ for the worst flipping write; the run ran to its end (475.5 s of analysis) | KLU review run, sf, 2026-12-20 |
+| DR-2 | read detector in every column and a C-element tree (`cells/outlatch.sp`, `cells/ctree.sp`); `benches/read.sp` (word 0, 0x5555, then word 15, 0xAAAA, D held at the complement of each) with 20 fixed-seed mismatch samples at ss, sf and fs 0.75 V, each at its corner's own temperature: `make review-mismatch` (`make review-mismatch-C` for one corner), that is `signoff sim signoff/wattsi.toml read --corner C --at vdd=0.75 --at temp=T --samples 20 -j 1 --out build/review-mismatch/C` (T 0 C at ss and sf, 70 C at fs); per sample under Mismatch runs, below | every run ran to its end: the nominal run and all 20 samples at each corner. ss 0.75 V 0 C: worst margin 175.61 mV at column 5 (sample 13), 194.72 mV at column 15 without mismatch; access 15.19 to 16.25 ns. sf 0.75 V 0 C: worst 263.74 mV at column 7 (sample 9), 283.30 mV without mismatch; access 9.59 to 10.20 ns. fs 0.75 V 70 C: worst 231.08 mV at column 5 (sample 13), 249.88 mV without mismatch; access 7.68 to 7.95 ns. At every corner 0 bit errors, 0 unanswered reads and 0 untripped columns in every run. The specification's 150 mV is met in every sample; the least, at ss, is 25.6 mV above it, and falls by 19 mV from the nominal run over 20 samples | KLU review runs, 2026-12-20 and 21 |
 | DR-2 at tt | `read_margin_mismatch` (20 fixed-seed samples at tt) in CI | worst margin 492 mV of 20 samples, no bit errors; before the controller's rebuild, not run since | CI |
 | DR-6, retry | `make review-retry`: the write bench at tt (two writes that flip all 16 bits, at both ends of the decoder, each read back) on a copy whose column-15 write foot is 0.15/1.30 um (`tests/faults/column15_hard_to_write.patch`) | 2 drive pulses for 2 writes: no retry; WA rose after each write (198.5 and 212.0 ns); 0 bit errors of 32 bits read; write time 10.37 ns; the run ran to its end at 226.7 ns. The rebuilt controller waits for the slow column's detector, so the weak foot only stretches the drive, and the copy no longer shows the retry | `make review-retry`, tt 1.2 V 27 C, review run, 2026-12-20; pending `review-dr6-retry` |
 | DR-3 | `benches/blocks/trips.sp` and `benches/blocks/pdone_trip.sp` at all five corners | latch trip above detector trip by 116 mV (ss) to 313 mV (ff); PDONE trip 0.557 (fs) to 0.661 (ff) of VDD, above the latch trip at every corner | make review, 2026-12-20; the same figures at the locked corners in make crossed, 2026-12-20 |
 | DR-3 at the crossings | the same two decks at the eight crossings (below) | latch trip above detector trip by 107.5 mV (fs 0.75 V 0 C) to 313.2 mV; PDONE trip above the latch trip by 35.7 mV (fs 0.75 V 0 C) to 149.6 mV | make crossed, 2026-12-20 |
-| DR-3, bitline at PDONE+ and RE+ | column 15's bitline logged by the read deck at PDONE+ and RE+ | not built: the read deck does not save PDONE or RE yet | pending `review-dr3-bitline` |
+| DR-3, bitline at PDONE+ and RE+ | column 15's lower bitline at each rise of PDONE and of RE, least over the run (`bl15_at_pdone_v`, `bl15_at_re_v` of `benches/figures.tcl`, read deck) | at 0.75 V, every KLU review run of the read (ss, sf, fs with mismatch, and the crossings at 0.75 V): at PDONE+ 0.739 V (fs, sample 13) to 0.748 V, at most 11 mV below the supply; 1.179 V at tt 1.2 V and 1.290 to 1.300 V at 1.32 V, 20 to 30 mV below. At RE+ the bitline sits at or a few mV above the supply (0.758 to 0.765 V at 0.75 V). Column 15 is precharged when its detector and the latches are armed | KLU review runs, 2026-12-20 and 21 (DR-2 and the crossed read below) |
 | DR-4 | `benches/write.sp` and `benches/directed.sp` report `wl_precharge_overlap_ps`, any wordline above 0.3 VDD while column 15's precharge gate is below 0.7 VDD | 0 ps in the DR-1 run at tt 1.2 V (six writes) and in the DR-6 copy at tt (two writes); earlier, 0 ps in every CI write run that completed, before the controller's rebuild | review runs, tt, 2026-12-20; CI |
 | DR-5 | `benches/blocks/write_trip.sp`: least level of a 1 ns wordline pulse that writes the cell through the real driver | wordline to spare: 500.6 mV (tt), 124.8 mV (sf 0.75 V 0 C), 110.7 mV (ss 0.75 V 0 C) | make review, 2026-12-20; the same figures in make crossed, 2026-12-20 |
 | DR-5 at the crossings | the same deck at the eight crossings (below) | wordline to spare: 112.5 mV at ss 0.75 V 0 C with best-case resistors and capacitors, the least of the crossings (110.7 mV at the locked ss corner); 151.2 mV at ss 0.75 V 70 C, 163.5 mV at sf 0.75 V 70 C | make crossed, 2026-12-20 |
@@ -44,9 +50,9 @@ is not built or not yet run stand on `signoff/pending` under a `review-` key.
 | DR-7, logic | `tests/logic/bench.sv`: wakes with PD- 1 ns after, mid-period and 1 ns before an edge | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
 | DR-8 | `benches/wake.sp`: 0xFFFF read before power-down; `i_strong_peak_ma` and `vddp_weak_end_v` | 0.23 to 0.32 mA peak at the strong step; VDDP 1.079 to 1.080 V when the weak step ends; eight runs at 1.08 V, none at ff; before the controller's rebuild and the larger strong header step, not run since | wake run |
 | DR-8, pd | `benches/pd.sp` starts from the operating point in power-down, where the output latches sit on the unpowered VDDP; a read before power-down cannot change that state, so the deck does not read | `i_pd_ua` 0.449 uA at ff (1.32 V, 70 C), 0.012 to 0.126 uA at the other corners; before the controller's rebuild and the larger strong header step (whose leakage at ff 1.32 V 70 C rose from 101 to 143 nA in the header deck), not run since | CI |
-| DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | before the controller's rebuild and the 0.25 ns steps: march 38 to 41 min (48 operations), read 2.4 to 3.6 min, write 14 to 17 min, pd 1.2 to 1.6 min, each with seven other runs beside it; the whole run 95 min wall (578 CPU-min), against the plan's 30. Review runs of 2026-12-20, three beside each other and other work on the machine: the read at 0.75 V 126 s (sf) to 194 s (ss) of analysis, the DR-1 run at tt (six writes, four reads) 458 s. Over budget: open | CI; review runs |
+| DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | before the controller's rebuild and the 0.25 ns steps: march 38 to 41 min (48 operations), read 2.4 to 3.6 min, write 14 to 17 min, pd 1.2 to 1.6 min, each with seven other runs beside it; the whole run 95 min wall (578 CPU-min), against the plan's 30. Review runs of 2026-12-20, three beside each other and other work on the machine: the read at 0.75 V 126 s (sf) to 194 s (ss) of analysis, the DR-1 run at tt (six writes, four reads) 458 s. KLU review runs, three beside each other and other work on the machine: the read at 0.75 V 115 to 167 s of analysis at sf, 163 to 242 s at ss; the write at sf 0.75 V 186 to 247 s; the DR-1 run at sf (six writes, four reads) 476 s; the read at 1.32 V 101 to 127 s. Over budget: open | CI; review runs; KLU review runs |
 | DR-10 | the controller's exhaustive check (`tests/ctrl_explore.tcl`), which resets RB on WA with WR low and on a wrong read-back; one drive pulse a write in back-to-back writes | the check passes (`make tests`: 215 passed, 0 failed); back-to-back writes: 6 drive pulses for 6 writes in the DR-1 run at tt 1.2 V, and 2 for 2 in the DR-6 copy at tt | `make tests`, 2026-12-20; review runs, tt, 2026-12-20 |
-| DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 above: every read that ran resolved all 16 columns (0 untripped) with 0 bit errors | review runs, 2026-12-20 |
+| DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 above: every read of the 63 runs resolved all 16 columns (0 untripped) with 0 bit errors, and so did every read of the whole-macro read at the crossings (below) | KLU review runs, 2026-12-20 and 21 |
 | DR-12 | `make energy` (`benches/energy.mk`): a flipping write at tt 1.2 V split by block and phase | 4.38 pJ against 4 pJ: precharge row 1.49, output latches 0.96, completion trees 0.61, controller 0.60, decoder 0.23, wordline sense 0.19 pJ (schematic core, before the completion trees were halved); with the extracted core the write bench gives 4.42 pJ (DR-1 run) and 4.41 pJ (DR-6 copy) at tt | `make energy`, 2026-12-20; review runs; pending `write_energy` |
 | DR-13 | the cost per operation (time points and Newton iterations per read and write, at tt and at ss 0.75 V), and each run's time in the CI log | iterations a read at 0.25 ns steps and 1e-15 C: 736 to 790 at tt, ss, sf and fs (read deck, one run each; `doc/design-notes.md`, Benches); a whole-macro Newton iteration costs about 21 ms alone and 40 to 45 ms with seven runs beside it; CI: 59 minutes, 18,739 CPU-s, with the march stopped after 5 minutes a run | design notes, 2026-12-20; CI, 2026-12-20 |
 | R2-1 | `benches/wake.sp`: first read 2 us after the last wake, clock stopped | 0 bit errors, 256 bits read, at eight runs at 1.08 V; at ff the first read after the 2 us idle stopped with a timestep too small; before the controller's rebuild, not run since | wake run |
@@ -55,11 +61,71 @@ is not built or not yet run stand on `signoff/pending` under a `review-` key.
 | R2-4 | `tests/seq_reset.sv`: a wake with RR still high holds INIT high and Ready low until RR falls | passes | `make tests`, 2026-12-20 |
 | R2-4, logic bench | the same sequence in `tests/logic/bench.sv` | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
 | R3-1 | stacks at most three devices deep in the controller, the completion trees and the wordline sense (`doc/ctrl.md`, `doc/design-notes.md`) | read from the netlists and the design notes; no check counts stack depth | not a run |
-| R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` with mismatch at sf 0.75 V 0 C: `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`, stopped at the end of its time | the nominal run and 3 of 20 samples (sample 4 stopped unfinished): 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.7 to 39.4 ns; every finished run ran to its end. No sample drawn so far leaves a cell unwritten, so the retry on a weak cell is not shown | review run, 2026-12-20; pending `review-r2-5-write-mismatch` |
+| R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` (two writes that flip all 16 bits, words 0 and 15, each read back) with 20 fixed-seed mismatch samples at sf 0.75 V 0 C: `make review-write-mismatch`, that is `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`; per sample under Mismatch runs, below | the nominal run and 19 of 20 samples ran to their end: 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.29 to 40.32 ns (worst sample 12), 1.65 to 1.67 pJ. Sample 13 stopped with a timestep too small at 266.49 ns (166 s of analysis), in the second write (word 15), as column 15's precharge turned on after the drive pulse (WE0 down at 265.1 ns, the precharge gate through 0.46 V at 265.7 ns); both writes had driven and written their wordline, and no read was made, so its 32 "bit errors" are reads that never ran, not wrong bits. No sample leaves a cell unwritten, so the retry on a weak cell is not shown | KLU review run, 2026-12-20 and 21; pending `review-r2-5-write-mismatch`, `corners-timestep` |
 | R3-2 | CI time: each run's CPU seconds and the total printed by `.ci/run`; the cost per operation in `doc/design-notes.md` | the whole CI, 59 minutes on 8 cores, 18,739 CPU-s of ngspice, with the march stopped after 5 minutes a run; the march in full does not fit (80 to 140 minutes a run with eight side by side): open | CI, 2026-12-20 |
 | R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | sf and ss 0.75 V 0 C: 0 bit errors, 512 bits read each, the whole march on the extracted core (2002 and 2799 CPU-s, with 0.25 ns steps at the default charge tolerance after Ready); the other corners and supplies not run: in CI the march is stopped after 5 minutes a run, as its eleven runs do not fit (make march) | `signoff sim signoff/wattsi.toml march --corner sf (ss) --at vdd=0.75 --samples 0`, 2026-12-20 |
 | R3-4 | every access ends its wordline on its own completion and the return precharge follows the wordline's fall (`doc/ctrl.md`; the exhaustive check) | the check passes (44 checks); the write bench at tt gives 0 ps of wordline over an open precharge | `make tests`; CI, 2026-12-20 |
 | R3-5 | the sinusoidal-supply bench (`benches/sine.sp`) and the read-SNM bench (`benches/snm.sp`) | SNM: 166.0 mV, mean less three sigma of 50 samples at tt 1.08 V (stretch, met); sine: 0 bit errors, 64 bits read, accesses from 0.77 to 1.30 V (tt) | `signoff sim signoff/wattsi.toml snm --corner tt --at vdd=1.08 --samples 50`, 2026-12-20; CI, 2026-12-20 |
+
+## Mismatch runs
+
+Each sample's figures from the KLU review runs of DR-2 and R2-5, as
+`benches/review_runs.tcl` tables them (`make review-mismatch`, `make
+review-write-mismatch`; the full tables, with the figures this page leaves out, are printed
+by those targets). Sample N is the same fixed seed at every corner. The margin is the least
+over both reads and all 16 columns, with the column that gave it.
+
+Read with D at the complement of every word, 0.75 V (ss and sf at 0 C, fs at 70 C):
+
+| sample | ss margin (mV), column | ss access (ns) | sf margin (mV), column | sf access (ns) | fs margin (mV), column | fs access (ns) | bit errors (ss, sf, fs) |
+|---|---|---|---|---|---|---|---|
+| nominal | 194.72, 15 | 15.191 | 283.3, 7 | 9.5912 | 249.88, 11 | 7.6839 | 0, 0, 0 |
+| 1 | 181.01, 14 | 15.469 | 268.09, 14 | 9.7771 | 238.48, 15 | 7.7852 | 0, 0, 0 |
+| 2 | 180.95, 4 | 15.511 | 269.6, 15 | 9.7414 | 239.75, 4 | 7.7773 | 0, 0, 0 |
+| 3 | 185.33, 12 | 16.177 | 269.67, 12 | 10.196 | 246.98, 9 | 7.7273 | 0, 0, 0 |
+| 4 | 181.5, 8 | 16.101 | 266.23, 7 | 10.09 | 238.49, 6 | 7.9492 | 0, 0, 0 |
+| 5 | 181.87, 0 | 15.489 | 272.41, 12 | 9.7259 | 240.51, 12 | 7.7612 | 0, 0, 0 |
+| 6 | 178.3, 7 | 15.517 | 271.03, 13 | 9.8091 | 242.97, 6 | 7.7425 | 0, 0, 0 |
+| 7 | 182.9, 12 | 15.97 | 265.88, 12 | 10.064 | 235.58, 12 | 7.863 | 0, 0, 0 |
+| 8 | 183.68, 5 | 15.486 | 271.88, 14 | 9.7768 | 247.35, 14 | 7.7359 | 0, 0, 0 |
+| 9 | 175.88, 7 | 15.389 | 263.74, 7 | 9.7064 | 242.23, 10 | 7.6987 | 0, 0, 0 |
+| 10 | 182.72, 1 | 15.501 | 271.49, 8 | 9.7125 | 239.61, 8 | 7.7116 | 0, 0, 0 |
+| 11 | 179.11, 2 | 15.716 | 269.74, 5 | 9.8776 | 238.72, 1 | 7.7813 | 0, 0, 0 |
+| 12 | 178.46, 6 | 15.49 | 267.13, 6 | 9.813 | 241.66, 2 | 7.7976 | 0, 0, 0 |
+| 13 | 175.61, 5 | 16.254 | 272.42, 9 | 10.142 | 231.08, 5 | 7.9089 | 0, 0, 0 |
+| 14 | 183.35, 3 | 15.749 | 266.49, 3 | 9.9058 | 243.33, 12 | 7.8426 | 0, 0, 0 |
+| 15 | 186.27, 3 | 15.482 | 268, 3 | 9.7893 | 241.25, 10 | 7.7644 | 0, 0, 0 |
+| 16 | 178.83, 1 | 16.015 | 266.31, 1 | 10.091 | 239.73, 13 | 7.8749 | 0, 0, 0 |
+| 17 | 183.06, 13 | 15.542 | 271.89, 14 | 9.731 | 238.3, 14 | 7.8281 | 0, 0, 0 |
+| 18 | 177.78, 6 | 15.338 | 272.25, 3 | 9.6526 | 233.67, 6 | 7.7425 | 0, 0, 0 |
+| 19 | 182.41, 10 | 15.926 | 268.43, 10 | 10.088 | 244.71, 1 | 7.9011 | 0, 0, 0 |
+| 20 | 176.08, 13 | 15.575 | 267.88, 13 | 9.821 | 233.92, 13 | 7.772 | 0, 0, 0 |
+
+Write, sf 0.75 V 0 C (sample 13 stopped; see R2-5 above):
+
+| sample | bit errors (of 32 read) | write time (ns) | drive pulses (2 writes) | wordline/precharge overlap (ps) | energy, flipping write (pJ) |
+|---|---|---|---|---|---|
+| nominal | 0 | 38.661 | 2 | 0 | 1.6599 |
+| 1 | 0 | 38.708 | 2 | 0 | 1.6626 |
+| 2 | 0 | 38.944 | 2 | 0 | 1.6466 |
+| 3 | 0 | 39.449 | 2 | 0 | 1.6577 |
+| 4 | 0 | 40.01 | 2 | 0 | 1.6545 |
+| 5 | 0 | 39.209 | 2 | 0 | 1.6659 |
+| 6 | 0 | 38.904 | 2 | 0 | 1.6611 |
+| 7 | 0 | 39.748 | 2 | 0 | 1.6557 |
+| 8 | 0 | 39.142 | 2 | 0 | 1.662 |
+| 9 | 0 | 39.06 | 2 | 0 | 1.6554 |
+| 10 | 0 | 39.517 | 2 | 0 | 1.6549 |
+| 11 | 0 | 38.657 | 2 | 0 | 1.6599 |
+| 12 | 0 | 40.318 | 2 | 0 | 1.6591 |
+| 13 | none: stopped with a timestep too small at 266.49 ns, in the second write | 40.24, the first write (the second unanswered at the stop) | 2 | 0 | none |
+| 14 | 0 | 39.608 | 2 | 0 | 1.6514 |
+| 15 | 0 | 39.969 | 2 | 0 | 1.6571 |
+| 16 | 0 | 39.082 | 2 | 0 | 1.6536 |
+| 17 | 0 | 40.045 | 2 | 0 | 1.6625 |
+| 18 | 0 | 38.859 | 2 | 0 | 1.6511 |
+| 19 | 0 | 39.856 | 2 | 0 | 1.6542 |
+| 20 | 0 | 38.294 | 2 | 0 | 1.6557 |
 
 ## Crossed corners
 
@@ -139,3 +205,35 @@ was still in its read-back, which then retried and ran past the next request. Th
 spaces its client five times wider below 1 V and fails when a handshake outlasts its slot.
 The isolation deck first judged its outputs from 2.5 ns after ISO rose, before they had
 fallen at ss 0.75 V (2.6 ns), and now judges them from 10 ns.
+
+### Whole-macro read at the crossings
+
+`make crossed-macro` (`benches/review.mk`) runs the read bench (`benches/read.sp`: word 0,
+0x5555, then word 15, 0xAAAA, with D at the complement of each) on the whole macro, the
+schematic periphery with the extracted core, at each crossing and at the five locked
+corners, one `signoff sim benches/crossed.toml read --corner C --at vdd=V --at temp=T
+--samples 0 -j 1` a corner. `benches/crossed.toml` names the crossings as corners of its own
+and stays out of `signoff/`. `benches/review_runs.tcl -lines` reads each run, also one that
+stopped, and `benches/crossed_table.tcl -macro` judges the completion, the bit errors, the
+unanswered reads, the columns that never tripped and the margin at RA+ against the
+specification's 150 mV. The 6 ns access limit is given at 1.08 V, and these runs are at
+each corner's own supply, so access is printed and not judged.
+
+Result, 2026-12-20 and 21 (crossings 23:52 to 00:10 one at a time, the locked corners two at
+a time after them, beside one other review run): every run completed, with 0 bit errors,
+no unanswered read and every column tripped; 65 checks passed, 0 failed. The least margin is
+191.0 mV (fs 0.75 V 0 C, column 12), then 192.7 mV (ss 0.75 V 0 C with best-case resistors
+and capacitors, column 7) and 194.7 mV at the locked ss corner (column 15). The slowest read
+is 15.19 ns at ss 0.75 V 0 C, then 14.81 ns at ss-rcbcs and 12.17 ns at ss-70c.
+
+| block | figure | criterion | tt | ss | ff | sf | fs | ss-70c | ss-1v32 | ff-0c | ff-0v75 | sf-70c | fs-0c | ff-rcwcs | ss-rcbcs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| read | run completed | == 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| read | bit errors | == 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| read | unanswered reads | == 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| read | columns that never tripped | == 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| read | margin at RA+ (mV) | >= 150 | 505.7 | 194.7 | 609.4 | 283.3 | 249.9 | 232.2 | 544 | 591.9 | 314.3 | 320.7 | 191 | 602 | 192.7 |
+| read | column of the least margin | - | 3 | 15 | 15 | 7 | 11 | 11 | 2 | 7 | 0 | 15 | 12 | 3 | 7 |
+| read | access, RR to RA (ns) | - | 2.049 | 15.19 | 1.45 | 9.591 | 7.684 | 12.17 | 1.989 | 1.373 | 5.109 | 7.983 | 9.217 | 1.48 | 14.81 |
+| read | column 15's lower bitline at PDONE+ (V), DR-3 | - | 1.179 | 0.7475 | 1.29 | 0.7476 | 0.7427 | 0.7469 | 1.3 | 1.292 | 0.7422 | 0.7473 | 0.7446 | 1.291 | 0.7476 |
+| read | analysis time (s) | - | 101 | 137.5 | 105.9 | 106.8 | 109.6 | 162.6 | 126.5 | 118 | 98.81 | 99.18 | 103.9 | 101 | 148.9 |
