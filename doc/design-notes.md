@@ -425,6 +425,12 @@ are one run a setting and corner; a later stop at another corner would say that 
 failure still has a cause in the circuit or the models that none of these settings
 removes.
 
+**A mismatch sample of the write stops.** In the write bench with 20 mismatch samples at sf
+0.75 V 0 C (`make review-write-mismatch`, drawn core, 2026-12-21), sample 13 stopped with a
+timestep too small at 266.49 ns, in its second write (word 15), as column 15's precharge
+turned on after the drive pulse; the nominal run and the other 19 samples ran through with 0
+bit errors. Cause not found; it stands with the other stops on the open list.
+
 **A write at 27 C stops as PQ flips.** The write bench at tt 1.08 V 27 C, run outside the
 sign-off for the datasheet's energy curve (its rows run at 0 and 70 C), stopped with a
 timestep too small at 190.17 ns, in its first write, with KLU and without it alike (drawn
@@ -606,9 +612,12 @@ energy is not drawn there. The controller's 0.60 pJ is discussed above.
 
 **Latch slow to set at 0.75 V.** QI rises only through the latch's 0.15/0.26 um pull-up, so
 at ss 0.75 V 0 C the latch sets 1.7 ns after BLB passes half the supply and clears in 0.8 ns
-(column bench). RE must stay high that long after the column's sense inverter trips; no
-whole-macro read at ss 0.75 V has run through yet (timestep too small), so it is not yet
-shown. Open.
+(column bench). RE must stay high that long after the column's sense inverter trips. The
+whole-macro reads at ss 0.75 V 0 C now run through and read every column right: the
+sign-off's read run (194.7 mV of margin, 0 bit errors), the 20 mismatch samples with D at
+the complement (least margin 175.6 mV, 0 bit errors; `make review-mismatch-ss`) and the
+crossed corners' read (`make crossed-macro`), 2026-12-20 and 21. The latch sets before RE
+closes.
 
 ## Layout
 
