@@ -198,32 +198,59 @@ proc client_lines {ops} {
         set lines [concat $lines [wait_for "v($acknowledge) < \$&half" $::bound(handshake)]]
       }
       idle {
-        lappend lines "* idle $first us, clock stopped"
+        lappend lines "* idle $first us, clock stopped, with the step bound lifted"
         lappend lines [set_source clken 0]
-        set lines [concat $lines [wait_time ${first}e-6]]
+        set lines [concat $lines [lift_bound] [wait_time ${first}e-6] [restore_bound]]
         lappend lines [set_source clken 1]
       }
       powerdown {
         lappend lines "* power-down: PD rises after a CLK edge; once the sequencer is off the clock"
-        lappend lines "* stops for $first us, then PD falls 1 ns after the first edge of the restarted clock"
+        lappend lines "* stops for $first us, then PD falls 1 ns after the first edge of the restarted clock;"
+        lappend lines "* the step bound is lifted from the first wait to Ready's rise"
+        set lines [concat $lines [lift_bound]]
         set lines [concat $lines [wait_for "v(clk) > \$&half" $::bound(sequencer)]]
         lappend lines [set_source pd 1]
-        set lines [concat $lines [wait_for "v(ready) < \$&half" $::bound(sequencer)]]
+        set lines [concat $lines [pin_step] [wait_for "v(ready) < \$&half" $::bound(sequencer)]]
         set lines [concat $lines [wait_time 250e-9]]
-        lappend lines [set_source clken 0]
-        set lines [concat $lines [wait_time ${first}e-6]]
-        lappend lines [set_source clken 1]
-        set lines [concat $lines [wake_lines]]
+        set lines [concat $lines [dwell_lines $first]]
+        set lines [concat $lines [wake_lines] [restore_bound]]
       }
     }
   }
   return $lines
 }
 
+# Between accesses the wake program lifts the step bound: ngspice sets it again at every
+# resume, from the .tran step unless nostepsizelimit is set, and then from a fiftieth of
+# the stop time (with no largest step of the .tran's own). The bound returns, and holds
+# for a short settle, before the next request: the first step after a resume still takes
+# the bound it had before.
+proc lift_bound {} {
+  return [list "set nostepsizelimit"]
+}
+
+proc restore_bound {} {
+  return [concat [list "unset nostepsizelimit"] [wait_time 2e-9]]
+}
+
+# A setting reaches its bridge at the next time point, so with the bound lifted a short wait
+# holds PD to 1 ns after its CLK edge: the wake time is counted from PD's fall
+proc pin_step {} {
+  return [wait_time 0.2e-9]
+}
+
+# A dwell with the clock stopped, where nothing switches
+proc dwell_lines {microseconds} {
+  set lines [list [set_source clken 0]]
+  set lines [concat $lines [wait_time ${microseconds}e-6]]
+  lappend lines [set_source clken 1]
+  return $lines
+}
+
 proc wake_lines {} {
   set lines [wait_for "v(clk) > \$&half" $::bound(sequencer)]
   lappend lines [set_source pd 0]
-  return [concat $lines [wait_for "v(ready) > \$&half" $::bound(sequencer)]]
+  return [concat $lines [pin_step] [wait_for "v(ready) > \$&half" $::bound(sequencer)]]
 }
 
 proc write_program {name folder} {

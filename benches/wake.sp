@@ -16,10 +16,12 @@
 .param tstop=8u
 .csparam benchvdd={vdd}
 .csparam benchstop={tstop}
-* steps of up to 5 ns through the microseconds of idle, where 0.25 ns steps would cost twice
-* the run; its accesses are at 1.08 V, where no run at that step has stopped early
-* (doc/design-notes.md)
-.tran 0.1n {tstop} 0 5n
+* steps of up to 0.25 ns, the bound of every whole-macro deck: with no largest step given,
+* ngspice bounds the step by the .tran step. Between accesses (power-down, dwell, wake and
+* idle) the client lifts it to a fiftieth of the stop time, 160 ns, where 0.25 ns steps
+* would cost several times the run; it returns before every request (benches/program.tcl,
+* doc/design-notes.md)
+.tran 0.25n {tstop}
 .save v(clk) v(rr) v(ra) v(wr) v(wa) v(ready) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 + v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd) v(vdd) v(xw.hs_en)
 + v(xw.vddp)
@@ -34,5 +36,5 @@ let vddp = v(xw.vddp)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat rr ra ready pd vdd ivdd hs_en vddp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-rusage time
+rusage all
 .endc

@@ -124,3 +124,54 @@ check read_data_complement {
   set lines [client_lines {{read 0 0x5555}}]
   if {[lsearch $lines "alter vsetd*"] >= 0} { error "a plain read sets D" }
 }
+
+# Wake: the step bound is lifted through a power-down cycle, from its first wait to Ready's
+# rise, and through the idle, with the clock stopped; it returns, with a 2 ns settle, before
+# the clock restarts after the idle and before any request
+check bound_lifted_between_accesses {
+  set lines [client_lines {{read 0 0xFFFF} {powerdown 0.2} {idle 2} {read 3 0xAAAA}}]
+  set lifts [lsearch -all -exact $lines "set nostepsizelimit"]
+  set returns [lsearch -all -exact $lines "unset nostepsizelimit"]
+  set requests [lsearch -all -exact $lines {alter vsetrr dc = $&benchvdd}]
+  equal [llength $lifts] 2
+  equal [llength $returns] 2
+  equal [llength $requests] 2
+  set edge [lsearch -exact $lines {  stop when v(clk) > $&half}]
+  set ready [lsearch -all -exact $lines {  stop when v(ready) > $&half}]
+  set idle [lsearch -exact $lines {let until = time[length(time)-1] + 2e-6}]
+  set restart [lsearch -exact $lines {alter vsetclken dc = $&benchvdd}]
+  set idle_restart [lindex [lsearch -all -exact $lines {alter vsetclken dc = $&benchvdd}] end]
+  if {!([lindex $requests 0] < [lindex $lifts 0] && [lindex $lifts 0] < $edge)} { error "power-down not lifted from its first wait" }
+  if {!([lindex $ready end] < [lindex $returns 0] && [lindex $returns 0] < [lindex $lifts 1])} { error "bound not back after the wake's Ready" }
+  if {!([lindex $lifts 1] < $idle && $idle < [lindex $returns 1] && [lindex $returns 1] < $idle_restart)} { error "idle not inside the lifted bound, clock stopped" }
+  foreach return $returns {
+    set settle [lindex $lines [expr {$return + 1}]]
+    if {$settle ne {let until = time[length(time)-1] + 2e-9}} { error "no 2 ns settle after line $return: '$settle'" }
+  }
+  if {[lindex $requests end] < [lindex $returns end]} { error "a request while the bound is lifted" }
+}
+
+# Wake: PD's rise and fall are each followed by a 0.2 ns wait, so that the bridge sees them
+# at once with the bound lifted
+check pd_pinned_after_setting {
+  set lines [client_lines {{powerdown 0.2}}]
+  foreach setting {{alter vsetpd dc = $&benchvdd} {alter vsetpd dc = 0}} {
+    set at [lsearch -exact $lines $setting]
+    if {$at < 0} { error "no '$setting'" }
+    equal [lindex $lines [expr {$at + 1}]] {let until = time[length(time)-1] + 0.2e-9}
+  }
+}
+
+# Accesses alone never touch the bound
+check accesses_keep_deck_bound {
+  set lines [client_lines {{write 1 0x5555} {read 1 0x5555}}]
+  if {[lsearch -glob $lines "*nostepsizelimit*"] >= 0} { error "an access changes the step bound" }
+}
+
+# Wake deck: a .tran with a largest step of its own would keep it through the dwells
+check wake_deck_leaves_bound_to_step {
+  set deck [read_lines [file join [file dirname [info script]] .. benches wake.sp]]
+  set tran [lsearch -all -inline -regexp $deck {^\.tran\s}]
+  equal [llength $tran] 1
+  equal [llength [lindex $tran 0]] 3
+}
