@@ -286,6 +286,66 @@ ngspice prints it, to six digits (1.62521e-06), and the transient stopped there,
 picoseconds short of the full-precision bound that the client then tested, so the client
 read the wait as unanswered. A time wait is now tested against its bound less 1 ns.
 
+**The wake run at tt 1.08 V 0 C stopped at its first read after the idle.** In the sign-off
+of 2026-12-20 (default solver, 5 ns steps at most) it stopped at 5.00226 us with a timestep
+too small, cause unrecorded. Rerun with every node saved, it stopped at the same time, at the
+first step of RR's rising edge: the request's bridge event at 5.002261 us, reached after
+5 ns steps through the idle and steps of 0.32, 0.50, 1.00 and 0.30 ns. From a first step of
+30 ps every attempt failed, down to 6.25e-21 s (1,212 iterations at that point). At the last
+accepted point no node stood more than 35 mV above the supply (the controller's j3, 1.115 V)
+or 74 mV below ground (a C-element tree stack node, -0.059 V); these are stack nodes
+bootstrapped by the last accesses and relaxing slowly at 0 C, and no node floats. With KLU,
+from the same state (within 50 uV) and the same steps, the run went on and met all three
+rows (311.47 ns, 0 bit errors, 256 bits). With KLU and the bound lifted in the dwells but
+5 ns elsewhere, it stopped again at the first step of the first request after the idle
+(5.02157 us, after steps of 16, 5 and 0.30 ns). There, `show` after the stop gave NaN
+voltages and currents at 3,184 of the 3,198 PSP devices for the last Newton iterate, and a
+rerun with the floating-point invalid-operation trap on caught the transient's first invalid
+operation inside the PSP model's evaluation (psp103.osdi), in that step. So the numerics are
+at fault, not the circuit: the model returns NaN at some iterate of that step, and every
+shorter step starts again from the NaN. The device and its bias are not found. Both stops
+came at a request's first edge after steps of 1 to 16 ns; none of the runs recorded here of
+the read, write and march decks, whose steps never exceed 0.25 ns (at 1e-15 C), stopped at a
+request's first edge. The wake bench now bounds its steps as they do, 0.25 ns, through the
+power-on, every access and a 2 ns settle before every request, and lifts the bound to 160 ns
+between accesses (benches/program.tcl). It ran through
+at tt 1.08 V 0 C: 311.38 ns, 0 bit errors, 256 bits (`signoff sim signoff/wattsi.toml wake
+--corner tt --samples 0`, schematic periphery, extracted core).
+
+| tt 1.08 V 0 C, KLU | stop | time points (rejected) | transient iterations | CPU-s |
+|---|---|---|---|---|
+| 5 ns bound throughout | runs through | 5,106 (943) | 22,642 | 682 |
+| 0.25 ns in accesses, 160 ns between | runs through | 5,095 (934) | 22,690 | 583 |
+
+The CPU times were taken with six to eight other runs on the machine; the iterations are the
+fair measure, and they are the same within 0.2 %. The power-on, at 0.25 ns, now takes 947 time
+points against 316, and the idle, dwells and wakes together about 630 fewer. All ten runs
+of the rows then met them (`signoff sim signoff/wattsi.toml wake --corner C --samples 0`
+for each corner, two runs at a time, schematic periphery, extracted core, 2026-12-21):
+
+| corner, 1.08 V | wake time (ns) | bit errors | bits read | time points | transient iterations | CPU-s |
+|---|---|---|---|---|---|---|
+| tt 0 C | 311.38 | 0 | 256 | 5,095 | 22,690 | 583 |
+| tt 70 C | 311.67 | 0 | 256 | 4,997 | 21,860 | 564 |
+| ss 0 C | 311.15 | 0 | 256 | 5,336 | 24,142 | 606 |
+| ss 70 C | 310.73 | 0 | 256 | 5,196 | 23,252 | 582 |
+| ff 0 C | 311.01 | 0 | 256 | 4,989 | 21,761 | 504 |
+| ff 70 C | 311.72 | 0 | 256 | 4,823 | 20,963 | 484 |
+| sf 0 C | 311.60 | 0 | 256 | 5,049 | 22,579 | 531 |
+| sf 70 C | 311.43 | 0 | 256 | 4,981 | 21,865 | 518 |
+| fs 0 C | 311.14 | 0 | 256 | 5,181 | 23,003 | 542 |
+| fs 70 C | 311.45 | 0 | 256 | 5,025 | 22,091 | 519 |
+
+One run a corner: the NaN in the model has no known cause, so a later stop at a request that
+follows the settle would say that the 0.25 ns bound does not remove it either.
+
+**PD late with the bound lifted.** The first run with the bound lifted gave a wake time of
+310.10 ns against 311.47 ns. A setting reaches its bridge only at the next time point, which
+with the bound lifted came later, so PD fell about 1.4 ns later after its CLK edge (by the
+difference in wake time; 1.3 to 1.4 ns after the edge before), and the wake was counted
+from a later fall. The client now waits 0.2 ns after
+each PD setting, which lands a time point there.
+
 **Second SNM curve a copy of the first.** The first SNM deck wrote the same half cell twice:
 the sweep limits, made with `let` in the plot of an operating point, were not in the first
 sweep's plot, so the second `dc` was refused and `wrdata` wrote the first sweep again. The
