@@ -308,7 +308,9 @@ or after 10 ns, when the supply has settled and the client starts to watch Ready
 15 once Ready had risen, all ten runs of the wake bench at 1.08 V stopped with a timestep
 too small, at a read after a power-down or after the 2 us idle (CI of 2026-12-20, commit
 438c5b9), although the same reads ran through in the read bench at 7 at every corner. The
-wake bench now keeps 7 throughout.
+wake bench then kept 7 throughout. Since the accesses of every bench step at most 0.25 ns at
+1e-15 C, every client sets 30 once Ready has risen, the wake bench's too, and its runs go
+through (below).
 
 **A wait that ended on time and was taken for a miss.** A wake run at ff 1.08 V 0 C ended its
 program after the 250 ns wait that follows Ready's fall: the stop was set with the bound as
