@@ -83,9 +83,9 @@ PASS in CI.
 
 ## Building and checking
 
-You need the tools that the sign-off runs: ngspice with its XSPICE code models and d_cosim,
-Verilator, Tcl 8.6, GNU make and a C++ compiler, with the IHP SG13G2 kit under `$PDK_ROOT`,
-and **`signoff`**, the project's sign-off command. Only a `signoff run` whose last line reads
+You need the tools that the sign-off runs: ngspice with its XSPICE code models, d_cosim and
+KLU, Verilator, Icarus Verilog, Tcl 8.6, GNU make, a C++ compiler and gnuplot, with the IHP
+SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off command. Only a `signoff run` whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the
 open list, `signoff/pending`.
 
@@ -97,12 +97,15 @@ open list, `signoff/pending`.
 | `make layout`, `make layout-plot` | the drawn core (`build/layout/core.gds`) and the picture in `doc/layout.png` |
 | `make review` | the design-review block decks (trip points, write trip) at the locked corners, as a table |
 | `make crossed` | every block's shortest bench at the crossed corners and the locked ones, as a table (`doc/review.md`) |
+| `make crossed-macro` | the whole-macro read at the eight crossings and the five locked corners (`benches/crossed.toml`, outside `signoff/`), as a table |
 | `make review-retry` | the write bench at tt on a copy with column 15 made hard to write (a deliberate test bug), to show the write retry |
-| `make march` | the whole march at every corner and supply its rows name, outside the sign-off (eleven runs of 80 to 140 minutes) |
-| `make review-dr1` | the DR-1 directed words at tt and sf 0.75 V (`benches/review.toml`) |
-| `make review-mismatch` | the read with D at the complement of each word, 20 mismatch samples at ss, sf and fs 0.75 V |
+| `make march` | the whole march at every corner and supply its rows name, outside the sign-off (eleven runs of 30 to 45 CPU-min each) |
+| `make review-dr1` | the DR-1 directed words at tt and sf 0.75 V (`benches/review.toml`); `make review-dr1-sf` runs one corner |
+| `make review-write-mismatch` | the write bench with 20 mismatch samples at sf 0.75 V 0 C (R2-5) |
+| `make review-mismatch` | the read with D at the complement of each word, 20 mismatch samples at ss, sf and fs 0.75 V; `make review-mismatch-ss` runs one corner |
 | `make energy` | the write energy by block and phase at tt 1.2 V (`doc/design-notes.md`, Write energy) |
 | `make model-curves` | the timed model's access and write time from 0.75 to 1.32 V at every corner (`doc/model.md`) |
+| `make plots` | the datasheet's curves from their committed tables into `build/plots` (`gnuplot doc/plots.gp` redraws those in `doc/`); `make check` draws them too |
 | `.ci/run` | what CI runs on every landing: installs what it uses, then `make check`, and prints each run's CPU time and the total |
 
 ## Files
