@@ -539,7 +539,9 @@ full. Three attempts to make it fit, each recorded above:
    CPU-s (38 CPU-min) for 64 operations with seven to nine runs beside it, 0 bit errors
    and 512 bits (`signoff sim benches/review.toml march --corner tt --at vdd=1.2 --samples
    0`, drawn core, 2026-12-20); at sf and ss 0.75 V it took 2,002 and 2,799 CPU-s before
-   KLU.
+   KLU. With KLU, two or three such runs beside other work: fs 0.75 V 2,149 CPU-s, ff 1.32 V
+   1,977, ss 1.32 V 1,868, tt 1.32 V 1,831 and fs 1.32 V 1,901, each with 0 bit errors and
+   512 bits read (2026-12-20 and 21).
 Analysis: eleven runs at 30 to 45 CPU-min come to 330 to 500 CPU-min, the other rows to
 about 250, against 480 CPU-min of 8 cores in 60 minutes; the longest run alone would take
 most of the hour. The march fits only with the cost of an operation cut by more than half
