@@ -487,6 +487,14 @@ are one run a setting and corner; a later stop at another corner would say that 
 failure still has a cause in the circuit or the models that none of these settings
 removes.
 
+**The write at ss 1.08 V 0 C stops with KLU.** In the sign-off of 2026-12-21 (commit
+3adbb74), the first with KLU, the write bench at ss 1.08 V 0 C wrote both words and read the
+first back (RA+), then stopped with a timestep too small at 234.44 ns, before RA fell; in
+the sign-off of 2026-12-20, without KLU, the same run went through (14.11 ns). Its only row
+is the stretch row write_time, which gates nothing and which the sign-off prints as not
+measured there. The solver changes the last digits of every iterate, and with them which
+step meets the model's NaN (above): a stop that no setting yet removes.
+
 **A mismatch sample of the write stops.** In the write bench with 20 mismatch samples at sf
 0.75 V 0 C (`make review-write-mismatch`, drawn core, 2026-12-21), sample 13 stopped with a
 timestep too small at 266.49 ns, in its second write (word 15), as column 15's precharge
