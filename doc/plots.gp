@@ -3,7 +3,7 @@
 #   gnuplot -e "out='build/plots'" doc/plots.gp   the same pictures elsewhere (make plots)
 # Read access and write time: the lines are the timed model's (doc/model-curves.txt, make
 # model-curves), the points the transistors' (doc/datasheet-points.txt, the sign-off run of
-# 2026-12-20). Write energy and wake time: the transistors at tt 27 C against the supply
+# 2026-12-21). Write energy and wake time: the transistors at tt 27 C against the supply
 # (doc/datasheet-supply.txt).
 
 if (!exists("out")) out = "doc"

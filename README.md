@@ -56,26 +56,32 @@ RR and WR rise only while READY is high and PD low, and never both at once.
 Every row of the locked limits (`signoff/wattsi.limits.toml`). Every whole-macro figure
 simulates the drawn core's capacitance extraction with the rest of the periphery as
 schematic ("extracted core"). "CI" is the sign-off run of `.ci/run` on a clean clone,
-2026-12-20, which took 59 minutes on 8 cores (18,739 CPU-s of ngspice). Rows not met, or
-not measured in CI, stand on `signoff/pending` with their reasons.
+2026-12-21 (commit 3adbb74), which took 37 minutes on 8 cores (12,179 CPU-s of ngspice) and
+ended `SIGNOFF OPEN`. Rows not met, or not measured in CI, stand on `signoff/pending` with
+their reasons.
 
 | row | limit | figure | corners | view | run |
 |---|---|---|---|---|---|
-| function_typical, function_typical_reads | 0 bit errors, at least 512 bits | not measured in CI: the 64-operation march is stopped after 5 minutes there (a run takes 80 to 140 minutes with eight side by side) | tt 1.2 V | | CI |
-| bit_errors, bits_read | 0 bits, at least 512 bits, at 0.75 and 1.32 V | not measured in CI (as above); outside it, 0 bit errors and 512 bits at ss and sf 0.75 V | ss, sf at 0.75 V | extracted core | `signoff sim signoff/wattsi.toml march --corner C --at vdd=0.75 --samples 0`, 2026-12-20, 0.25 ns steps at the default charge tolerance after Ready |
+| function_typical, function_typical_reads | 0 bit errors, at least 512 bits | out of reach in CI's time: the 64-operation march (about 38 CPU-min a run) is stopped after a minute there; outside it, 0 bit errors and 512 bits | tt 1.2 V | extracted core | `signoff sim benches/review.toml march --corner tt --at vdd=1.2 --samples 0`, 2026-12-20 |
+| bit_errors, bits_read | 0 bits, at least 512 bits, at 0.75 and 1.32 V | out of reach in CI's time (as above); outside it, 0 bit errors and 512 bits at ss, sf and fs 0.75 V and at tt, ss, ff and fs 1.32 V; tt and ff 0.75 V and sf 1.32 V not run in full | eight of the ten | extracted core | `signoff sim benches/review.toml march --corner C --at vdd=V --samples 0`, 2026-12-20 and 21 |
 | read_access | at most 6 ns at 1.08 V, 0 and 70 C | 3.354 ns worst (ss, 0 C); 2.07 to 3.35 ns | all five | extracted core | CI |
-| read_margin | at least 150 mV | 194.7 mV worst (ss 0.75 V); 245.5 fs, 283.3 sf, 505.7 tt, 609.4 ff | all five | extracted core | CI |
+| read_margin | at least 150 mV | 194.7 mV worst (ss 0.75 V); 249.9 fs, 283.3 sf, 505.7 tt, 609.4 ff | all five | extracted core | CI |
 | read_margin_mismatch | at least 150 mV, 20 samples | 486.2 mV worst of 20 | tt 1.2 V | extracted core | CI |
-| wake_time | at most 400 ns at 1.08 V | 311.3 to 311.5 ns at nine runs; at tt 0 C the run stops with a timestep too small in the reads after the 2 us idle | all five | extracted core | CI |
-| wake_retention, wake_reads | 0 bits, at least 256 bits, at 1.08 V | 0 and 256 at nine runs; none at tt 0 C | all five | extracted core | CI |
-| pd_current | at most 1 uA at 1.32 V, 70 C | 0.477 uA worst (ff); 0.015 to 0.121 uA elsewhere | all five | extracted core | CI |
-| write_energy | at most 4 pJ at 1.2 V | 4.38 pJ (not met) | tt | extracted core | CI |
+| wake_time | at most 400 ns at 1.08 V | 311.7 ns worst; 310.7 to 311.7 ns | all five | extracted core | CI |
+| wake_retention, wake_reads | 0 bits, at least 256 bits, at 1.08 V | 0 and 256 at all ten runs | all five | extracted core | CI |
+| pd_current | at most 1 uA at 1.32 V, 70 C | 0.474 uA worst (ff); 0.015 to 0.122 uA elsewhere | all five | extracted core | CI |
+| write_energy | at most 4 pJ at 1.2 V | 4.38 pJ (not met; four recorded attempts) | tt | extracted core | CI |
 | sine_supply, sine_reads | 0 bits, at least 64 bits | 0 bit errors, 64 bits, accesses from 0.77 to 1.30 V | tt | extracted core | CI |
-| model_agreement | at most 15 % | not in the sign-off yet; 3.85 % (ff) and 4.15 % (fs), no figure at tt, ss and sf, where the read at 0.75 V stopped with 5 ns steps | ff, fs | model against extracted core | `make model-parameters`, 2026-12-20 |
+| model_agreement | at most 15 % | 4.37 % worst (ss); 2.98 ff, 3.66 sf, 3.88 fs, 3.97 tt | all five | model against extracted core | CI |
 | logic_bench, logic_checks, logic_reset | 0 failures, at least 20 checks, 0 unknowns | 0 failures, 143 checks, 0 unknown bits | | model and RTL | CI |
 | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | 0 violations, slack at least 0, derate at least 5 % | 0 violations; setup 0.913 / 1.479 ns, hold 0.400 / 0.108 ns (slow / fast); 5 % | slow, fast Liberty | routed sequencer | CI |
-| write_time (stretch) | at most 10 ns at 1.08 V | 8.50 (ff) to 14.11 ns (ss); 8.53 ns at tt 1.2 V | all five | extracted core | CI |
+| write_time (stretch) | at most 10 ns at 1.08 V | 8.50 (ff) to 14.05 ns (ss 70 C), not met; the run at ss 0 C stopped in its first read-back read (timestep too small); 8.53 ns at tt 1.2 V | all five | extracted core | CI |
 | read_snm (stretch) | mean - 3 sigma at least 100 mV at 1.08 V | 166.0 mV (50 samples) | tt | schematic bitcell | CI |
+
+Faults planted in copies and caught in CI: the header's weak gate grounded (pd_current), the
+sequencer's Ready taken from the first synchroniser flop and its drain left unbounded
+(logic_bench), and, from this landing, each column's RD wire typed in picofarads
+(read_access); the core's own configuration catches a missing precharge via.
 
 The drawn core on its own (`signoff/core.toml`): zero DRC errors, an LVS match, column 15's
 discharge within its 3 ns at all five corners, and 4668.6 um2 (18.2 um2 a bit), SIGNOFF

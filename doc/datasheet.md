@@ -6,8 +6,8 @@ Every read and write is a four-phase handshake that completes on sensed events: 
 line sets any of its timing. A power sequencer gates the periphery behind a PMOS header in
 power-down, while the array keeps its data on the always-on supply.
 
-Unless a figure says otherwise, it comes from the sign-off run of 2026-12-20 ("CI", `.ci/run`
-on a clean clone): ngspice on the schematic periphery with the drawn core's capacitance
+Unless a figure says otherwise, it comes from the sign-off run of 2026-12-21 ("CI", `.ci/run`
+on a clean clone, commit 3adbb74): ngspice on the schematic periphery with the drawn core's capacitance
 extraction. Figures from the timed model (`doc/model.md`) say so.
 
 ## Block diagram
@@ -76,22 +76,23 @@ write   WR  __/~~~~~~~~~~~~~~~~~~\___________
 | figure | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
 | read access at 1.08 V, worst of 0 and 70 C (ns) | 2.62 | 3.35 | 2.08 | 2.63 | 2.67 | at most 6 |
-| read access at the corner's own VDD (ns) | 2.05 | 15.19 | 1.45 | 9.59 | 7.73 | |
-| read margin at RA+ at the corner's own VDD (mV) | 505.7 | 194.7 | 609.4 | 283.3 | 245.5 | at least 150 |
-| write, WR+ to WA+, at 1.08 V, worst of 0 and 70 C (ns) | 10.94 | 14.11 | 8.52 | 10.76 | 11.23 | at most 10 (stretch) |
-| wake-up, PD- to READY+, at 1.08 V (ns) | 311.5 (70 C; 0 C stopped) | 311.4 | 311.5 | 311.5 | 311.5 | at most 400 |
+| read access at the corner's own VDD (ns) | 2.05 | 15.19 | 1.45 | 9.59 | 7.68 | |
+| read margin at RA+ at the corner's own VDD (mV) | 505.7 | 194.7 | 609.4 | 283.3 | 249.9 | at least 150 |
+| write, WR+ to WA+, at 1.08 V, worst of 0 and 70 C (ns) | 10.94 | 14.05 (70 C; 0 C stopped) | 8.52 | 10.76 | 11.23 | at most 10 (stretch) |
+| wake-up, PD- to READY+, at 1.08 V, worst of 0 and 70 C (ns) | 311.7 | 311.2 | 311.7 | 311.6 | 311.5 | at most 400 |
 
 The read margin over 20 mismatch samples at tt 1.2 V is 486.2 mV at worst. At tt 1.2 V a
-write takes 8.53 ns. The wake run at tt 1.08 V 0 C stopped in the simulator with a
-timestep too small after the three power-down cycles and is open (`signoff/pending`).
+write takes 8.53 ns. The write run at ss 1.08 V 0 C stopped in the simulator with a timestep
+too small in its first read-back read, after both writes, and has no figure (its row is a
+stretch row; `signoff/pending`, corners-timestep).
 
 ## Energy and leakage
 
 | figure | value | limit |
 |---|---|---|
 | write energy, all 16 bits flipping, tt 1.2 V (pJ) | 4.38 (not met) | at most 4 |
-| write energy, all 16 bits flipping, 1.08 V, 0 and 70 C (pJ) | 3.43 (ss 0 C) to 3.67 (ff 70 C) | |
-| power-down current at 1.32 V, 70 C (uA) | 0.477 (ff); 0.015 (ss) to 0.121 (fs) | at most 1 |
+| write energy, all 16 bits flipping, 1.08 V, 0 and 70 C (pJ) | 3.48 (ss 70 C) to 3.67 (ff 70 C) | |
+| power-down current at 1.32 V, 70 C (uA) | 0.474 (ff); 0.015 (ss) to 0.122 (sf) | at most 1 |
 
 `make energy` splits the write at tt 1.2 V by block and phase (`doc/design-notes.md`, Write
 energy): the precharge row takes 1.49 pJ, the output latches 0.96, the completion trees
