@@ -12,10 +12,9 @@ The runs are named thus:
   at most three runs of these beside each other on a machine shared with other work; each
   row gives its make target and command. Its tables come from `benches/review_runs.tcl`,
   which reads every run of a `signoff sim` folder, also one that ngspice stopped early.
-- "CI" is the sign-off run of 2026-12-20 (`.ci/run`) on the schematic, before the
-  controller's rebuild, and "wake run" is `signoff sim signoff/wattsi.toml wake --samples 0`
-  of the same day, also before the rebuild. A result from either says nothing of the
-  macro as it now stands until its run is made again.
+- "CI" is the sign-off run of `.ci/run` on a clean clone of 2026-12-21 (commit 3adbb74):
+  the schematic periphery with the extracted core, KLU, the wake bench's step bound lifted
+  between accesses.
 - "make review" is `make review` (`benches/review.mk`), the block decks of DR-3 and DR-5 at
   the locked corners, and "make crossed" is `make crossed`, below; both are block decks on
   the schematic, which the controller's rebuild does not enter.
@@ -34,7 +33,7 @@ yet run stand on `signoff/pending` under a `review-` key.
 | DR-1 | `benches/directed.sp` (`benches/review.toml`): 0x7FFF over 0x0000, 0x8000 over 0xFFFF, then 0x0000 and 0xFFFF, each with column 15 already holding its bit, and two words that flip all 16 bits; the four directed words read back; reports the wordline/precharge overlap at column 15 and the wordline/WE overlap at column 0. Run: `make review-dr1`, that is `signoff sim benches/review.toml directed --corner CORNER --samples 0 --out build/review-dr1/CORNER` at tt, then sf | tt 1.2 V 27 C: 0 bit errors of 64 bits read; 6 drive pulses for 6 writes, WA after each; worst write time 8.60 ns; wordline/precharge overlap 0 ps; wordline/WE overlap 8937 ps (by design: the drive stays on through the wordline pulse); 4.42 pJ for the worst flipping write; the run ran to its end (283.2 ns, 458 s of analysis) | review run, tt, 2026-12-20 |
 | DR-1 at sf 0.75 V | the same run at sf: `make review-dr1-sf`, that is `signoff sim benches/review.toml directed --corner sf --samples 0 -j 1 --out build/review-dr1/sf` | sf 0.75 V 0 C: 0 bit errors of 64 bits read; 6 drive pulses for 6 writes (no retry), WA after each, 0 unanswered writes; worst write time 38.84 ns; wordline/precharge overlap 0 ps; wordline/WE overlap 37,697 ps (by design, as at tt); 1.67 pJ for the worst flipping write; the run ran to its end (475.5 s of analysis) | KLU review run, sf, 2026-12-20 |
 | DR-2 | read detector in every column and a C-element tree (`cells/outlatch.sp`, `cells/ctree.sp`); `benches/read.sp` (word 0, 0x5555, then word 15, 0xAAAA, D held at the complement of each) with 20 fixed-seed mismatch samples at ss, sf and fs 0.75 V, each at its corner's own temperature: `make review-mismatch` (`make review-mismatch-C` for one corner), that is `signoff sim signoff/wattsi.toml read --corner C --at vdd=0.75 --at temp=T --samples 20 -j 1 --out build/review-mismatch/C` (T 0 C at ss and sf, 70 C at fs); per sample under Mismatch runs, below | every run ran to its end: the nominal run and all 20 samples at each corner. ss 0.75 V 0 C: worst margin 175.61 mV at column 5 (sample 13), 194.72 mV at column 15 without mismatch; access 15.19 to 16.25 ns. sf 0.75 V 0 C: worst 263.74 mV at column 7 (sample 9), 283.30 mV without mismatch; access 9.59 to 10.20 ns. fs 0.75 V 70 C: worst 231.08 mV at column 5 (sample 13), 249.88 mV without mismatch; access 7.68 to 7.95 ns. At every corner 0 bit errors, 0 unanswered reads and 0 untripped columns in every run. The specification's 150 mV is met in every sample; the least, at ss, is 25.6 mV above it, and falls by 19 mV from the nominal run over 20 samples | KLU review runs, 2026-12-20 and 21 |
-| DR-2 at tt | `read_margin_mismatch` (20 fixed-seed samples at tt) in CI | worst margin 492 mV of 20 samples, no bit errors; before the controller's rebuild, not run since | CI |
+| DR-2 at tt | `read_margin_mismatch` (20 fixed-seed samples at tt) in CI | worst margin 486.2 mV of 20 samples (sample 4), no bit errors | CI |
 | DR-6, retry | `make review-retry`: the write bench at tt (two writes that flip all 16 bits, at both ends of the decoder, each read back) on a copy whose column-15 write foot is 0.15/1.30 um (`tests/faults/column15_hard_to_write.patch`) | 2 drive pulses for 2 writes: no retry; WA rose after each write (198.5 and 212.0 ns); 0 bit errors of 32 bits read; write time 10.37 ns; the run ran to its end at 226.7 ns. The rebuilt controller waits for the slow column's detector, so the weak foot only stretches the drive, and the copy no longer shows the retry | `make review-retry`, tt 1.2 V 27 C, review run, 2026-12-20; pending `review-dr6-retry` |
 | DR-3 | `benches/blocks/trips.sp` and `benches/blocks/pdone_trip.sp` at all five corners | latch trip above detector trip by 116 mV (ss) to 313 mV (ff); PDONE trip 0.557 (fs) to 0.661 (ff) of VDD, above the latch trip at every corner | make review, 2026-12-20; the same figures at the locked corners in make crossed, 2026-12-20 |
 | DR-3 at the crossings | the same two decks at the eight crossings (below) | latch trip above detector trip by 107.5 mV (fs 0.75 V 0 C) to 313.2 mV; PDONE trip above the latch trip by 35.7 mV (fs 0.75 V 0 C) to 149.6 mV | make crossed, 2026-12-20 |
@@ -42,28 +41,28 @@ yet run stand on `signoff/pending` under a `review-` key.
 | DR-4 | `benches/write.sp` and `benches/directed.sp` report `wl_precharge_overlap_ps`, any wordline above 0.3 VDD while column 15's precharge gate is below 0.7 VDD | 0 ps in the DR-1 run at tt 1.2 V (six writes) and in the DR-6 copy at tt (two writes); earlier, 0 ps in every CI write run that completed, before the controller's rebuild | review runs, tt, 2026-12-20; CI |
 | DR-5 | `benches/blocks/write_trip.sp`: least level of a 1 ns wordline pulse that writes the cell through the real driver | wordline to spare: 500.6 mV (tt), 124.8 mV (sf 0.75 V 0 C), 110.7 mV (ss 0.75 V 0 C) | make review, 2026-12-20; the same figures in make crossed, 2026-12-20 |
 | DR-5 at the crossings | the same deck at the eight crossings (below) | wordline to spare: 112.5 mV at ss 0.75 V 0 C with best-case resistors and capacitors, the least of the crossings (110.7 mV at the locked ss corner); 151.2 mV at ss 0.75 V 70 C, 163.5 mV at sf 0.75 V 70 C | make crossed, 2026-12-20 |
-| DR-5, march at sf | `bit_errors` at sf 0.75 V in CI | no figure: in CI, before the controller's rebuild, every run at 0.75 V stopped with a timestep too small; not run since | CI; pending with the rows at 0.75 V |
+| DR-5, march at sf | the whole march at sf 0.75 V 0 C, outside CI (make march; out of reach in CI's time) | 0 bit errors, 512 bits read: every cell written both ways at sf 0.75 V | `signoff sim signoff/wattsi.toml march --corner sf --at vdd=0.75 --samples 0`, 2026-12-20 |
 | DR-6, power-on | `tests/seq_reset.sv` in Icarus: from unknown registers and inputs, 40 periods of PD high reach off with no unknown output | passes (`make tests`: 215 passed, 0 failed); the logic bench's reset test: 0 unknown bits | `make tests`, 2026-12-20; logic bench, 2026-12-20 |
 | DR-6, drain bound | `tests/seq_reset.sv`: RR held high through a power-down; INIT after 32 periods of draining, off four edges later | passes | `make tests`, 2026-12-20 |
 | DR-6, drain bound on the model | `tests/logic/bench.sv`: a write that never reads back right (WA never rises, the model retries), held through a power-down | passes: off within 40 periods, INIT at the drain bound, WA never rose; the other 15 words intact and the word written again after the wake (143 checks, 0 failures in the whole bench) | logic bench, 2026-12-20 |
-| DR-7 | `benches/wake.sp`: every PD- 1 ns after a CLK edge, t_wake worst of three | t_wake 311.3 to 311.5 ns at eight of the ten runs at 1.08 V; at ff (0 and 70 C) the run stopped with a timestep too small at the first read after the idle; before the controller's rebuild, not run since | wake run |
+| DR-7 | `benches/wake.sp`: every PD- 1 ns after a CLK edge, t_wake worst of three | t_wake 310.7 to 311.7 ns at all ten runs at 1.08 V (five corners, 0 and 70 C) | CI |
 | DR-7, logic | `tests/logic/bench.sv`: wakes with PD- 1 ns after, mid-period and 1 ns before an edge | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
-| DR-8 | `benches/wake.sp`: 0xFFFF read before power-down; `i_strong_peak_ma` and `vddp_weak_end_v` | 0.23 to 0.32 mA peak at the strong step; VDDP 1.079 to 1.080 V when the weak step ends; eight runs at 1.08 V, none at ff; before the controller's rebuild and the larger strong header step, not run since | wake run |
-| DR-8, pd | `benches/pd.sp` starts from the operating point in power-down, where the output latches sit on the unpowered VDDP; a read before power-down cannot change that state, so the deck does not read | `i_pd_ua` 0.449 uA at ff (1.32 V, 70 C), 0.012 to 0.126 uA at the other corners; before the controller's rebuild and the larger strong header step (whose leakage at ff 1.32 V 70 C rose from 101 to 143 nA in the header deck), not run since | CI |
-| DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | before the controller's rebuild and the 0.25 ns steps: march 38 to 41 min (48 operations), read 2.4 to 3.6 min, write 14 to 17 min, pd 1.2 to 1.6 min, each with seven other runs beside it; the whole run 95 min wall (578 CPU-min), against the plan's 30. Review runs of 2026-12-20, three beside each other and other work on the machine: the read at 0.75 V 126 s (sf) to 194 s (ss) of analysis, the DR-1 run at tt (six writes, four reads) 458 s. KLU review runs, three beside each other and other work on the machine: the read at 0.75 V 115 to 167 s of analysis at sf, 163 to 242 s at ss; the write at sf 0.75 V 186 to 247 s; the DR-1 run at sf (six writes, four reads) 476 s; the read at 1.32 V 101 to 127 s. Over budget: open | CI; review runs; KLU review runs |
+| DR-8 | `benches/wake.sp`: 0xFFFF read before power-down; `i_strong_peak_ma` and `vddp_weak_end_v` | 0.25 to 0.41 mA peak at the strong step; VDDP 1.0788 to 1.0800 V when the weak step ends; all ten runs at 1.08 V | CI |
+| DR-8, pd | `benches/pd.sp` starts from the operating point in power-down, where the output latches sit on the unpowered VDDP; a read before power-down cannot change that state, so the deck does not read | `i_pd_ua` 0.474 uA at ff (1.32 V, 70 C), 0.015 to 0.122 uA at the other corners | CI |
+| DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | CI of 2026-12-21, eight runs side by side, KLU: read 102 to 183 s of analysis a run, write 156 to 185 s, wake 463 to 539 s, pd 30 to 33 s, sine 569 s, the model bench 1,939 s over its five corners, the march stopped after 1 minute a run; the whole run 37 minutes wall, 12,179 CPU-s of ngspice besides the model bench's. Within the hour; the march does not fit it (R3-2) | CI |
 | DR-10 | the controller's exhaustive check (`tests/ctrl_explore.tcl`), which resets RB on WA with WR low and on a wrong read-back; one drive pulse a write in back-to-back writes | the check passes (`make tests`: 215 passed, 0 failed); back-to-back writes: 6 drive pulses for 6 writes in the DR-1 run at tt 1.2 V, and 2 for 2 in the DR-6 copy at tt | `make tests`, 2026-12-20; review runs, tt, 2026-12-20 |
 | DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 above: every read of the 63 runs resolved all 16 columns (0 untripped) with 0 bit errors, and so did every read of the whole-macro read at the crossings (below) | KLU review runs, 2026-12-20 and 21 |
 | DR-12 | `make energy` (`benches/energy.mk`): a flipping write at tt 1.2 V split by block and phase | 4.38 pJ against 4 pJ: precharge row 1.49, output latches 0.96, completion trees 0.61, controller 0.60, decoder 0.23, wordline sense 0.19 pJ (schematic core, before the completion trees were halved); with the extracted core the write bench gives 4.42 pJ (DR-1 run) and 4.41 pJ (DR-6 copy) at tt | `make energy`, 2026-12-20; review runs; pending `write_energy` |
-| DR-13 | the cost per operation (time points and Newton iterations per read and write, at tt and at ss 0.75 V), and each run's time in the CI log | iterations a read at 0.25 ns steps and 1e-15 C: 736 to 790 at tt, ss, sf and fs (read deck, one run each; `doc/design-notes.md`, Benches); a whole-macro Newton iteration costs about 21 ms alone and 40 to 45 ms with seven runs beside it; CI: 59 minutes, 18,739 CPU-s, with the march stopped after 5 minutes a run | design notes, 2026-12-20; CI, 2026-12-20 |
-| R2-1 | `benches/wake.sp`: first read 2 us after the last wake, clock stopped | 0 bit errors, 256 bits read, at eight runs at 1.08 V; at ff the first read after the 2 us idle stopped with a timestep too small; before the controller's rebuild, not run since | wake run |
-| R2-2 | `benches/read.sp`: words of opposite data (word 0, 0x5555; word 15, 0xAAAA) read back to back | 0 bit errors in every read of the mismatch runs at ss and sf 0.75 V below (review runs); earlier, 0 bit errors in every CI read run that completed, worst t_access 3.81 ns at ss 1.08 V 0 C, before the controller's rebuild | review runs, 2026-12-20; CI |
+| DR-13 | the cost per operation (time points and Newton iterations per read and write, at tt and at ss 0.75 V), and each run's time in the CI log | read bench at tt: power-on 2,952 iterations and 958 accepted time points, the two reads 783 and 776 iterations (`rusage` at each step); a whole-macro iteration 30 ms with KLU and 44 ms without, side by side on a busy machine (133.9 against 196.8 s for the same 4,511 iterations); the whole march at tt 1.2 V 2,305 CPU-s for 64 operations (`doc/design-notes.md`, Benches) | design notes, 2026-12-20; CI, 2026-12-21 |
+| R2-1 | `benches/wake.sp`: first read 2 us after the last wake, clock stopped | 0 bit errors, 256 bits read, at all ten runs at 1.08 V | CI |
+| R2-2 | `benches/read.sp`: words of opposite data (word 0, 0x5555; word 15, 0xAAAA) read back to back | 0 bit errors in every read of the CI (15 runs and 20 samples) and of the mismatch runs at ss, sf and fs 0.75 V below; worst t_access 3.354 ns at ss 1.08 V 0 C | CI; KLU review runs |
 | R2-3 | the retry path in the controller's equations, checked by `tests/ctrl_explore.tcl` over every reachable state; the DR-6 copy above forces a failed write | equations: pass; the DR-6 copy no longer fails a write (above), so the retry is not shown on transistors | `make tests`, 2026-12-20; `make review-retry`, 2026-12-20; pending `review-dr6-retry` |
 | R2-4 | `tests/seq_reset.sv`: a wake with RR still high holds INIT high and Ready low until RR falls | passes | `make tests`, 2026-12-20 |
 | R2-4, logic bench | the same sequence in `tests/logic/bench.sv` | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
 | R3-1 | stacks at most three devices deep in the controller, the completion trees and the wordline sense (`doc/ctrl.md`, `doc/design-notes.md`) | read from the netlists and the design notes; no check counts stack depth | not a run |
 | R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` (two writes that flip all 16 bits, words 0 and 15, each read back) with 20 fixed-seed mismatch samples at sf 0.75 V 0 C: `make review-write-mismatch`, that is `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`; per sample under Mismatch runs, below | the nominal run and 19 of 20 samples ran to their end: 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.29 to 40.32 ns (worst sample 12), 1.65 to 1.67 pJ. Sample 13 stopped with a timestep too small at 266.49 ns (166 s of analysis), in the second write (word 15), as column 15's precharge turned on after the drive pulse (WE0 down at 265.1 ns, the precharge gate through 0.46 V at 265.7 ns); both writes had driven and written their wordline, and no read was made, so its 32 "bit errors" are reads that never ran, not wrong bits. No sample leaves a cell unwritten, so the retry on a weak cell is not shown | KLU review run, 2026-12-20 and 21; pending `review-r2-5-write-mismatch`, `corners-timestep` |
-| R3-2 | CI time: each run's CPU seconds and the total printed by `.ci/run`; the cost per operation in `doc/design-notes.md` | the whole CI, 59 minutes on 8 cores, 18,739 CPU-s of ngspice, with the march stopped after 5 minutes a run; the march in full does not fit (80 to 140 minutes a run with eight side by side): open | CI, 2026-12-20 |
-| R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | sf and ss 0.75 V 0 C: 0 bit errors, 512 bits read each, the whole march on the extracted core (2002 and 2799 CPU-s, with 0.25 ns steps at the default charge tolerance after Ready); the other corners and supplies not run: in CI the march is stopped after 5 minutes a run, as its eleven runs do not fit (make march) | `signoff sim signoff/wattsi.toml march --corner sf (ss) --at vdd=0.75 --samples 0`, 2026-12-20 |
+| R3-2 | CI time: each run's CPU seconds and the total printed by `.ci/run`; the cost per operation in `doc/design-notes.md` | the whole CI, 37 minutes on 8 cores, 12,179 CPU-s of ngspice and 1,939 s of the model bench, with the march stopped after a minute a run; the march in full (11 runs of 30 to 45 CPU-min) does not fit the hour: out of reach after three recorded attempts (`doc/design-notes.md`, "The march does not fit the sign-off") | CI, 2026-12-21 |
+| R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | 0 bit errors and 512 bits read at eight of its eleven runs, outside CI: tt 1.2 V (2,305 CPU-s), ss, sf and fs 0.75 V, tt, ss, ff and fs 1.32 V; tt and ff 0.75 V and sf 1.32 V not run in full | `signoff sim benches/review.toml march --corner C --at vdd=V --samples 0`, 2026-12-20 and 21 |
 | R3-4 | every access ends its wordline on its own completion and the return precharge follows the wordline's fall (`doc/ctrl.md`; the exhaustive check) | the check passes (44 checks); the write bench at tt gives 0 ps of wordline over an open precharge | `make tests`; CI, 2026-12-20 |
 | R3-5 | the sinusoidal-supply bench (`benches/sine.sp`) and the read-SNM bench (`benches/snm.sp`) | SNM: 166.0 mV, mean less three sigma of 50 samples at tt 1.08 V (stretch, met); sine: 0 bit errors, 64 bits read, accesses from 0.77 to 1.30 V (tt) | `signoff sim signoff/wattsi.toml snm --corner tt --at vdd=1.08 --samples 50`, 2026-12-20; CI, 2026-12-20 |
 
