@@ -38,7 +38,7 @@ yet run stand on `signoff/pending` under a `review-` key.
 | DR-3 | `benches/blocks/trips.sp` and `benches/blocks/pdone_trip.sp` at all five corners | latch trip above detector trip by 116 mV (ss) to 313 mV (ff); PDONE trip 0.557 (fs) to 0.661 (ff) of VDD, above the latch trip at every corner | make review, 2026-12-20; the same figures at the locked corners in make crossed, 2026-12-20 |
 | DR-3 at the crossings | the same two decks at the eight crossings (below) | latch trip above detector trip by 107.5 mV (fs 0.75 V 0 C) to 313.2 mV; PDONE trip above the latch trip by 35.7 mV (fs 0.75 V 0 C) to 149.6 mV | make crossed, 2026-12-20 |
 | DR-3, bitline at PDONE+ and RE+ | column 15's lower bitline at each rise of PDONE and of RE, least over the run (`bl15_at_pdone_v`, `bl15_at_re_v` of `benches/figures.tcl`, read deck) | at 0.75 V, every KLU review run of the read (ss, sf, fs with mismatch, and the crossings at 0.75 V): at PDONE+ 0.739 V (fs, sample 13) to 0.748 V, at most 11 mV below the supply; 1.179 V at tt 1.2 V and 1.290 to 1.300 V at 1.32 V, 20 to 30 mV below. At RE+ the bitline sits at or a few mV above the supply (0.758 to 0.765 V at 0.75 V). Column 15 is precharged when its detector and the latches are armed | KLU review runs, 2026-12-20 and 21 (DR-2 and the crossed read below) |
-| DR-4 | `benches/write.sp` and `benches/directed.sp` report `wl_precharge_overlap_ps`, any wordline above 0.3 VDD while column 15's precharge gate is below 0.7 VDD | 0 ps in the DR-1 run at tt 1.2 V (six writes) and in the DR-6 copy at tt (two writes); earlier, 0 ps in every CI write run that completed, before the controller's rebuild | review runs, tt, 2026-12-20; CI |
+| DR-4 | `benches/write.sp` and `benches/directed.sp` report `wl_precharge_overlap_ps`, any wordline above 0.3 VDD while column 15's precharge gate is below 0.7 VDD | 0 ps in the DR-1 run at tt 1.2 V (six writes) and in the DR-6 copy at tt (two writes); 0 ps, 0 bit errors and one drive pulse a write in the ten CI write runs that completed (the run at ss 1.08 V 0 C stopped in its first read-back read) | review runs, tt, 2026-12-20; CI |
 | DR-5 | `benches/blocks/write_trip.sp`: least level of a 1 ns wordline pulse that writes the cell through the real driver | wordline to spare: 500.6 mV (tt), 124.8 mV (sf 0.75 V 0 C), 110.7 mV (ss 0.75 V 0 C) | make review, 2026-12-20; the same figures in make crossed, 2026-12-20 |
 | DR-5 at the crossings | the same deck at the eight crossings (below) | wordline to spare: 112.5 mV at ss 0.75 V 0 C with best-case resistors and capacitors, the least of the crossings (110.7 mV at the locked ss corner); 151.2 mV at ss 0.75 V 70 C, 163.5 mV at sf 0.75 V 70 C | make crossed, 2026-12-20 |
 | DR-5, march at sf | the whole march at sf 0.75 V 0 C, outside CI (make march; out of reach in CI's time) | 0 bit errors, 512 bits read: every cell written both ways at sf 0.75 V | `signoff sim signoff/wattsi.toml march --corner sf --at vdd=0.75 --samples 0`, 2026-12-20 |
@@ -63,7 +63,7 @@ yet run stand on `signoff/pending` under a `review-` key.
 | R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` (two writes that flip all 16 bits, words 0 and 15, each read back) with 20 fixed-seed mismatch samples at sf 0.75 V 0 C: `make review-write-mismatch`, that is `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`; per sample under Mismatch runs, below | the nominal run and 19 of 20 samples ran to their end: 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.29 to 40.32 ns (worst sample 12), 1.65 to 1.67 pJ. Sample 13 stopped with a timestep too small at 266.49 ns (166 s of analysis), in the second write (word 15), as column 15's precharge turned on after the drive pulse (WE0 down at 265.1 ns, the precharge gate through 0.46 V at 265.7 ns); both writes had driven and written their wordline, and no read was made, so its 32 "bit errors" are reads that never ran, not wrong bits. No sample leaves a cell unwritten, so the retry on a weak cell is not shown | KLU review run, 2026-12-20 and 21; pending `review-r2-5-write-mismatch`, `corners-timestep` |
 | R3-2 | CI time: each run's CPU seconds and the total printed by `.ci/run`; the cost per operation in `doc/design-notes.md` | the whole CI, 37 minutes on 8 cores, 12,179 CPU-s of ngspice and 1,939 s of the model bench, with the march stopped after a minute a run; the march in full (11 runs of 30 to 45 CPU-min) does not fit the hour: out of reach after three recorded attempts (`doc/design-notes.md`, "The march does not fit the sign-off") | CI, 2026-12-21 |
 | R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | 0 bit errors and 512 bits read at eight of its eleven runs, outside CI: tt 1.2 V (2,305 CPU-s), ss, sf and fs 0.75 V, tt, ss, ff and fs 1.32 V; tt and ff 0.75 V and sf 1.32 V not run in full | `signoff sim benches/review.toml march --corner C --at vdd=V --samples 0`, 2026-12-20 and 21 |
-| R3-4 | every access ends its wordline on its own completion and the return precharge follows the wordline's fall (`doc/ctrl.md`; the exhaustive check) | the check passes (44 checks); the write bench at tt gives 0 ps of wordline over an open precharge | `make tests`; CI, 2026-12-20 |
+| R3-4 | every access ends its wordline on its own completion and the return precharge follows the wordline's fall (`doc/ctrl.md`; the exhaustive check) | the check passes (44 checks); the write bench gives 0 ps of wordline over an open precharge in every CI run that completed | `make tests`; CI |
 | R3-5 | the sinusoidal-supply bench (`benches/sine.sp`) and the read-SNM bench (`benches/snm.sp`) | SNM: 166.0 mV, mean less three sigma of 50 samples at tt 1.08 V (stretch, met); sine: 0 bit errors, 64 bits read, accesses from 0.77 to 1.30 V (tt) | `signoff sim signoff/wattsi.toml snm --corner tt --at vdd=1.08 --samples 50`, 2026-12-20; CI, 2026-12-20 |
 
 ## Mismatch runs
