@@ -515,34 +515,30 @@ proc with_fake_ngspice {bin run script} {
   }
 }
 
-check ngspice_timestep_too_small {
-  set run [file normalize [file join $folder stopped]]
+# a stand-in ngspice that prints LOG, writes FILES and exits with STATUS: the runner must fail
+# with a message that matches PATTERN
+proc failing_run {name log files status pattern} {
+  global folder
+  set run [file normalize [file join $folder $name]]
   file delete -force $run
   file mkdir $run
-  fake_ngspice [file join $folder bin_stop] "doAnalyses: TRAN:  Timestep too small; time = 2.04636e-07\nTotal iterations = 10" {read.dat} 0
-  with_fake_ngspice [file join $folder bin_stop] $run {
-    fails { blocks::ngspice $run "* deck\n" {read.dat} } "*Timestep too small*"
+  fake_ngspice [file join $folder bin_$name] $log $files $status
+  with_fake_ngspice [file join $folder bin_$name] $run {
+    fails { blocks::ngspice $run "* deck\n" {read.dat} } $pattern
   }
+}
+
+check ngspice_timestep_too_small {
+  failing_run stopped "doAnalyses: TRAN:  Timestep too small; time = 2.04636e-07\nTotal iterations = 10" \
+    {read.dat} 0 "*Timestep too small*"
 }
 
 check ngspice_missing_output {
-  set run [file normalize [file join $folder unwritten]]
-  file delete -force $run
-  file mkdir $run
-  fake_ngspice [file join $folder bin_none] "Total iterations = 10" {} 0
-  with_fake_ngspice [file join $folder bin_none] $run {
-    fails { blocks::ngspice $run "* deck\n" {read.dat} } "*wrote no read.dat*"
-  }
+  failing_run unwritten "Total iterations = 10" {} 0 "*wrote no read.dat*"
 }
 
 check ngspice_exit_status {
-  set run [file normalize [file join $folder crashed]]
-  file delete -force $run
-  file mkdir $run
-  fake_ngspice [file join $folder bin_exit] "Total iterations = 10" {read.dat} 1
-  with_fake_ngspice [file join $folder bin_exit] $run {
-    fails { blocks::ngspice $run "* deck\n" {read.dat} } "*ended with*"
-  }
+  failing_run crashed "Total iterations = 10" {read.dat} 1 "*ended with*"
 }
 
 check ngspice_finished {
