@@ -9,7 +9,7 @@
 * stacks, cold) a path; at most about 10 nA in all, on the safe side for the power-down
 * current (doc/design-notes.md)
 * klu: the sparse solver for the whole macro's 10,900 equations; the same time points
-* and iterations, and 40 % less CPU, as factoring took a third of the time (doc/design-notes.md)
+* and iterations, and a third to 40 % less CPU, as factoring took a third of the time (doc/design-notes.md)
 .option klu method=gear reltol=1e-3 rshunt=1e12
 .param tstop=5u
 .csparam benchvdd={vdd}

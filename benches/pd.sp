@@ -70,7 +70,7 @@ xloadready loadready ready vload 0 sg13g2_inv_1
 * stacks, cold) a path; at most about 10 nA in all, on the safe side for the power-down
 * current (doc/design-notes.md)
 * klu: the sparse solver for the whole macro's 10,900 equations; the same time points
-* and iterations, and 40 % less CPU, as factoring took a third of the time (doc/design-notes.md)
+* and iterations, and a third to 40 % less CPU, as factoring took a third of the time (doc/design-notes.md)
 .option klu method=gear reltol=1e-3 rshunt=1e12
 * i_pd_ua is the mean over the last 200 ns, which start 50 ns after the clock's last edge;
 * at ff the 1 us run with twelve periods gave 0.477 uA there, this one 0.474 uA, at 41 %

@@ -7,7 +7,7 @@
 
 * rshunt: 1 pS from every node to ground, as in the other whole-macro benches
 * klu: the sparse solver for the whole macro's 10,900 equations; the same time points
-* and iterations, and 40 % less CPU, as factoring took a third of the time (doc/design-notes.md)
+* and iterations, and a third to 40 % less CPU, as factoring took a third of the time (doc/design-notes.md)
 .option klu method=gear reltol=1e-3 rshunt=1e12
 .param tstop=4u
 .csparam benchvdd={vdd}

@@ -174,7 +174,7 @@ linear in the node voltage), held through the operating point and the first nano
 faded out by 2 ns (`build/programs/NAME/preload.sp`). The operating point takes about 500
 iterations (20 s) and a read about 30 CPU-s at tt.
 
-**KLU no faster, then 40 % faster.** On the first netlists the sparse solver took under 15 %
+**KLU no faster, then a third faster.** On the first netlists the sparse solver took under 15 %
 of a run and KLU changed nothing that mattered. On the drawn core's extraction the circuit has
 10,927 equations (66,297 non-zeros and 32,904 fill-ins in Sparse 1.3), and factoring took
 30 % of a run: the pd deck at ff (3,641 transient iterations, 825 accepted and 173 rejected
@@ -182,7 +182,10 @@ time points) took 162.5 s, of which 99.1 s loading the devices, 48.5 s factoring
 solving. With `.option klu` the same deck took the same iterations and time points, 96.7 s,
 with 84.0 s loading, 7.4 s factoring and 1.0 s solving (both with four other runs beside it,
 2026-12-20). The read bench at ss and the write bench at tt gave the same figures to the last
-digit (194.72 mV, 3.354 ns, 4.38289 pJ). Every whole-macro deck now solves with KLU.
+digit (194.72 mV, 3.354 ns, 4.38289 pJ). The read bench at tt, two copies started side by
+side, took 133.9 s with KLU and 196.8 s without, for the same 4,511 iterations (load 115.4
+against 123.1 s, factoring 10.4 against 56.9 s, solving 1.4 against 9.6 s). Every
+whole-macro deck now solves with KLU.
 
 **Libraries binding to each other's code.** Two Verilator libraries in one process share
 class names (vlnggen fixes the prefix), and with global symbols one library's calls bound
@@ -542,7 +545,7 @@ full. Three attempts to make it fit, each recorded above:
 2. Step and tolerance settings (the tables under "Timestep too small at 0.75 V"): every
    setting cheaper than 0.25 ns steps at 1e-15 C stopped some deck, and that setting costs
    about twice the time points of the default.
-3. The solver and the dearest overheads: KLU (40 % less CPU for the same iterations), the
+3. The solver and the dearest overheads: KLU (a third less CPU for the same iterations), the
    pd deck cut to 41 % of its iterations. The whole march at tt 1.2 V then took 2,305
    CPU-s (38 CPU-min) for 64 operations with seven to nine runs beside it, 0 bit errors
    and 512 bits (`signoff sim benches/review.toml march --corner tt --at vdd=1.2 --samples
