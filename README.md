@@ -78,10 +78,10 @@ their reasons.
 | write_time (stretch) | at most 10 ns at 1.08 V | 8.50 (ff) to 14.05 ns (ss 70 C), not met; the run at ss 0 C stopped in its first read-back read (timestep too small); 8.53 ns at tt 1.2 V | all five | extracted core | CI |
 | read_snm (stretch) | mean - 3 sigma at least 100 mV at 1.08 V | 166.0 mV (50 samples) | tt | schematic bitcell | CI |
 
-Faults planted in copies and caught in CI: the header's weak gate grounded (pd_current), the
-sequencer's Ready taken from the first synchroniser flop and its drain left unbounded
-(logic_bench), and, from this landing, each column's RD wire typed in picofarads
-(read_access); the core's own configuration catches a missing precharge via.
+Faults planted in copies and caught in CI: the header's weak gate grounded (pd_current), and
+the sequencer's Ready taken from the first synchroniser flop and its drain left unbounded
+(logic_bench); the core's own configuration catches a missing precharge via. The second
+circuit fault, one the model sees, is open (`signoff/pending`).
 
 The drawn core on its own (`signoff/core.toml`): zero DRC errors, an LVS match, column 15's
 discharge within its 3 ns at all five corners, and 4668.6 um2 (18.2 um2 a bit), SIGNOFF

@@ -845,11 +845,14 @@ with read access from 17.15 ns (ff 70 C) to 34.84 ns (ss 0 C): 24.25 and 24.38 n
 70 C, 34.84 and 34.38 at ss, 22.78 and 23.13 at sf, 25.38 and 25.61 at fs, 17.15 at ff 70 C.
 At ff 0 C it stops with a timestep too small at 204.6 ns, in the first read (`signoff sim
 signoff/wattsi.toml read --corner C --samples 0 --at vdd=1.08 --at temp=0,70` on a patched
-copy, 2026-12-20). The ten faulted runs took 23.3 CPU-min; the sign-off reruns a fault's row
-on two cores after every other row, so this fault adds about 10 minutes to CI. It was left
-out while CI stood near the hour, and entered once CI took 37 minutes without it (CI of
-2026-12-21, commit 3adbb74): it is the circuit fault that the model sees
-(`tests/faults/rd_wire_in_picofarads.patch`, against `read_access`). In the model it is TREE: the array bench on
+copy, 2026-12-20). The ten faulted runs took 23.3 CPU-min, and the sign-off reruns a fault's row on two
+cores after every other row. Entered as a fault once CI took 37 minutes without it (CI of
+2026-12-21, commit 3adbb74), it was not counted as caught (CI of 2026-12-21, commit
+541b952): the faulted run at ff 1.08 V 0 C stopped again at 204.6 ns, so read_access had no
+figure there, an error rather than a failure, and the sign-off takes a fault as caught only
+where an item goes from pass to fail. The fault adds about 10 minutes to CI all the same. It
+is out of the sign-off again, and the circuit fault that the model sees stays open. In the
+model it is TREE: the array bench on
 the drawn core at tt, on a patched copy with its phases eight times as long, gives 8.75 ns at
 1.08 V and 38.7 ns at 0.75 V from BL15 at the trip to ALLB, against 0.80 and 2.77 ns without
 the fault (the bench's figures then failed at the 1.32 V return precharge, where QUIET did
