@@ -56,8 +56,9 @@ RR and WR rise only while READY is high and PD low, and never both at once.
 Every row of the locked limits (`signoff/wattsi.limits.toml`). Every whole-macro figure
 simulates the drawn core's capacitance extraction with the rest of the periphery as
 schematic ("extracted core"). "CI" is the sign-off run of `.ci/run` on a clean clone,
-2026-12-21 (commit 3adbb74), which took 37 minutes on 8 cores (12,179 CPU-s of ngspice) and
-ended `SIGNOFF OPEN`. Rows not met, or not measured in CI, stand on `signoff/pending` with
+2026-12-21 (commit f5c4e8c), which took 42 minutes on 8 cores (16,082 CPU-s of ngspice, the
+model bench's runs included) and ended `SIGNOFF OPEN`; the run of commit 3adbb74, 37
+minutes, gave the same figures to the last digit. Rows not met, or not measured in CI, stand on `signoff/pending` with
 their reasons.
 
 | row | limit | figure | corners | view | run |

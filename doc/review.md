@@ -12,7 +12,8 @@ The runs are named thus:
   at most three runs of these beside each other on a machine shared with other work; each
   row gives its make target and command. Its tables come from `benches/review_runs.tcl`,
   which reads every run of a `signoff sim` folder, also one that ngspice stopped early.
-- "CI" is the sign-off run of `.ci/run` on a clean clone of 2026-12-21 (commit 3adbb74):
+- "CI" is the sign-off run of `.ci/run` on a clean clone of 2026-12-21 (commit 3adbb74; the
+  run of commit f5c4e8c gave the same figures):
   the schematic periphery with the extracted core, KLU, the wake bench's step bound lifted
   between accesses.
 - "make review" is `make review` (`benches/review.mk`), the block decks of DR-3 and DR-5 at
