@@ -44,6 +44,14 @@ proc program_read {} {
   list $preload $ops
 }
 
+# The model bench's whole-macro read (model/bench.tcl): the read bench's first read alone,
+# word 0 with D at the complement, where column 15 reads a 0 on BL15 as in the model's array
+# bench; a second read would add a fifth of the run's cost for a figure the model does not give
+proc program_model {} {
+  lassign [program_read] preload ops
+  list $preload [lrange $ops 0 0]
+}
+
 # Two writes that flip all 16 bits, at both ends of the decoder, each read back: the write
 # time, the write energy and the read-back in every run of the sign-off
 proc program_write {} {

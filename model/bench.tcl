@@ -25,26 +25,12 @@ proc agreement::label {vdd} { string map {. v} [format %.2f $vdd] }
 
 # ---------------------------------------------------------------- whole macro
 
-# The read bench's program cut to its first read (word 0, 0x5555, D at the complement):
-# column 15 reads a 0 on BL15, as in the array bench, and a second read would add a fifth
-# of the run's cost for a figure that the model does not give
+# The model's program, the read bench's first read alone (program_model of
+# benches/program.tcl)
 proc agreement::read_program {folder} {
   variable root
-  set child [interp create]
-  try {
-    $child eval [list set argv0 ""]
-    $child eval [list source [file join $root benches program.tcl]]
-    $child eval {
-      proc program_model {} {
-        lassign [program_read] preload operations
-        list $preload [lrange $operations 0 0]
-      }
-    }
-    $child eval [list write_program model $folder]
-  } on error message {
+  if {[catch {exec tclsh [file join $root benches program.tcl] model $folder} message]} {
     fail "the read program: $message"
-  } finally {
-    interp delete $child
   }
 }
 
