@@ -254,7 +254,10 @@ the plan's 1.5 to 4 CPU-min. The march (48 operations) is the dearest run.
 bench at tt (drawn core, 0.25 ns steps, 1e-15 C, 2026-12-20): power-on up to Ready took
 2,952 transient iterations and 958 accepted time points, the first read 341 iterations up to
 RA+ and 442 more up to RA-, the second 347 and 429: 4,511 in all, of which the two reads
-are 1,559. The 313 ns from the supply's ramp to Ready are mostly quiet, but every step of
+are 1,559. The write bench at tt 1.2 V (same settings, 2026-12-21): power-on 2,971
+iterations, the first write 1,042 iterations and 143 accepted time points up to WA+ and 395
+and 51 more up to WA-, the second 998 and 394 (186 points in all); a write costs 1.8 times a
+read. The 313 ns from the supply's ramp to Ready are mostly quiet, but every step of
 them is at most 0.25 ns. A 64-operation march pays the power-on once; the read, write and
 pd benches pay it in every one of their some 70 runs.
 
