@@ -54,7 +54,7 @@ yet run stand on `signoff/pending` under a `review-` key.
 | DR-10 | the controller's exhaustive check (`tests/ctrl_explore.tcl`), which resets RB on WA with WR low and on a wrong read-back; one drive pulse a write in back-to-back writes | the check passes (`make tests`: 215 passed, 0 failed); back-to-back writes: 6 drive pulses for 6 writes in the DR-1 run at tt 1.2 V, and 2 for 2 in the DR-6 copy at tt | `make tests`, 2026-12-20; review runs, tt, 2026-12-20 |
 | DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 above: every read of the 63 runs resolved all 16 columns (0 untripped) with 0 bit errors, and so did every read of the whole-macro read at the crossings (below) | KLU review runs, 2026-12-20 and 21 |
 | DR-12 | `make energy` (`benches/energy.mk`): a flipping write at tt 1.2 V split by block and phase | 4.38 pJ against 4 pJ: precharge row 1.49, output latches 0.96, completion trees 0.61, controller 0.60, decoder 0.23, wordline sense 0.19 pJ (schematic core, before the completion trees were halved); with the extracted core the write bench gives 4.42 pJ (DR-1 run) and 4.41 pJ (DR-6 copy) at tt | `make energy`, 2026-12-20; review runs; pending `write_energy` |
-| DR-13 | the cost per operation (time points and Newton iterations per read and write, at tt and at ss 0.75 V), and each run's time in the CI log | read bench at tt: power-on 2,952 iterations and 958 accepted time points, the two reads 783 and 776 iterations (`rusage` at each step); a whole-macro iteration 30 ms with KLU and 44 ms without, side by side on a busy machine (133.9 against 196.8 s for the same 4,511 iterations); the whole march at tt 1.2 V 2,305 CPU-s for 64 operations (`doc/design-notes.md`, Benches) | design notes, 2026-12-20; CI, 2026-12-21 |
+| DR-13 | the cost per operation (time points and Newton iterations per read and write, at tt and at ss 0.75 V), and each run's time in the CI log | read bench at tt: power-on 2,952 iterations and 958 accepted time points, the two reads 783 and 776 iterations (`rusage` at each step); the write bench at tt 1.2 V, its two writes 1,437 and 1,392 iterations and 194 and 186 accepted time points; a whole-macro iteration 30 ms with KLU and 44 ms without, side by side on a busy machine (133.9 against 196.8 s for the same 4,511 iterations); the whole march at tt 1.2 V 2,305 CPU-s for 64 operations (`doc/design-notes.md`, Benches) | design notes, 2026-12-20; CI, 2026-12-21 |
 | R2-1 | `benches/wake.sp`: first read 2 us after the last wake, clock stopped | 0 bit errors, 256 bits read, at all ten runs at 1.08 V | CI |
 | R2-2 | `benches/read.sp`: words of opposite data (word 0, 0x5555; word 15, 0xAAAA) read back to back | 0 bit errors in every read of the CI (15 runs and 20 samples) and of the mismatch runs at ss, sf and fs 0.75 V below; worst t_access 3.354 ns at ss 1.08 V 0 C | CI; KLU review runs |
 | R2-3 | the retry path in the controller's equations, checked by `tests/ctrl_explore.tcl` over every reachable state; the DR-6 copy above forces a failed write | equations: pass; the DR-6 copy no longer fails a write (above), so the retry is not shown on transistors | `make tests`, 2026-12-20; `make review-retry`, 2026-12-20; pending `review-dr6-retry` |
