@@ -501,6 +501,31 @@ is the stretch row write_time, which gates nothing and which the sign-off prints
 measured there. The solver changes the last digits of every iterate, and with them which
 step meets the model's NaN (above): a stop that no setting yet removes.
 
+**The NaN follows a diverging Newton iteration.** The write at ss 1.08 V 0 C, rerun
+(`signoff sim signoff/wattsi.toml write --corner ss --at vdd=1.08 --at temp=0 --samples 0`,
+drawn core, 2026-12-21), stopped at the same 234.44 ns. A debugging wrapper around the kit's
+psp103.osdi, kept outside the project, logged for every Newton iteration the largest
+terminal voltage handed to a transistor, and every device that returned NaN from finite
+voltages. The failing step (234.44 to 234.60 ns) falls in the return precharge after RR fell,
+with the precharge gate already low. Its first five iterations stayed within the rails; then
+the largest voltage grew from 2.2 V (column 15's output latch, its pass gates into badb) to
+7.3 V (the latch's RD stack), 49 V (isolation), 3,000 V (a completion tree), 1.3e7 V (the
+core). At 2.6e8 V the model returned NaN in two PMOS of the wordline sense. So Newton
+diverges, and the NaN is its result, not a fault of the model at a real bias. PSP103 bounds
+no step of its terminal voltages (no `$limit`), and ngspice starts each shorter retry from
+the last iterate. Its built-in devices would restart from a predicted value; the OSDI
+devices do not, so every shorter step starts from NaN. With KLU, ngspice factors every
+iteration in the pivot order that it chose at the first time point, on the unpowered macro.
+The default solver pivots again when a pivot grows small, which may be why the run went
+through without KLU. Tried on the same deck:
+
+| setting | result | cost |
+|---|---|---|
+| itl4 6 or 40 (default 10) | stops at 234.44 ns, the same step | |
+| largest step 0.1 ns (0.25 ns before) | runs to its end | read deck at tt: 6,626 Newton iterations against 4,511 (+47 %) |
+
+The sign-off's hour cannot take 47 % more iterations. The stop stays open.
+
 **A mismatch sample of the write stops.** In the write bench with 20 mismatch samples at sf
 0.75 V 0 C (`make review-write-mismatch`, drawn core, 2026-12-21), sample 13 stopped with a
 timestep too small at 266.49 ns, in its second write (word 15), as column 15's precharge
