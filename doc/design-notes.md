@@ -530,7 +530,9 @@ The sign-off's hour cannot take 47 % more iterations. The stop stays open.
 0.75 V 0 C (`make review-write-mismatch`, drawn core, 2026-12-21), sample 13 stopped with a
 timestep too small at 266.49 ns, in its second write (word 15), as column 15's precharge
 turned on after the drive pulse; the nominal run and the other 19 samples ran through with 0
-bit errors. Cause not found; it stands with the other stops on the open list.
+bit errors. The same deck by hand (the kit's mismatch sections, seed 13) stops at the same
+266.49 ns; with a largest step of 0.1 ns it runs to its end, 0 bit errors of 32 and 39.46 ns
+(2026-12-21). The stop stands with the others on the open list.
 
 **A write at 27 C stops as PQ flips.** The write bench at tt 1.08 V 27 C, run outside the
 sign-off for the datasheet's energy curve (its rows run at 0 and 70 C), stopped with a
