@@ -522,7 +522,7 @@ through without KLU. Tried on the same deck:
 | setting | result | cost |
 |---|---|---|
 | itl4 6 or 40 (default 10) | stops at 234.44 ns, the same step | |
-| largest step 0.1 ns (0.25 ns before) | runs to its end | read deck at tt: 6,626 Newton iterations against 4,511 (+47 %) |
+| largest step 0.1 ns (0.25 ns before) | runs to its end: write time 14.09 ns (14.11 ns without KLU), 0 bit errors of 32 | read deck at tt: 6,626 Newton iterations against 4,511 (+47 %) |
 
 The sign-off's hour cannot take 47 % more iterations. The stop stays open.
 
