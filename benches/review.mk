@@ -96,26 +96,49 @@ $(REVIEW_DIR)/snm/%/ok: benches/snm.sp benches/snm.tcl cells/bitcell.sp $(REVIEW
 	  > $(@D)/post.log 2>&1 || { echo "review: snm.tcl failed in snm/$*, see $(@D)/post.log"; exit 1; }
 	@touch $@
 
-# DR-6: a copy of the project with column 15 made hard to write (a deliberate test bug,
-# tests/faults/column15_hard_to_write.patch), whose write bench at tt must show the retry:
-# more drive pulses than writes. The copy holds the tracked files only. signoff voids a run
-# that ngspice stops early, so the figures are also taken here from the waveform it left.
-REVIEW_RETRY := $(REVIEW_DIR)/dr6-retry
-.PHONY: review-retry
-review-retry:
+# DR-6: a copy of the project whose write bench flips word 0's cell in column 15 back once,
+# after its first write has driven and pulsed its wordline (a deliberate test bug,
+# tests/faults/column15_flipped_back.patch), so that its read-back is wrong and the
+# controller must drive again: more drive pulses than writes. The same bench on this tree
+# gives each write's time without the retry. One ngspice at a time; the copy holds the
+# tracked files only. signoff voids a run that ngspice stops early, so the figures are also
+# taken here from whatever waveform a run left. RETRY_CORNER names a locked corner, at its
+# own supply and temperature.
+RETRY_CORNER ?= tt
+REVIEW_RETRY := $(REVIEW_DIR)/dr6-retry/$(RETRY_CORNER)
+RETRY_POINT = set -- $(REVIEW_$(RETRY_CORNER)) && test -n "$$5" \
+  || { echo "review-retry: no corner $(RETRY_CORNER)"; exit 1; }
+.PHONY: review-retry review-retry-figures
+review-retry: views
+	@$(RETRY_POINT)
 	rm -rf $(REVIEW_RETRY) && mkdir -p $(REVIEW_RETRY)/tree
 	git ls-files -z | xargs -0 cp --parents -t $(REVIEW_RETRY)/tree
-	cd $(REVIEW_RETRY)/tree && patch -p1 < tests/faults/column15_hard_to_write.patch
+	cd $(REVIEW_RETRY)/tree && patch -p1 < tests/faults/column15_flipped_back.patch
 	$(MAKE) --no-print-directory -C $(REVIEW_RETRY)/tree views
-	-cd $(REVIEW_RETRY)/tree && signoff sim signoff/wattsi.toml write --corner tt --samples 0 \
-	  --at vdd=1.2 --at temp=27 --out $(CURDIR)/$(REVIEW_RETRY)/signoff > $(CURDIR)/$(REVIEW_RETRY)/sim.log
-	@cat $(REVIEW_RETRY)/sim.log
-	@# the figures from whatever waveform the run left, also when ngspice stopped early
-	-tclsh benches/figures.tcl write $(REVIEW_RETRY)/signoff/spec/write/*/write.dat \
-	  $(REVIEW_RETRY)/tree/build/programs/write/program.txt 1.2 > $(REVIEW_RETRY)/figures.txt 2>&1
-	@cat $(REVIEW_RETRY)/figures.txt
-	@grep -q "^drive_pulses = " $(REVIEW_RETRY)/figures.txt \
-	  || { echo "review-retry: no drive_pulses figure"; exit 1; }
+	-@$(RETRY_POINT) && echo "review-retry: the copy at $(RETRY_CORNER), $$4 V, $$5 C" \
+	  && cd $(REVIEW_RETRY)/tree && signoff sim signoff/wattsi.toml write --corner $(RETRY_CORNER) \
+	  --samples 0 -j 1 --at vdd=$$4 --at temp=$$5 --out $(CURDIR)/$(REVIEW_RETRY)/signoff \
+	  > $(CURDIR)/$(REVIEW_RETRY)/sim.log 2>&1
+	-@$(RETRY_POINT) && echo "review-retry: this tree at $(RETRY_CORNER), $$4 V, $$5 C" \
+	  && signoff sim signoff/wattsi.toml write --corner $(RETRY_CORNER) --samples 0 -j 1 \
+	  --at vdd=$$4 --at temp=$$5 --out $(REVIEW_RETRY)/baseline > $(REVIEW_RETRY)/baseline.log 2>&1
+	@$(MAKE) --no-print-directory -f $(REVIEW_MK) review-retry-figures RETRY_CORNER=$(RETRY_CORNER)
+
+# the figures of both runs, and each write's attempts against the same write without the
+# disturb; fails unless some write was retried
+review-retry-figures:
+	@$(RETRY_POINT)
+	@echo "== the copy (signoff)" && cat $(REVIEW_RETRY)/sim.log
+	@echo "== this tree (signoff)" && cat $(REVIEW_RETRY)/baseline.log
+	-@$(RETRY_POINT) && tclsh benches/figures.tcl write $(REVIEW_RETRY)/signoff/spec/write/*/write.dat \
+	  $(REVIEW_RETRY)/tree/build/programs/write/program.txt $$4 > $(REVIEW_RETRY)/figures.txt 2>&1
+	@echo "== the copy (benches/figures.tcl)" && cat $(REVIEW_RETRY)/figures.txt
+	-@$(RETRY_POINT) && tclsh benches/write_attempts.tcl $(REVIEW_RETRY)/signoff/spec/write/*/write.dat \
+	  $(REVIEW_RETRY)/tree/build/programs/write/program.txt $$4 \
+	  $(REVIEW_RETRY)/baseline/spec/write/*/write.dat > $(REVIEW_RETRY)/attempts.txt 2>&1
+	@echo "== each write (benches/write_attempts.tcl)" && cat $(REVIEW_RETRY)/attempts.txt
+	@grep -Eq "^retried_writes = [1-9]" $(REVIEW_RETRY)/attempts.txt \
+	  || { echo "review-retry: no write was retried"; exit 1; }
 
 # The read bench on the whole macro at each crossing (benches/crossed.toml, which names the
 # crossings above as corners) and at the locked corners for reference, one ngspice at a
