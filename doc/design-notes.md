@@ -301,6 +301,21 @@ written on the first pulse: the controller waits for the slow column, as it shou
 copy therefore shows no retry. Open: the retry needs a fault that leaves a cell unflipped
 after a complete drive and wordline pulse, so that its read-back is wrong.
 
+**The retry on transistors.** A copy whose write bench flips word 0's column-15 cell back
+once, just after its first drive and wordline pulse (`tests/faults/column15_flipped_back.patch`,
+`make review-retry`, extracted core, 2026-12-21), retries as the equations say: the
+read-back is wrong in column 15, the controller drives again, the second read-back is right
+and WA rises, with 0 bit errors. The retry costs a precharge, a drive, a wordline pulse and
+a read-back: 11.4 ns at tt 1.2 V (19.9 against 8.5 ns) and 89.2 ns at ss 0.75 V 0 C (154.0
+against 64.8 ns).
+
+**A retried write outruns the client's bound at ss 0.75 V.** In the first run of that copy
+at ss 0.75 V 0 C, the client gave up on the retried write 100 ns after WR rose, when the
+second drive had just started (at 93.3 ns), and reported it unanswered. The bound on one
+handshake (`benches/program.tcl`) is sized for one attempt, and a write that retries once
+takes 154 ns there. The copy raises the bound to 200 ns. The benches keep 100 ns, so a
+write that retried once in a sign-off run at 0.75 V would be counted as unanswered. Open.
+
 **A Ready glitch in the supply ramp voids the read at ss 0.75 V.** In the read bench at ss
 0.75 V 0 C (extracted core, 2026-12-20), Ready crossed half the supply at 3.90 ns and fell
 at 4.02 ns while VDD was still ramping, and RA did the same at 4.27 ns. `benches/figures.tcl`
