@@ -125,8 +125,9 @@ proc program_sine {} {
 # stretch of simulation. Once a step has no answer within its bound, the run reaches its
 # stop time, or the transient stops short of its condition (a failed time step ends the
 # analysis, and a further resume would start it again from the operating point), every
-# later step is skipped.
-set bound(handshake) 100e-9
+# later step is skipped. A write that retries once at ss 0.75 V 0 C takes 154 ns (make
+# review-retry RETRY_CORNER=ss), so the bound on one handshake leaves room for it.
+set bound(handshake) 250e-9
 set bound(sequencer) 2e-6
 
 proc wait_for {condition {within ""}} {

@@ -241,7 +241,8 @@ vntol=1e-5` and `newtrunc` changed nothing.
 **A run with no end.** A macro that stops answering, or a write that retries without end,
 kept a run going until the deck's stop time, at about a minute of CPU for every ten
 nanoseconds of activity. Each step of a bench's client now carries a bound on its simulated
-time (100 ns for a handshake phase, 2 us for a sequencer step, room for ss at 0.75 V), and
+time (250 ns for a handshake phase, room for a retried write at ss 0.75 V; 2 us for a
+sequencer step), and
 a step without its answer ends the program; the figures then count the unanswered reads.
 
 **Whole-macro runs dear.** A read costs about 30 CPU-s at tt alone and about 40 with seven
@@ -313,8 +314,9 @@ against 64.8 ns).
 at ss 0.75 V 0 C, the client gave up on the retried write 100 ns after WR rose, when the
 second drive had just started (at 93.3 ns), and reported it unanswered. The bound on one
 handshake (`benches/program.tcl`) is sized for one attempt, and a write that retries once
-takes 154 ns there. The copy raises the bound to 200 ns. The benches keep 100 ns, so a
-write that retried once in a sign-off run at 0.75 V would be counted as unanswered. Open.
+takes 154 ns there. The bound is now 250 ns for every bench, which leaves room for one
+retry at the slowest corner; it only sets how long a client waits for an answer, and costs
+nothing while the macro answers.
 
 **A Ready glitch in the supply ramp voids the read at ss 0.75 V.** In the read bench at ss
 0.75 V 0 C (extracted core, 2026-12-20), Ready crossed half the supply at 3.90 ns and fell

@@ -35,7 +35,7 @@ yet run stand on `signoff/pending` under a `review-` key.
 | DR-1 at sf 0.75 V | the same run at sf: `make review-dr1-sf`, that is `signoff sim benches/review.toml directed --corner sf --samples 0 -j 1 --out build/review-dr1/sf` | sf 0.75 V 0 C: 0 bit errors of 64 bits read; 6 drive pulses for 6 writes (no retry), WA after each, 0 unanswered writes; worst write time 38.84 ns; wordline/precharge overlap 0 ps; wordline/WE overlap 37,697 ps (by design, as at tt); 1.67 pJ for the worst flipping write; the run ran to its end (475.5 s of analysis) | KLU review run, sf, 2026-12-20 |
 | DR-2 | read detector in every column and a C-element tree (`cells/outlatch.sp`, `cells/ctree.sp`); `benches/read.sp` (word 0, 0x5555, then word 15, 0xAAAA, D held at the complement of each) with 20 fixed-seed mismatch samples at ss, sf and fs 0.75 V, each at its corner's own temperature: `make review-mismatch` (`make review-mismatch-C` for one corner), that is `signoff sim signoff/wattsi.toml read --corner C --at vdd=0.75 --at temp=T --samples 20 -j 1 --out build/review-mismatch/C` (T 0 C at ss and sf, 70 C at fs); per sample under Mismatch runs, below | every run ran to its end: the nominal run and all 20 samples at each corner. ss 0.75 V 0 C: worst margin 175.61 mV at column 5 (sample 13), 194.72 mV at column 15 without mismatch; access 15.19 to 16.25 ns. sf 0.75 V 0 C: worst 263.74 mV at column 7 (sample 9), 283.30 mV without mismatch; access 9.59 to 10.20 ns. fs 0.75 V 70 C: worst 231.08 mV at column 5 (sample 13), 249.88 mV without mismatch; access 7.68 to 7.95 ns. At every corner 0 bit errors, 0 unanswered reads and 0 untripped columns in every run. The specification's 150 mV is met in every sample; the least, at ss, is 25.6 mV above it, and falls by 19 mV from the nominal run over 20 samples | KLU review runs, 2026-12-20 and 21 |
 | DR-2 at tt | `read_margin_mismatch` (20 fixed-seed samples at tt) in CI | worst margin 486.2 mV of 20 samples (sample 4), no bit errors | CI |
-| DR-6, retry | `make review-retry` (`benches/review.mk`) runs the write bench (two writes that flip all 16 bits, words 0 and 15, each read back) on a copy with a deliberate test bug, `tests/faults/column15_flipped_back.patch`: 2 kohm from word 0's column-15 cell (its q node) to ground, from the first fall of wordline 0 to the next end of column 15's precharge, so the cell is flipped back once after its first write has driven and pulsed its wordline. The copy also raises the client's bound on one handshake from 100 to 200 ns. The same bench runs on this tree for each write's time without the retry, both as `signoff sim signoff/wattsi.toml write --corner C --samples 0 -j 1 --at vdd=V --at temp=T`, and `benches/write_attempts.tcl` gives each write's time and drive pulses from both. `make review-retry RETRY_CORNER=ss` runs it at ss 0.75 V 0 C. This patch replaces `column15_hard_to_write.patch` (column 15's write foot 0.15/1.30 um), which no longer failed a write, as the controller waits for column 15's own drive detector and a weak foot only stretches the drive (2 drive pulses for 2 writes, 2026-12-20). "The DR-6 copy" in the rows of DR-4, DR-10 and DR-12 is that earlier copy | tt 1.2 V 27 C: the cell was written at 190.5 ns and flipped back at 191.8 ns, and its read-back (wordline 195.0 to 197.2 ns) was wrong. The second drive started at 200.1 ns and wrote the cell at 201.9 ns, its read-back was right, and WA rose at 208.0 ns, 8.0 ns after the second drive. 3 drive pulses for 2 writes (2 for word 0, 1 for word 15), 0 bit errors of 32 bits read, wordline/precharge overlap 0 ps. The run ran to its end (192.4 s of analysis). Word 0's write took 19.91 ns against 8.53 ns on this tree, so the retry costs 11.38 ns. Word 15's write took 8.46 against 8.48 ns, and the worst write's energy was 8.54 against 4.38 pJ. ss 0.75 V 0 C: the cell was written at 330.9 ns and flipped back at 340.1 ns, with a wrong read-back (wordline 366.3 to 383.8 ns). The second drive started at 406.9 ns and wrote the cell at 420.2 ns, and WA rose at 467.7 ns, 60.8 ns after it. 3 drive pulses for 2 writes, 0 bit errors of 32 bits read, overlap 0 ps, and the run ran to its end (302.4 s of analysis). Word 0's write took 154.02 ns against 64.84 ns, so the retry costs 89.18 ns. Word 15's took 64.00 against 63.99 ns, and the worst energy was 3.18 against 1.65 pJ. With the bench's own bound of 100 ns, the retried write at ss was cut off unanswered, its second drive having started 93.3 ns after WR rose (`doc/design-notes.md`) | `make review-retry` and `make review-retry RETRY_CORNER=ss`, 2026-12-21, schematic periphery, extracted core |
+| DR-6, retry | `make review-retry` (`benches/review.mk`) runs the write bench (two writes that flip all 16 bits, words 0 and 15, each read back) on a copy with a deliberate test bug, `tests/faults/column15_flipped_back.patch`: 2 kohm from word 0's column-15 cell (its q node) to ground, from the first fall of wordline 0 to the next end of column 15's precharge, so the cell is flipped back once after its first write has driven and pulsed its wordline. The same bench runs on this tree for each write's time without the retry, both as `signoff sim signoff/wattsi.toml write --corner C --samples 0 -j 1 --at vdd=V --at temp=T`, and `benches/write_attempts.tcl` gives each write's time and drive pulses from both. `make review-retry RETRY_CORNER=ss` runs it at ss 0.75 V 0 C. This patch replaces `column15_hard_to_write.patch` (column 15's write foot 0.15/1.30 um), which no longer failed a write, as the controller waits for column 15's own drive detector and a weak foot only stretches the drive (2 drive pulses for 2 writes, 2026-12-20). "The DR-6 copy" in the rows of DR-4, DR-10 and DR-12 is that earlier copy | tt 1.2 V 27 C: the cell was written at 190.5 ns and flipped back at 191.8 ns, and its read-back (wordline 195.0 to 197.2 ns) was wrong. The second drive started at 200.1 ns and wrote the cell at 201.9 ns, its read-back was right, and WA rose at 208.0 ns, 8.0 ns after the second drive. 3 drive pulses for 2 writes (2 for word 0, 1 for word 15), 0 bit errors of 32 bits read, wordline/precharge overlap 0 ps. The run ran to its end (192.4 s of analysis). Word 0's write took 19.91 ns against 8.53 ns on this tree, so the retry costs 11.38 ns. Word 15's write took 8.46 against 8.48 ns, and the worst write's energy was 8.54 against 4.38 pJ. ss 0.75 V 0 C: the cell was written at 330.9 ns and flipped back at 340.1 ns, with a wrong read-back (wordline 366.3 to 383.8 ns). The second drive started at 406.9 ns and wrote the cell at 420.2 ns, and WA rose at 467.7 ns, 60.8 ns after it. 3 drive pulses for 2 writes, 0 bit errors of 32 bits read, overlap 0 ps, and the run ran to its end (302.4 s of analysis). Word 0's write took 154.02 ns against 64.84 ns, so the retry costs 89.18 ns. Word 15's took 64.00 against 63.99 ns, and the worst energy was 3.18 against 1.65 pJ. These runs gave the client's wait on one handshake a bound of 200 ns; with the 100 ns bound of that time, the retried write at ss was cut off unanswered, its second drive having started 93.3 ns after WR rose. Every bench's bound is now 250 ns (`benches/program.tcl`, `doc/design-notes.md`) | `make review-retry` and `make review-retry RETRY_CORNER=ss`, 2026-12-21, schematic periphery, extracted core |
 | DR-3 | `benches/blocks/trips.sp` and `benches/blocks/pdone_trip.sp` at all five corners | latch trip above detector trip by 116 mV (ss) to 313 mV (ff); PDONE trip 0.557 (fs) to 0.661 (ff) of VDD, above the latch trip at every corner | make review, 2026-12-20; the same figures at the locked corners in make crossed, 2026-12-20 |
 | DR-3 at the crossings | the same two decks at the eight crossings (below) | latch trip above detector trip by 107.5 mV (fs 0.75 V 0 C) to 313.2 mV; PDONE trip above the latch trip by 35.7 mV (fs 0.75 V 0 C) to 149.6 mV | make crossed, 2026-12-20 |
 | DR-3, bitline at PDONE+ and RE+ | column 15's lower bitline at each rise of PDONE and of RE, least over the run (`bl15_at_pdone_v`, `bl15_at_re_v` of `benches/figures.tcl`, read deck) | at 0.75 V, every KLU review run of the read (ss, sf, fs with mismatch, and the crossings at 0.75 V): at PDONE+ 0.739 V (fs, sample 13) to 0.748 V, at most 11 mV below the supply; 1.179 V at tt 1.2 V and 1.290 to 1.300 V at 1.32 V, 20 to 30 mV below. At RE+ the bitline sits at or a few mV above the supply (0.758 to 0.765 V at 0.75 V). Column 15 is precharged when its detector and the latches are armed | KLU review runs, 2026-12-20 and 21 (DR-2 and the crossed read below) |
