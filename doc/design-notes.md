@@ -901,3 +901,50 @@ iterations). Three plateaus (1.32, 1.08 and 0.75 V) were tried at tt on a copy: 
 bench took 895 points, 4,235 iterations and 103 CPU-s, the controller bench 12 CPU-s, and
 the model read 2.9, 3.2 and 3.8 % fast, but every delay's law then passes through its three
 figures and shows no residual, for 29 CPU-s a corner; the bench keeps the fourth plateau.
+
+**Detector and sense slips leave the read margin.** Five slips in the output latch were tried
+as the circuit fault against `read_margin`, each on a patched copy with the read bench at ss
+0.75 V 0 C (`signoff sim signoff/wattsi.toml read --corner ss --at vdd=0.75 --at temp=0
+--samples 0`, extracted core, 2026-12-21), against 194.72 mV without a fault:
+
+| slip | detector trip VR at ss 0.75 V (detector bench) | read margin at ss 0.75 V |
+|---|---|---|
+| BL's detector NMOS drawn 3 um long in place of 0.3 um | 0.291 to 0.264 V | 192.85 mV |
+| BL's detector pull-up gate wired to VSS | 0.289 to 0.455 V (`trips.sp`) | 191.20 mV |
+| BL's detector pull-up drawn 15 um wide in place of 0.15 um | 0.289 to 0.373 V (`trips.sp`) | 192.11 mV |
+| both detector pull-ups drawn 15 um wide | 0.291 to 0.373 V | 240.32 mV (fs 0.75 V 70 C: 288.14 mV) |
+| BL's sense NMOS drawn 2 um wide in place of 0.2 um | latch trip 405.7 to 351.9 mV (`trips.sp`) | 166.25 mV |
+
+The model sees the detector slips in `VR` (at tt 1.08 V, for example, 0.386 V becomes 0.429 V
+with the long NMOS and 0.597 V with both wide pull-ups), but no row fails. The waveform of the
+read at ss 0.75 V shows why: BL15 passes the detector trip at 320.3 ns and reaches ground
+within 2 ns, while the tree and the acknowledge take until RA+ at 329.05 ns. At RA+ every
+falling bitline is at 0 V, so the margin is the level at which the sense inverter's output
+crosses its falling bitline, about 195 mV against its DC trip of 406 mV, and a detector that
+fires earlier or later does not move it. A slip on one side does not even move RA+: the
+checkerboard puts half of the columns on each side in every read, and the tree waits for
+the last. Only the sense inverter itself moves the margin, and it gives the model no
+parameter.
+
+**Decoder slips stop a faulted read at 0 C.** Three slips that slow the read of word 15
+were tried against `read_access`, each on a patched copy with the read bench at 1.08 V
+(`signoff sim signoff/wattsi.toml read --corner C --at vdd=1.08 --at temp=0,70 --samples 0`,
+extracted core, 2026-12-21), against 2.07 to 3.35 ns without a fault. Each slip is a length
+of 0.13 um typed as 13 um, in the path from WLEN to wordline 15, the row that the model's
+array bench reads, so the model would take it into `WORDLINE`; the array bench was not run
+with any of them:
+
+| slip | read access at 1.08 V, 0 / 70 C | runs that stopped |
+|---|---|---|
+| row 15's wordline driver PMOS | tt 16.97 / 17.72, ss 20.63 / 21.81, ff 14.01 / 14.60, sf - / 18.56, fs 16.28 / 17.06 ns | sf 0 C, at 210.7 ns |
+| the WLEN NMOS of the predecoder gate of rows 3, 7, 11 and 15 | tt 5.24 / 5.96, ss 6.62 / 7.37, ff 4.31 / 4.93, sf 5.10 / 5.67, fs - / 6.39 ns | fs 0 C, at 199.8 ns |
+| the A0 NMOS of the same gate | ss 6.29 ns, sf 5.21 ns (0 C only) | none of the two runs |
+
+Both stops are timesteps too small with no cause recorded, in the read of word 15, 15 and
+4 ns after RR rose, as the bitlines began to fall (BLB15 and BL0 at about 0.6 V with the
+driver slip, 1.02 V with the WLEN slip). Without a fault the same reads ran to their end at
+every corner in CI. The cause was not traced (no run with every node saved was made); the
+RD wire in picofarads also stopped at 0 C, at ff. A stopped run is an error, not a caught
+fault, so none of the three was entered. The ten runs of the WLEN slip cost 971 CPU-s in
+all. The A0 slip misses the limit by 5 % at ss 0 C alone and was not run at the other eight
+points.
