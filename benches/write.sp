@@ -15,9 +15,11 @@
 .param tstop=3u
 .csparam benchvdd={vdd}
 .csparam benchstop={tstop}
-* steps of at most 0.25 ns: with longer steps, runs ended with a timestep too small at the
-* write drive or the return precharge (doc/design-notes.md)
-.tran 0.1n {tstop} 0 0.25n
+* steps of at most 0.1 ns: at 0.25 ns, as the other benches step, a Newton iteration of
+* the write's read-back or return precharge diverged in three runs until the transistor
+* model gave NaN, and each ran through at 0.1 ns; it costs 29 % more iterations at tt
+* (doc/design-notes.md, "The NaN follows a diverging Newton iteration")
+.tran 0.1n {tstop} 0 0.1n
 .save v(clk) v(pd) v(ready) v(rr) v(ra) v(wr) v(wa) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd) v(vdd) v(xw.wl0) v(xw.wl1) v(xw.wl2)
 + v(xw.wl3) v(xw.wl4) v(xw.wl5) v(xw.wl6) v(xw.wl7) v(xw.wl15) v(xw.xcore.xprerow_precharge_bar) v(xw.xwdriver.write)

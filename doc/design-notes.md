@@ -541,7 +541,12 @@ through without KLU. Tried on the same deck:
 | itl4 6 or 40 (default 10) | stops at 234.44 ns, the same step | |
 | largest step 0.1 ns (0.25 ns before) | runs to its end: write time 14.09 ns (14.11 ns without KLU), 0 bit errors of 32 | read deck at tt: 6,626 Newton iterations against 4,511 (+47 %) |
 
-The sign-off's hour cannot take 47 % more iterations. The stop stays open.
+The sign-off's hour cannot take 47 % more iterations in every bench. The three write runs
+known to stop at 0.25 ns (ss 1.08 V 0 C; sample 13 at sf 0.75 V 0 C; tt 1.08 V 27 C) all ran
+to their end at 0.1 ns (14.09 ns, 39.46 ns and 10.94 ns of write time, 0 bit errors in each,
+2026-12-21). The write bench, where every stop recorded at 0.25 ns came, now steps at most
+0.1 ns: 9,495 Newton iterations against 7,338 at tt 1.2 V (+29 %), with the same figures
+(8.52 ns, 4.39 pJ against 4.38). The other benches keep 0.25 ns.
 
 **A mismatch sample of the write stops.** In the write bench with 20 mismatch samples at sf
 0.75 V 0 C (`make review-write-mismatch`, drawn core, 2026-12-21), sample 13 stopped with a
