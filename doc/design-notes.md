@@ -604,7 +604,9 @@ full. Three attempts to make it fit, each recorded above:
    0`, drawn core, 2026-12-20); at sf and ss 0.75 V it took 2,002 and 2,799 CPU-s before
    KLU. With KLU, two or three such runs beside other work: fs 0.75 V 2,149 CPU-s, ff 1.32 V
    1,977, ss 1.32 V 1,868, tt 1.32 V 1,831 and fs 1.32 V 1,901, each with 0 bit errors and
-   512 bits read (2026-12-20 and 21).
+   512 bits read (2026-12-20 and 21); with three side by side, tt 0.75 V 2,194 s of
+   analysis, ff 0.75 V 1,986 and sf 1.32 V 2,120, each with 0 bit errors and 512 bits read
+   (2026-12-21). All eleven runs of the march rows have now run in full outside CI.
 Analysis: eleven runs at 30 to 45 CPU-min come to 330 to 500 CPU-min, the other rows to
 about 250, against 480 CPU-min of 8 cores in 60 minutes; the longest run alone would take
 most of the hour. The march fits only with the cost of an operation cut by more than half

@@ -63,7 +63,7 @@ yet run stand on `signoff/pending` under a `review-` key.
 | R3-1 | stacks at most three devices deep in the controller, the completion trees and the wordline sense (`doc/ctrl.md`, `doc/design-notes.md`) | read from the netlists and the design notes; no check counts stack depth | not a run |
 | R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` (two writes that flip all 16 bits, words 0 and 15, each read back) with 20 fixed-seed mismatch samples at sf 0.75 V 0 C: `make review-write-mismatch`, that is `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`; per sample under Mismatch runs, below | the nominal run and 19 of 20 samples ran to their end: 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.29 to 40.32 ns (worst sample 12), 1.65 to 1.67 pJ. Sample 13 stopped with a timestep too small at 266.49 ns (166 s of analysis), in the second write (word 15), as column 15's precharge turned on after the drive pulse (WE0 down at 265.1 ns, the precharge gate through 0.46 V at 265.7 ns); both writes had driven and written their wordline, and no read was made. Rerun with a largest step of 0.1 ns in place of 0.25 ns (the same deck by hand: the nominal deck of `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 0`, with the kit's `_mismatch` model sections and `.option seed=13`, the seed that signoff gives sample 13; the 0.25 ns copy of it stopped at the same 266.49 ns), sample 13 ran to its end: 0 bit errors of 32 read, 2 drive pulses for 2 writes, write time 39.46 ns, 1.65 pJ. So all 20 samples write and read back right. No sample leaves a cell unwritten, so the retry on a weak cell is not shown here (DR-6) | KLU review run, 2026-12-20 and 21; sample 13 at 0.1 ns, 2026-12-21; the stop at 0.25 ns stays under pending `corners-timestep` |
 | R3-2 | CI time: each run's CPU seconds and the total printed by `.ci/run`; the cost per operation in `doc/design-notes.md` | the whole CI, 37 minutes on 8 cores, 12,179 CPU-s of ngspice and 1,939 s of the model bench, with the march stopped after a minute a run; the march in full (11 runs of 30 to 45 CPU-min) does not fit the hour: out of reach after three recorded attempts (`doc/design-notes.md`, "The march does not fit the sign-off") | CI, 2026-12-21 |
-| R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | 0 bit errors and 512 bits read at eight of its eleven runs, outside CI: tt 1.2 V (2,305 CPU-s), ss, sf and fs 0.75 V, tt, ss, ff and fs 1.32 V; tt and ff 0.75 V and sf 1.32 V not run in full | `signoff sim benches/review.toml march --corner C --at vdd=V --samples 0`, 2026-12-20 and 21 |
+| R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | 0 bit errors and 512 bits read at all eleven of its runs, outside CI: tt 1.2 V (2,305 CPU-s), and tt, ss, ff, sf and fs at 0.75 V and at 1.32 V (1,831 to 2,194 s of analysis with KLU) | `signoff sim benches/review.toml march --corner C --at vdd=V --samples 0`, 2026-12-20 and 21 |
 | R3-4 | every access ends its wordline on its own completion and the return precharge follows the wordline's fall (`doc/ctrl.md`; the exhaustive check) | the check passes (44 checks); the write bench gives 0 ps of wordline over an open precharge in every CI run that completed | `make tests`; CI |
 | R3-5 | the sinusoidal-supply bench (`benches/sine.sp`) and the read-SNM bench (`benches/snm.sp`) | SNM: 166.0 mV, mean less three sigma of 50 samples at tt 1.08 V (stretch, met); sine: 0 bit errors, 64 bits read, accesses from 0.77 to 1.30 V (tt) | `signoff sim signoff/wattsi.toml snm --corner tt --at vdd=1.08 --samples 50`, 2026-12-20; CI, 2026-12-20 |
 
