@@ -999,3 +999,17 @@ RD wire in picofarads also stopped at 0 C, at ff. A stopped run is an error, not
 fault, so none of the three was entered. The ten runs of the WLEN slip cost 971 CPU-s in
 all. The A0 slip misses the limit by 5 % at ss 0 C alone and was not run at the other eight
 points.
+
+**The WLEN slip, entered at the 0.1 ns bound.** With the read bench stepping at most
+0.1 ns, as the write bench does (the stops above are diverging Newton iterations; see
+"The NaN follows a diverging Newton iteration"), the WLEN slip's stopped run at fs 1.08 V
+0 C ran to its end, and so did all ten of its runs (`signoff sim signoff/wattsi.toml read
+--samples 0 -j 2` on a patched copy, extracted core, 2026-12-21). Read access: tt 5.44 /
+6.13, ss 6.73 / 7.46, ff 4.48 / 5.14, sf 5.22 / 5.81, fs 5.71 / 6.49 ns at 0 / 70 C; four
+of the ten miss 6 ns, and the ten took 1,666 s of analysis with eight or nine runs on the
+machine. The model sees it: the array bench on a copy with eight-times phases (the slow
+wordline does not fit the bench's own) fits WORDLINE as K = 1.302, VT = 0.505 V, alpha = 1.41
+against 0.144, 0.467 V and 2.01 without the slip, 3.07 against 0.42 ns at tt 1.08 V
+(`signoff sim benches/review.toml model --corner tt --samples 0`, 2026-12-21). It is the
+second circuit fault, `tests/faults/decoder_wlen_nmos_long.patch`, aimed at read_access.
+Without it the ten runs at 0.1 ns give 2.05 to 3.36 ns (3.35 ns worst at 0.25 ns).
