@@ -30,16 +30,7 @@ proc table {span signals} {
   return $table
 }
 
-proc write_table {path table} {
-  set names [dict keys $table]
-  set channel [open $path w]
-  puts $channel [join $names " "]
-  set n [llength [dict get $table scale]]
-  for {set i 0} {$i < $n} {incr i} {
-    puts $channel [join [lmap name $names {format %.9e [lindex [dict get $table $name] $i]}] " "]
-  }
-  close $channel
-}
+proc write_table {path table} { write_columns $path $table }
 
 # ---------------------------------------------------------------- tables and crossings
 

@@ -49,3 +49,17 @@ proc capture {script} {
   if {$status} { error $message }
   return $::captured
 }
+
+# Write TABLE (a dict of column name -> list of values, all of one length) to PATH: a line
+# of names, then one line of values a row, as ngspice's wrdata writes them
+proc write_columns {path table} {
+  set names [dict keys $table]
+  set rows [llength [dict get $table [lindex $names 0]]]
+  set channel [open $path w]
+  puts $channel [join $names " "]
+  for {set i 0} {$i < $rows} {incr i} {
+    puts $channel [join [lmap name $names {format %.9e [lindex [dict get $table $name] $i]}] " "]
+  }
+  close $channel
+  return $path
+}

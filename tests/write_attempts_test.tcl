@@ -52,17 +52,7 @@ proc bench_dump {writes {disturb {}}} {
   return $dump
 }
 
-proc write_dump {path dump} {
-  set names [dict keys $dump]
-  set channel [open $path w]
-  puts $channel [join $names " "]
-  set n [llength [dict get $dump time]]
-  for {set i 0} {$i < $n} {incr i} {
-    puts $channel [join [lmap name $names {format %.9e [lindex [dict get $dump $name] $i]}] " "]
-  }
-  close $channel
-  return $path
-}
+proc write_dump {path dump} { write_columns $path $dump }
 
 # the retried write: WR 20-36 ns, WE 21-25 and 30-34, WA 35-37 (15 ns, 5 ns after the
 # last drive); the other: WR 45-50 ns, WE 46-48, WA 49-51 (4 ns); WA falls 2 ns after it
