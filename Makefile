@@ -69,7 +69,7 @@ review-dr1-%: views
 	  --out build/review-dr1/$* > build/review-dr1/$*.log 2>&1
 	tclsh benches/review_runs.tcl directed build/review-dr1/$* build/programs/directed/program.txt
 
-# the read bench on the whole macro at the crossed corners (benches/review.mk)
+# the whole-macro read, write, wake and pd benches at the crossed corners (benches/review.mk)
 crossed-macro: views
 
 # R2-5: the write bench with 20 mismatch samples at sf 0.75 V 0 C

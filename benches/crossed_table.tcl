@@ -2,14 +2,20 @@
 #
 #   tclsh benches/crossed_table.tcl DIR CORNER...
 #   tclsh benches/crossed_table.tcl -macro DIR CORNER...
+#   tclsh benches/crossed_table.tcl -lines BENCH OUT PROGRAM
 #
 # Reads the figures ("name = number") of every run DIR/DECK/CORNER from its ngspice.log and,
 # where there is one, its post.log, and prints one Markdown row a criterion with a column a
 # corner, then each failure. Exits 1 if any criterion fails or any figure is missing. With
-# -macro it judges the whole-macro read instead (make crossed-macro), whose post.log is
-# written for every run that was made, also one that stopped, and says whether it completed.
+# -macro it judges the whole-macro read, write, wake and pd runs instead (make
+# crossed-macro), whose post.log is written for every run that was made, also one that
+# stopped, and prints how each run ended. With -lines it writes that post.log: the figures
+# of the one run in OUT, a `signoff sim --out OUT` folder, and how the run ended.
 
 namespace eval crossed {}
+
+# the whole-macro runs are read through benches/review_runs.tcl
+source [file join [file dirname [file normalize [info script]]] review_runs.tcl]
 
 # block, figure, expression over DECK.FIGURE terms, comparison, limit; a row with no
 # comparison is printed and judges nothing
@@ -46,8 +52,13 @@ set crossed::criteria {
   {ctrl {write, WR to WA (ns)} {ctrl_tt.t_write_ns} {} {}}
 }
 
-# the whole-macro read bench, its figures from benches/review_runs.tcl -lines
+# The whole-macro benches, their figures from crossed_table.tcl -lines. Each is judged on
+# the rows that the specification gives it; a row given at 1.08 V or at the typical corner
+# alone (read access, write time and energy) is printed and judges nothing here, as each
+# crossing runs at its own supply. The row "how the run ended" is text: end, or the time
+# at which ngspice stopped.
 set crossed::macro_criteria {
+  {read {how the run ended} {read.ENDED} {} {}}
   {read {run completed} {read.completed} == 1}
   {read {bit errors} {read.read_bit_errors} == 0}
   {read {unanswered reads} {read.unanswered_reads} == 0}
@@ -57,6 +68,28 @@ set crossed::macro_criteria {
   {read {access, RR to RA (ns)} {read.t_access_ns} {} {}}
   {read {column 15's lower bitline at PDONE+ (V), DR-3} {read.bl15_at_pdone_v} {} {}}
   {read {analysis time (s)} {read.analysis_s} {} {}}
+  {write {how the run ended} {write.ENDED} {} {}}
+  {write {run completed} {write.completed} == 1}
+  {write {bit errors} {write.bit_errors} == 0}
+  {write {bits read (2 read-backs of 16)} {write.bits_read} == 32}
+  {write {unanswered writes} {write.unanswered_writes} == 0}
+  {write {write, WR to WA (ns)} {write.t_write_ns} {} {}}
+  {write {drive pulses less writes (retries)} {write.drive_pulses - write.writes} {} {}}
+  {write {wordline up with precharge on (ps), DR-4} {write.wl_precharge_overlap_ps} {} {}}
+  {write {energy of a write flipping 16 bits (pJ)} {write.e_write_pj} {} {}}
+  {write {analysis time (s)} {write.analysis_s} {} {}}
+  {wake {how the run ended} {wake.ENDED} {} {}}
+  {wake {run completed} {wake.completed} == 1}
+  {wake {wake, PD- to Ready, worst of three (ns)} {wake.t_wake_ns} <= 400}
+  {wake {bit errors after three power-downs} {wake.bit_errors} == 0}
+  {wake {bits read (16 words of 16)} {wake.bits_read} >= 256}
+  {wake {peak supply current at the strong step (mA)} {wake.i_strong_peak_ma} {} {}}
+  {wake {VDDP at the end of the weak step (V)} {wake.vddp_weak_end_v} {} {}}
+  {wake {analysis time (s)} {wake.analysis_s} {} {}}
+  {pd {how the run ended} {pd.ENDED} {} {}}
+  {pd {run completed} {pd.completed} == 1}
+  {pd {power-down current (uA)} {pd.i_pd_ua} <= 1}
+  {pd {analysis time (s)} {pd.analysis_s} {} {}}
 }
 
 proc crossed::fail {message} {
@@ -123,6 +156,41 @@ proc crossed::evaluate {expression runs corner} {
     set substituted [string replace $substituted {*}$whole "($value)"]
   }
   expr $substituted
+}
+
+# How a whole-macro run ended, from its figures: "end" where it completed, else "stop" with
+# the time at which ngspice stopped or, where it gave none, the last time point of its
+# waveforms, in ns
+proc crossed::ended {figures} {
+  if {![dict exists $figures completed]} { fail "no figure completed" }
+  switch -- [dict get $figures completed] {
+    1 { return end }
+    0 {}
+    default { fail "completed = '[dict get $figures completed]' is neither 0 nor 1" }
+  }
+  foreach name {stop_ns last_time_ns} {
+    if {[dict exists $figures $name]} {
+      set time [dict get $figures $name]
+      if {![string is double -strict $time]} { fail "$name = '$time' is not a number" }
+      return "stop [format %.5g $time] ns"
+    }
+  }
+  return "stop, time unknown"
+}
+
+# The message of each run that did not complete: a list of lines
+proc crossed::stopped {runs corners benches} {
+  set lines {}
+  foreach bench $benches {
+    foreach corner $corners {
+      if {![dict exists $runs $corner $bench]} continue
+      set figures [dict get $runs $corner $bench]
+      if {[catch {ended $figures} cell] || $cell eq "end"} continue
+      set note [expr {[dict exists $figures note] ? [dict get $figures note] : "no note"}]
+      lappend lines "$bench/$corner: $cell; $note"
+    }
+  }
+  return $lines
 }
 
 # 1 if value meets its comparison with limit
@@ -203,6 +271,14 @@ proc crossed::table {dir corners criteria {channel stdout} {made ok}} {
         lappend cells "no run"
         continue
       }
+      if {[regexp {^([a-z_]+)\.ENDED$} $expression - deck]} {
+        if {[catch {ended [dict get $runs $corner $deck]} shown]} {
+          lappend failures "FAIL $block, $figure at $corner: [string map {{crossed_table: } {}} $shown]"
+          set shown "no figure"
+        }
+        lappend cells $shown
+        continue
+      }
       if {[catch {evaluate $expression [dict get $runs $corner] $corner} value]} {
         lappend cells "no figure"
         if {$comparison ne ""} {
@@ -223,13 +299,71 @@ proc crossed::table {dir corners criteria {channel stdout} {made ok}} {
     puts $channel "| $block | $figure | $rule | [join $cells { | }] |"
   }
   puts $channel ""
+  set stops [stopped $runs $corners $decks]
+  if {[llength $stops] > 0} {
+    puts $channel "Runs that did not complete:"
+    foreach line $stops { puts $channel "- $line" }
+    puts $channel ""
+  }
   puts $channel "$passed checks passed, [llength [lsearch -all -glob $failures FAIL*]] failed,\
     [llength [lsearch -all -glob $failures MISSING*]] runs missing"
   foreach failure $failures { puts $channel $failure }
   return $failures
 }
 
+# The benches that -lines reads, each through benches/figures.tcl's procedure of its name
+set crossed::macro_benches {read write wake pd}
+
+# The time of the last whole line of a waveform file (as many numbers as its header names
+# columns), in ns, or "" where there is none; ngspice may leave the last line cut short
+proc crossed::last_time_ns {path} {
+  set channel [open $path r]
+  set width [llength [regexp -all -inline {\S+} [gets $channel]]]
+  seek $channel 0 end
+  set size [tell $channel]
+  seek $channel [expr {max(0, $size - 65536)}]
+  set lines [split [read $channel] \n]
+  close $channel
+  for {set index [expr {[llength $lines] - 1}]} {$index >= 0} {incr index -1} {
+    set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+    if {[llength $fields] != $width || $width < 2} continue
+    set numbers 1
+    foreach field $fields { if {![string is double -strict $field]} { set numbers 0 } }
+    if {$numbers} { return [expr {[lindex $fields 0] * 1e9}] }
+  }
+  return ""
+}
+
+# One whole-macro run's figures, as `name = value` lines: those of benches/review_runs.tcl
+# (completed, analysis_s and the bench's own), and, for a run that stopped, the time at
+# which ngspice stopped and the last time point of its waveforms (ns), and a note on how it
+# ended or why figures are missing
+proc crossed::lines {bench out program {channel stdout}} {
+  if {$bench ni $::crossed::macro_benches} { fail "no whole-macro bench named $bench" }
+  if {![file readable $program]} { fail "no program file $program" }
+  if {[catch {review::runs $bench $out $program} runs]} {
+    fail [string map {{review_runs: } {}} $runs]
+  }
+  if {[llength $runs] != 1} { fail "$out holds [llength $runs] runs of $bench, not one" }
+  set run [lindex $runs 0]
+  dict for {name value} [dict get $run figures] { puts $channel "$name = $value" }
+  set folder [file join $out spec $bench [dict get $run name]]
+  set stop [lindex [review::status [review::slurp [file join $folder run.log]]] 1]
+  if {$stop ne ""} { puts $channel "stop_ns = [format %.6g [expr {$stop * 1e9}]]" }
+  set waveforms [file join $folder $bench.dat]
+  if {![dict get $run figures completed] && [file readable $waveforms]} {
+    set last [last_time_ns $waveforms]
+    if {$last ne ""} { puts $channel "last_time_ns = [format %.6g $last]" }
+  }
+  if {[dict get $run note] ne ""} { puts $channel "note = [dict get $run note]" }
+}
+
 proc crossed::main {arguments} {
+  if {[lindex $arguments 0] eq "-lines"} {
+    if {[llength $arguments] != 4} { fail "usage: tclsh benches/crossed_table.tcl -lines BENCH OUT PROGRAM" }
+    lines {*}[lrange $arguments 1 end]
+    return 0
+  }
   set criteria $::crossed::criteria
   set made ok
   if {[lindex $arguments 0] eq "-macro"} {

@@ -117,32 +117,36 @@ review-retry:
 	@grep -q "^drive_pulses = " $(REVIEW_RETRY)/figures.txt \
 	  || { echo "review-retry: no drive_pulses figure"; exit 1; }
 
-# The read bench on the whole macro at each crossing (benches/crossed.toml, which names the
-# crossings above as corners) and at the locked corners for reference, one ngspice at a
-# time unless MACRO_JOBS says more. Each
-# crossing keeps signoff's folder, its log (sim.log), the run's deck and ngspice log, and
-# post.log, the run's figures from benches/review_runs.tcl, written for every run that was
-# made, also one that stopped; crossed_table.tcl -macro then judges them. Needs make views.
+# The whole-macro benches at each crossing (benches/crossed.toml, which names the crossings
+# above as corners) and at the locked corners for reference: wake, write, pd and read, the
+# longest first, one ngspice at a time unless MACRO_JOBS says more. Each run, one bench at
+# one crossing at that crossing's supply and temperature, keeps signoff's folder, its log
+# (sim.log), the run's deck and ngspice log, and post.log, the run's figures and how it ended
+# from benches/crossed_table.tcl -lines, written for every run that was made, also one that
+# stopped; crossed_table.tcl -macro then judges them. Needs make views.
 MACRO_DIR := build/review-macro
 MACRO_JOBS ?= 1
-MACRO_INPUTS := build/programs/read/program.txt build/seq_cosim.so build/layout/core.gds \
-  benches/crossed.toml benches/read.sp benches/review_runs.tcl benches/figures.tcl
+MACRO_BENCHES := wake write pd read
+MACRO_RUNS := $(foreach bench,$(MACRO_BENCHES),$(CROSSED_CORNERS:%=$(bench)/%))
+MACRO_INPUTS := build/seq_cosim.so build/layout/core.gds benches/crossed.toml \
+  benches/crossed_table.tcl benches/review_runs.tcl benches/figures.tcl
 
 .PHONY: crossed-macro crossed-macro-runs
 crossed-macro:
 	-@$(MAKE) --no-print-directory -k -f $(REVIEW_MK) -j$(MACRO_JOBS) crossed-macro-runs
 	@tclsh benches/crossed_table.tcl -macro $(MACRO_DIR) $(CROSSED_CORNERS)
 
-crossed-macro-runs: $(CROSSED_CORNERS:%=$(MACRO_DIR)/read/%/post.log)
+crossed-macro-runs: $(MACRO_RUNS:%=$(MACRO_DIR)/%/post.log)
 
-$(MACRO_DIR)/read/%/post.log: $(MACRO_INPUTS)
+# $* is BENCH/CORNER
+$(MACRO_DIR)/%/post.log: build/programs/$$(*D)/program.txt benches/$$(*D).sp $(MACRO_INPUTS)
 	@rm -rf $(@D) && mkdir -p $(@D)
-	@echo "crossed-macro: read at $*"
-	@set -- $(REVIEW_$*) && test $$# = 5 || { echo "crossed-macro: no crossing $*"; exit 1; }
-	-@set -- $(REVIEW_$*) && signoff sim benches/crossed.toml read --corner $* --at vdd=$$4 \
+	@echo "crossed-macro: $(*D) at $(*F)"
+	@set -- $(REVIEW_$(*F)) && test $$# = 5 || { echo "crossed-macro: no crossing $(*F)"; exit 1; }
+	-@set -- $(REVIEW_$(*F)) && signoff sim benches/crossed.toml $(*D) --corner $(*F) --at vdd=$$4 \
 	  --at temp=$$5 --samples 0 -j 1 --out $(@D)/signoff > $(@D)/sim.log 2>&1
 	@cat $(@D)/sim.log
-	@run=$$(ls -d $(@D)/signoff/spec/read/*/ | head -1) && test -n "$$run" \
+	@run=$$(ls -d $(@D)/signoff/spec/$(*D)/*/ | head -1) && test -n "$$run" \
 	  && cp $$run/run.sp $(@D)/deck.sp && cp $$run/run.log $(@D)/ngspice.log
-	@tclsh benches/review_runs.tcl -lines read $(@D)/signoff build/programs/read/program.txt > $@.new
+	@tclsh benches/crossed_table.tcl -lines $(*D) $(@D)/signoff build/programs/$(*D)/program.txt > $@.new
 	@mv $@.new $@

@@ -178,7 +178,8 @@ check macro_table_known {
     file delete [file join $dir read $corner ok]
   }
   set channel [open [file join $folder macro.out] w]
-  set failures [crossed::table $dir {ss-70c ff-0v75 fs-0c} $crossed::macro_criteria $channel post.log]
+  set read_criteria [lsearch -all -inline -index 0 $crossed::macro_criteria read]
+  set failures [crossed::table $dir {ss-70c ff-0v75 fs-0c} $read_criteria $channel post.log]
   close $channel
   set expected {
     "FAIL read, run completed at ff-0v75: 0 FAIL (must be == 1)"
@@ -202,12 +203,188 @@ check macro_run_not_made_fails {
   fails { crossed::figures $dir read/ss-70c post.log } "*no post.log*"
 }
 
+# a made whole-macro run of BENCH at CORNER with a case file as its post.log
+proc place_macro {dir bench corner post} {
+  place $dir $bench/$corner macro_ngspice.log
+  place $dir $bench/$corner $post post.log
+  file delete [file join $dir $bench $corner ok]
+}
+
 check macro_command_known {
   set dir [fresh macro_command]
-  place $dir read/ss-70c macro_ngspice.log
-  place $dir read/ss-70c macro_post.log post.log
+  foreach {bench post} {read macro_post.log write write_post.log wake wake_post.log pd pd_post.log} {
+    place_macro $dir $bench ss-70c $post
+  }
   set output [exec tclsh $script -macro $dir ss-70c]
-  if {![string match "*| read | margin at RA+ (mV) | >= 150 | 194.7 |*" $output]} { error "no margin row in:\n$output" }
+  foreach row {
+    "| read | margin at RA+ (mV) | >= 150 | 194.7 |"
+    "| write | how the run ended | - | end |"
+    "| write | bits read (2 read-backs of 16) | == 32 | 32 |"
+    "| write | drive pulses less writes (retries) | - | 0 |"
+    "| wake | wake, PD- to Ready, worst of three (ns) | <= 400 | 388.1 |"
+    "| pd | power-down current (uA) | <= 1 | 0.6 |"
+    "*15 checks passed, 0 failed, 0 runs missing*"
+  } {
+    if {![string match "*$row*" $output]} { error "no '$row' in:\n$output" }
+  }
   if {![catch {exec tclsh $script -macro $dir ss-70c fs-0c} output]} { error "exit 0 with a crossing missing" }
   if {![string match "*MISSING read/fs-0c*" $output]} { error "no missing run named in:\n$output" }
+  foreach bench {write wake pd} {
+    if {![string match "*MISSING $bench/fs-0c*" $output]} { error "no missing $bench run in:\n$output" }
+  }
+}
+
+# how a run ended: a completed run, one stopped by ngspice at 234.4 ns, one whose log gave no
+# time but whose waveforms end at 240 ns, one with neither; a garbled or missing completion
+# fails
+check ended_known {
+  equal [crossed::ended {completed 1 analysis_s 27.1}] end
+  equal [crossed::ended {completed 0 stop_ns 234.4 last_time_ns 234.38}] "stop 234.4 ns"
+  equal [crossed::ended {completed 0 last_time_ns 240}] "stop 240 ns"
+  equal [crossed::ended {completed 0}] "stop, time unknown"
+  fails { crossed::ended {analysis_s 27.1} } "*no figure completed*"
+  fails { crossed::ended {completed yes} } "*neither 0 nor 1*"
+  fails { crossed::ended {completed 0 stop_ns 2.3.4} } "*'2.3.4' is not a number*"
+}
+
+# The whole-macro table over two crossings, each bench failing at one and passing at the
+# other, in both orders: wake 412.6 ns against 388.1, pd 1.2 uA against 0.6 (a factor of 2
+# either side of 1 uA would show), and a write that stopped with 16 bits read of 32
+check macro_benches_known {
+  set dir [fresh macro_benches]
+  foreach {bench corner post} {
+    write ss-70c write_post.log  write fs-0c write_post_short.log
+    wake ss-70c wake_post_slow.log  wake fs-0c wake_post.log
+    pd ss-70c pd_post.log  pd fs-0c pd_post_high.log
+  } {
+    place_macro $dir $bench $corner $post
+  }
+  set criteria [lsearch -all -inline -index 0 -not $crossed::macro_criteria read]
+  set channel [open [file join $folder macro_benches.out] w]
+  set failures [crossed::table $dir {ss-70c fs-0c} $criteria $channel post.log]
+  close $channel
+  set expected {
+    "FAIL write, run completed at fs-0c: 0 FAIL (must be == 1)"
+    "FAIL write, bit errors at fs-0c: 16 FAIL (must be == 0)"
+    "FAIL write, bits read (2 read-backs of 16) at fs-0c: 16 FAIL (must be == 32)"
+    "FAIL wake, wake, PD- to Ready, worst of three (ns) at ss-70c: 412.6 FAIL (must be <= 400)"
+    "FAIL pd, power-down current (uA) at fs-0c: 1.2 FAIL (must be <= 1)"
+  }
+  equal [lsort $failures] [lsort $expected]
+  set text [crossed::slurp [file join $folder macro_benches.out]]
+  foreach row {
+    "| write | how the run ended | - | end | stop 234.4 ns |"
+    "| write | drive pulses less writes (retries) | - | 0 | 1 |"
+    "| write | energy of a write flipping 16 bits (pJ) | - | 1.67 | 1.67 |"
+    "- write/fs-0c: stop 234.4 ns; timestep too small at 234.4 ns"
+  } {
+    if {[string first $row $text] < 0} { error "no '$row' in:\n$text" }
+  }
+}
+
+# A run with a garbled completion or stop time fails its "how the run ended" row
+check macro_garbled_ended_fails {
+  set dir [fresh macro_garbled]
+  place_macro $dir pd ss-70c pd_post.log
+  set channel [open [file join $dir pd ss-70c post.log] a]
+  puts $channel "stop_ns = 12..5"
+  close $channel
+  set channel [open [file join $dir pd ss-70c post.log] r+]
+  set text [string map {{completed = 1} {completed = 0}} [read $channel]]
+  seek $channel 0
+  puts -nonewline $channel $text
+  close $channel
+  set criteria [lsearch -all -inline -index 0 $crossed::macro_criteria pd]
+  set channel [open [file join $folder macro_garbled.out] w]
+  set failures [crossed::table $dir {ss-70c} $criteria $channel post.log]
+  close $channel
+  if {[lsearch -glob $failures "FAIL pd, how the run ended at ss-70c: *'12..5' is not a number*"] < 0} {
+    error "no failure of the ended row in:\n[join $failures \n]"
+  }
+}
+
+# -lines: a signoff folder OUT/spec/pd/NAME with a case log and deck and a pd waveform
+proc place_signoff {out log dat {name ss-70c_temp_70.0_vdd_0.75}} {
+  set run [file join $out spec pd $name]
+  file mkdir $run
+  file copy -force [file join $::cases .. review_runs $log] [file join $run run.log]
+  file copy -force [file join $::cases .. review_runs deck.sp] [file join $run run.sp]
+  if {$dat ne ""} { file copy -force [file join $::cases $dat] [file join $run pd.dat] }
+  return $run
+}
+
+proc lines_of {arguments} {
+  set channel [open [file join $::folder lines.out] w]
+  set status [catch {crossed::lines {*}$arguments $channel} message]
+  close $channel
+  if {$status} { error $message }
+  crossed::slurp [file join $::folder lines.out]
+}
+
+# 0.5 uA drawn over the last 200 ns, through benches/figures.tcl
+check lines_completed_known {
+  set out [fresh lines_completed]
+  place_signoff $out completed.log pd.dat
+  set text [lines_of [list pd $out [file join $cases pd_program.txt]]]
+  equal $text "completed = 1\nanalysis_s = 199.837\ni_pd_ua = 0.5\n"
+}
+
+# a run that ngspice stopped at 5000.12 ns, whose waveforms end at 240 ns
+check lines_stopped_known {
+  set out [fresh lines_stopped]
+  place_signoff $out timestep.log pd_stopped.dat
+  set text [lines_of [list pd $out [file join $cases pd_program.txt]]]
+  foreach line {
+    "completed = 0" "analysis_s = 812.5" "i_pd_ua = 0.5" "stop_ns = 5000.12" "last_time_ns = 240"
+    "note = timestep too small at 5000 ns"
+  } {
+    if {[lsearch -exact [split $text \n] $line] < 0} { error "no line '$line' in:\n$text" }
+  }
+}
+
+# a garbled waveform leaves no figure and a note that names it; its table row then fails
+check lines_garbled_waveform {
+  set out [fresh lines_garbled]
+  place_signoff $out completed.log pd_garbled.dat
+  set text [lines_of [list pd $out [file join $cases pd_program.txt]]]
+  if {[string match "*i_pd_ua*" $text]} { error "a figure from a garbled waveform:\n$text" }
+  if {![string match "*note = figures: *'-5e-0x7' is not a number*" $text]} { error "no note in:\n$text" }
+}
+
+check lines_refuses {
+  set out [fresh lines_refuses]
+  place_signoff $out completed.log pd.dat
+  set program [file join $cases pd_program.txt]
+  fails { lines_of [list sine $out $program] } "*no whole-macro bench named sine*"
+  fails { lines_of [list pd $out [file join $cases nowhere.txt]] } "*no program file*"
+  fails { lines_of [list pd [file join $out nowhere] $program] } "*no run under*"
+  place_signoff $out completed.log pd.dat ss-70c_temp_0.0_vdd_0.75
+  fails { lines_of [list pd $out $program] } "*holds 2 runs of pd, not one*"
+  set bare [fresh lines_bare]
+  place_signoff $bare completed.log pd.dat
+  file delete [file join $bare spec pd ss-70c_temp_70.0_vdd_0.75 run.log]
+  fails { lines_of [list pd $bare $program] } "*no ngspice log*"
+}
+
+# the command writes the same lines, and fails on a missing argument
+check lines_command {
+  set out [fresh lines_command]
+  place_signoff $out completed.log pd.dat
+  set output [exec tclsh $script -lines pd $out [file join $cases pd_program.txt]]
+  equal $output "completed = 1\nanalysis_s = 199.837\ni_pd_ua = 0.5"
+  if {![catch {exec tclsh $script -lines pd $out} output]} { error "exit 0 with no program" }
+}
+
+check last_time_known {
+  near [crossed::last_time_ns [file join $cases pd_stopped.dat]] 240.0 1e-9
+  near [crossed::last_time_ns [file join $cases pd_garbled.dat]] 300.0 1e-9
+  set path [file join $folder cut.dat]
+  set channel [open $path w]
+  puts -nonewline $channel "time ivdd\n0 -5e-07\n1e-07 -5e-07\n2.4e-0"
+  close $channel
+  near [crossed::last_time_ns $path] 100.0 1e-9
+  set channel [open $path w]
+  puts -nonewline $channel "time ivdd\n2.4e-0"
+  close $channel
+  equal [crossed::last_time_ns $path] ""
 }
