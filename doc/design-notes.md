@@ -519,6 +519,15 @@ failed to converge at every size. The same picture as at 0.75 V: a regenerative 
 the middle of its flip while stack nodes sit outside the rails. Not mended; the locked
 corners' write runs go through.
 
+**A power-down current under a nanoamp taken for a wrong unit.** The pd bench at ss 0.75 V
+0 C with best-case resistors and capacitors gave 0.00092 uA (`make crossed-macro`, schematic
+periphery, extracted core, 2026-12-21), and signoff left pd_current unmeasured there: it
+takes a figure a thousand times under its limit for one printed without its prefix. The
+figure is in microamperes like the others: the other cold 0.75 V corners give 0.0037 (fs)
+and 0.0046 uA (sf). `benches/crossed.toml` now lists i_pd_ua as printed, and
+`benches/crossed_table.tcl` judges it against 1 uA in any case. The sign-off runs pd at
+1.32 V and 70 C only, where the least is 0.015 uA (ss, CI of 2026-12-21).
+
 **Controller deck hung at 0.75 V.** The controller's block deck gave no figures at ss, sf
 and fs 0.75 V: its client changed D at a fixed 55 ns, while the first write (37.8 ns at ss)
 was still in its read-back, so the read-back disagreed, the write retried with the new D

@@ -206,28 +206,55 @@ spaces its client five times wider below 1 V and fails when a handshake outlasts
 The isolation deck first judged its outputs from 2.5 ns after ISO rose, before they had
 fallen at ss 0.75 V (2.6 ns), and now judges them from 10 ns.
 
-### Whole-macro read at the crossings
+### Whole-macro benches at the crossings
 
-`make crossed-macro` (`benches/review.mk`) runs the read bench (`benches/read.sp`: word 0,
-0x5555, then word 15, 0xAAAA, with D at the complement of each) on the whole macro, the
-schematic periphery with the extracted core, at each crossing and at the five locked
-corners, one `signoff sim benches/crossed.toml read --corner C --at vdd=V --at temp=T
---samples 0 -j 1` a corner. `benches/crossed.toml` names the crossings as corners of its own
-and stays out of `signoff/`. `benches/review_runs.tcl -lines` reads each run, also one that
-stopped, and `benches/crossed_table.tcl -macro` judges the completion, the bit errors, the
-unanswered reads, the columns that never tripped and the margin at RA+ against the
-specification's 150 mV. The 6 ns access limit is given at 1.08 V, and these runs are at
-each corner's own supply, so access is printed and not judged.
+`make crossed-macro` (`benches/review.mk`) runs four whole-macro benches of
+`signoff/wattsi.toml`, with the same decks, posts and programs, on the schematic periphery
+with the extracted core, at each crossing and at the five locked corners: the wake (three
+power-down cycles, then all 16 words read), the write (two writes that flip all 16 bits,
+each read back), the pd (a microsecond of power-down) and the read (word 0, 0x5555, then
+word 15, 0xAAAA, with D at the complement of each). Each run is one `signoff sim
+benches/crossed.toml BENCH --corner C --at vdd=V --at temp=T --samples 0 -j 1` at the
+corner's own supply and temperature, the longest benches first. `benches/crossed.toml` names
+the crossings as corners of its own and stays out of `signoff/`.
+`benches/crossed_table.tcl -lines` reads each run, also one that stopped, and `-macro`
+judges every run on the rows that the specification gives its bench: the read's errors and
+margin at RA+ (150 mV), the write's errors and bits read back, the wake time (400 ns) with
+the errors and bits read after three power-downs, and the power-down current (1 uA). The
+row "how the run ended" gives "end" for a run that ngspice took to its end, else the time
+at which it stopped, with its message below the table. Read access, write time and write
+energy are given at 1.08 V or at the typical corner, so at each corner's own supply they are
+printed and judge nothing. signoff's own verdicts in each run's `sim.log` hold those rows to
+their limits at the run's supply as well (write energy at 1.32 V, read access at 0.75 V),
+and are not used here.
 
-Result, 2026-12-20 and 21 (crossings 23:52 to 00:10 one at a time, the locked corners two at
-a time after them, beside one other review run): every run completed, with 0 bit errors,
-no unanswered read and every column tripped; 65 checks passed, 0 failed. The least margin is
-191.0 mV (fs 0.75 V 0 C, column 12), then 192.7 mV (ss 0.75 V 0 C with best-case resistors
-and capacitors, column 7) and 194.7 mV at the locked ss corner (column 15). The slowest read
-is 15.19 ns at ss 0.75 V 0 C, then 14.81 ns at ss-rcbcs and 12.17 ns at ss-70c.
+Result, 2026-12-21 (schematic periphery, extracted core; the crossings' wake, write and pd
+from 04:12 to 05:11 and their read to 05:21, then the locked corners to 06:03, two runs at
+a time beside other work): every one of the 52 runs ran to its end, and none stopped.
+`benches/crossed_table.tcl -macro` gives 195 checks passed, 0 failed, 0 runs missing.
+
+- Wake: 311.0 to 312.0 ns at every corner against 400 ns, with 0 bit errors of 256 bits
+  read after three power-down cycles. The wake time is set by the sequencer's 16 MHz edges
+  and moves by 1 ns over process, supply and temperature. The supply current
+  peaks at 0.054 to 0.70 mA at the strong step (DR-8).
+- Write: 0 bit errors of 32 bits read back, one drive pulse a write (no retry) and no
+  wordline up with the precharge on (DR-4), at every corner. The slowest write is
+  64.84 ns at ss 0.75 V 0 C, then 63.65 ns at ss-rcbcs and 51.81 ns at ss-70c; at 1.32 V a
+  write takes 5.67 to 8.35 ns. A write that flips 16 bits draws 1.62 to 1.72 pJ at 0.75 V,
+  5.23 to 5.74 pJ at 1.32 V and 4.38 pJ at tt 1.2 V, the only point at which the
+  specification gives it.
+- Power-down: 0.474 uA at ff-rcwcs and at the locked ff corner (1.32 V, 70 C), the highest,
+  then 0.335 uA at ff 0.75 V 70 C; under 0.1 uA everywhere else, down to 0.00092 uA at ss
+  and at ss-rcbcs (0.75 V, 0 C). signoff first left the figure at ss-rcbcs unmeasured,
+  taking it for one without its prefix (`doc/design-notes.md`, Benches); its rerun with
+  the figure listed as printed gave the same value, and the table holds the rerun.
+- Read: the figures of the first crossed read (2026-12-20 and 21) again, to the digits
+  printed: least margin 191.0 mV (fs 0.75 V 0 C, column 12), then 192.7 mV at ss-rcbcs
+  (column 7) and 194.7 mV at ss (column 15); the slowest read 15.19 ns at ss 0.75 V 0 C.
 
 | block | figure | criterion | tt | ss | ff | sf | fs | ss-70c | ss-1v32 | ff-0c | ff-0v75 | sf-70c | fs-0c | ff-rcwcs | ss-rcbcs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| read | how the run ended | - | end | end | end | end | end | end | end | end | end | end | end | end | end |
 | read | run completed | == 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | read | bit errors | == 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | read | unanswered reads | == 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -236,4 +263,26 @@ is 15.19 ns at ss 0.75 V 0 C, then 14.81 ns at ss-rcbcs and 12.17 ns at ss-70c.
 | read | column of the least margin | - | 3 | 15 | 15 | 7 | 11 | 11 | 2 | 7 | 0 | 15 | 12 | 3 | 7 |
 | read | access, RR to RA (ns) | - | 2.049 | 15.19 | 1.45 | 9.591 | 7.684 | 12.17 | 1.989 | 1.373 | 5.109 | 7.983 | 9.217 | 1.48 | 14.81 |
 | read | column 15's lower bitline at PDONE+ (V), DR-3 | - | 1.179 | 0.7475 | 1.29 | 0.7476 | 0.7427 | 0.7469 | 1.3 | 1.292 | 0.7422 | 0.7473 | 0.7446 | 1.291 | 0.7476 |
-| read | analysis time (s) | - | 101 | 137.5 | 105.9 | 106.8 | 109.6 | 162.6 | 126.5 | 118 | 98.81 | 99.18 | 103.9 | 101 | 148.9 |
+| read | analysis time (s) | - | 157.4 | 187.8 | 110.1 | 101.8 | 143.2 | 119 | 95.23 | 95.87 | 86.94 | 86.02 | 96.64 | 94.9 | 135.5 |
+| write | how the run ended | - | end | end | end | end | end | end | end | end | end | end | end | end | end |
+| write | run completed | == 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| write | bit errors | == 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| write | bits read (2 read-backs of 16) | == 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| write | unanswered writes | == 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| write | write, WR to WA (ns) | - | 8.526 | 64.84 | 5.921 | 38.66 | 33.54 | 51.81 | 8.353 | 5.67 | 21.18 | 32.38 | 40.1 | 6.026 | 63.65 |
+| write | drive pulses less writes (retries) | - | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| write | wordline up with precharge on (ps), DR-4 | - | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| write | energy of a write flipping 16 bits (pJ) | - | 4.383 | 1.653 | 5.643 | 1.66 | 1.691 | 1.659 | 5.231 | 5.49 | 1.722 | 1.675 | 1.682 | 5.742 | 1.622 |
+| write | analysis time (s) | - | 162.4 | 223.5 | 154.7 | 163.5 | 170.8 | 206.5 | 168.8 | 159.2 | 145.8 | 153.7 | 167.6 | 152.1 | 212.9 |
+| wake | how the run ended | - | end | end | end | end | end | end | end | end | end | end | end | end | end |
+| wake | run completed | == 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| wake | wake, PD- to Ready, worst of three (ns) | <= 400 | 311.5 | 311.5 | 311.6 | 311.5 | 312 | 311.7 | 311.5 | 311.6 | 311.9 | 311.9 | 311.5 | 311 | 311.5 |
+| wake | bit errors after three power-downs | == 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| wake | bits read (16 words of 16) | >= 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 |
+| wake | peak supply current at the strong step (mA) | - | 0.4409 | 0.0541 | 0.651 | 0.07525 | 0.09327 | 0.05965 | 0.4755 | 0.6963 | 0.1242 | 0.08537 | 0.08842 | 0.6615 | 0.05376 |
+| wake | VDDP at the end of the weak step (V) | - | 1.2 | 0.75 | 1.318 | 0.75 | 0.7498 | 0.75 | 1.32 | 1.319 | 0.7492 | 0.7498 | 0.7499 | 1.318 | 0.75 |
+| wake | analysis time (s) | - | 695.7 | 862.3 | 570.7 | 636.5 | 641.9 | 661.5 | 604.7 | 566.6 | 519.9 | 528.4 | 554.7 | 476.8 | 631.2 |
+| pd | how the run ended | - | end | end | end | end | end | end | end | end | end | end | end | end | end |
+| pd | run completed | == 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| pd | power-down current (uA) | <= 1 | 0.017 | 0.0009243 | 0.4742 | 0.004604 | 0.07309 | 0.008672 | 0.003962 | 0.05614 | 0.3347 | 0.09056 | 0.00375 | 0.4743 | 0.0009235 |
+| pd | analysis time (s) | - | 35.72 | 34.48 | 42.72 | 36.54 | 38.19 | 26.21 | 30.38 | 33.63 | 22.99 | 23.85 | 25.35 | 31 | 29.48 |
