@@ -104,7 +104,7 @@ open list, `signoff/pending`.
 | `make layout`, `make layout-plot` | the drawn core (`build/layout/core.gds`) and the picture in `doc/layout.png` |
 | `make review` | the design-review block decks (trip points, write trip) at the locked corners, as a table |
 | `make crossed` | every block's shortest bench at the crossed corners and the locked ones, as a table (`doc/review.md`) |
-| `make crossed-macro` | the whole-macro read at the eight crossings and the five locked corners (`benches/crossed.toml`, outside `signoff/`), as a table |
+| `make crossed-macro` | the whole-macro read, write, wake and pd benches at the eight crossings and the five locked corners (`benches/crossed.toml`, outside `signoff/`), as one table; 52 runs, one at a time unless `MACRO_JOBS` says more |
 | `make review-retry` | the write bench on a copy whose word-0 cell in column 15 is flipped back once after its first write (a deliberate test bug), beside the same bench on this tree, to show the write retry and its cost; tt 1.2 V, or ss 0.75 V 0 C with `RETRY_CORNER=ss` |
 | `make march` | the whole march at every corner and supply its rows name, outside the sign-off (eleven runs of 30 to 45 CPU-min each) |
 | `make review-dr1` | the DR-1 directed words at tt and sf 0.75 V (`benches/review.toml`); `make review-dr1-sf` runs one corner |

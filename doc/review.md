@@ -231,7 +231,9 @@ and are not used here.
 
 Result, 2026-12-21 (schematic periphery, extracted core; the crossings' wake, write and pd
 from 04:12 to 05:11 and their read to 05:21, then the locked corners to 06:03, two runs at
-a time beside other work): every one of the 52 runs ran to its end, and none stopped.
+a time beside other work; the read and write decks then stepped at most 0.25 ns, as before
+their bound became 0.1 ns the same day): every one of the 52 runs ran to its end, and none
+stopped.
 `benches/crossed_table.tcl -macro` gives 195 checks passed, 0 failed, 0 runs missing.
 
 - Wake: 311.0 to 312.0 ns at every corner against 400 ns, with 0 bit errors of 256 bits
