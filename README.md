@@ -63,7 +63,7 @@ their reasons.
 
 | row | limit | figure | corners | view | run |
 |---|---|---|---|---|---|
-| function_typical, function_typical_reads | 0 bit errors, at least 512 bits | out of reach in CI's time: the 64-operation march (about 38 CPU-min a run) is stopped after a minute there; outside it, 0 bit errors and 512 bits | tt 1.2 V | extracted core | `signoff sim benches/review.toml march --corner tt --at vdd=1.2 --samples 0`, 2026-12-20 |
+| function_typical, function_typical_reads | 0 bit errors, at least 512 bits | out of reach in CI's time: the 64-operation march (about 38 CPU-min a run) is stopped after 15 seconds there; outside it, 0 bit errors and 512 bits | tt 1.2 V | extracted core | `signoff sim benches/review.toml march --corner tt --at vdd=1.2 --samples 0`, 2026-12-20 |
 | bit_errors, bits_read | 0 bits, at least 512 bits, at 0.75 and 1.32 V | out of reach in CI's time (as above); outside it, 0 bit errors and 512 bits at every corner at 0.75 and at 1.32 V | all five | extracted core | `signoff sim benches/review.toml march --corner C --at vdd=V --samples 0`, 2026-12-20 and 21 |
 | read_access | at most 6 ns at 1.08 V, 0 and 70 C | 3.354 ns worst (ss, 0 C); 2.07 to 3.35 ns | all five | extracted core | CI |
 | read_margin | at least 150 mV | 194.7 mV worst (ss 0.75 V); 249.9 fs, 283.3 sf, 505.7 tt, 609.4 ff | all five | extracted core | CI |

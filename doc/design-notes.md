@@ -1019,6 +1019,17 @@ of the ten miss 6 ns, and the ten took 1,666 s of analysis with eight or nine ru
 machine. The model sees it: the array bench on a copy with eight-times phases (the slow
 wordline does not fit the bench's own) fits WORDLINE as K = 1.302, VT = 0.505 V, alpha = 1.41
 against 0.144, 0.467 V and 2.01 without the slip, 3.07 against 0.42 ns at tt 1.08 V
-(`signoff sim benches/review.toml model --corner tt --samples 0`, 2026-12-21). It is the
-second circuit fault, `tests/faults/decoder_wlen_nmos_long.patch`, aimed at read_access.
-Without it the ten runs at 0.1 ns give 2.05 to 3.36 ns (3.35 ns worst at 0.25 ns).
+(`signoff sim benches/review.toml model --corner tt --samples 0`, 2026-12-21). Without it
+the ten runs at 0.1 ns give 2.05 to 3.36 ns (3.35 ns worst at 0.25 ns), and the read margin
+at ss 0.75 V 182.7 mV against 194.7 mV at 0.25 ns, the finer steps placing the sense
+inverter's crossing more closely.
+
+It was entered as the second circuit fault and withdrawn after one CI run (commit 4374c37,
+2026-12-21, with two review runs beside it for its first 25 minutes). The rows took 3,023 s:
+the read bench's 35 runs 8,557 s of analysis against about 4,500 at 0.25 ns, and the model
+bench's reads 2,423 against 1,939. Faults run after the rows, and the slip's ten reads,
+about 160 to 210 s each, were still running 15 minutes later; the CI passed 65 minutes and
+was stopped. Each row's runs were to their end, and eight of the fault's ten had ended, none
+stopped. A fault aimed at read_access costs ten whole-macro reads after the rows, and the
+0.1 ns bound that its runs need costs the read's own runs as much again: together more than
+the hour leaves. The read bench steps at 0.25 ns again, and the fault is not entered.
