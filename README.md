@@ -56,9 +56,8 @@ RR and WR rise only while READY is high and PD low, and never both at once.
 Every row of the locked limits (`signoff/wattsi.limits.toml`). Every whole-macro figure
 simulates the drawn core's capacitance extraction with the rest of the periphery as
 schematic ("extracted core"). "CI" is the sign-off run of `.ci/run` on a clean clone,
-2026-12-21 (commit f5c4e8c), which took 42 minutes on 8 cores (16,082 CPU-s of ngspice, the
-model bench's runs included) and ended `SIGNOFF OPEN`; the run of commit 3adbb74, 37
-minutes, gave the same figures to the last digit. Rows not met, or not measured in CI, stand on `signoff/pending` with
+2026-12-21 (commit 4880402), which took 36 minutes on 8 cores (13,851 CPU-s of ngspice, the
+model bench's runs included) and ended `SIGNOFF OPEN`, with no run of any row stopped. Rows not met, or not measured in CI, stand on `signoff/pending` with
 their reasons.
 
 | row | limit | figure | corners | view | run |
@@ -68,21 +67,23 @@ their reasons.
 | read_access | at most 6 ns at 1.08 V, 0 and 70 C | 3.354 ns worst (ss, 0 C); 2.07 to 3.35 ns | all five | extracted core | CI |
 | read_margin | at least 150 mV | 194.7 mV worst (ss 0.75 V); 249.9 fs, 283.3 sf, 505.7 tt, 609.4 ff | all five | extracted core | CI |
 | read_margin_mismatch | at least 150 mV, 20 samples | 486.2 mV worst of 20 | tt 1.2 V | extracted core | CI |
-| wake_time | at most 400 ns at 1.08 V | 311.7 ns worst; 310.7 to 311.7 ns | all five | extracted core | CI |
+| wake_time | at most 400 ns at 1.08 V | 311.9 ns worst; 310.6 to 311.9 ns | all five | extracted core | CI |
 | wake_retention, wake_reads | 0 bits, at least 256 bits, at 1.08 V | 0 and 256 at all ten runs | all five | extracted core | CI |
 | pd_current | at most 1 uA at 1.32 V, 70 C | 0.474 uA worst (ff); 0.015 to 0.122 uA elsewhere | all five | extracted core | CI |
-| write_energy | at most 4 pJ at 1.2 V | 4.38 pJ (not met; four recorded attempts) | tt | extracted core | CI |
+| write_energy | at most 4 pJ at 1.2 V | 4.39 pJ (not met; four recorded attempts) | tt | extracted core | CI |
 | sine_supply, sine_reads | 0 bits, at least 64 bits | 0 bit errors, 64 bits, accesses from 0.77 to 1.30 V | tt | extracted core | CI |
 | model_agreement | at most 15 % | 4.37 % worst (ss); 2.98 ff, 3.66 sf, 3.88 fs, 3.97 tt | all five | model against extracted core | CI |
 | logic_bench, logic_checks, logic_reset | 0 failures, at least 20 checks, 0 unknowns | 0 failures, 143 checks, 0 unknown bits | | model and RTL | CI |
 | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | 0 violations, slack at least 0, derate at least 5 % | 0 violations; setup 0.913 / 1.479 ns, hold 0.400 / 0.108 ns (slow / fast); 5 % | slow, fast Liberty | routed sequencer | CI |
-| write_time (stretch) | at most 10 ns at 1.08 V | 8.50 (ff) to 14.05 ns (ss 70 C), not met; the run at ss 0 C stopped in its first read-back read (timestep too small); 8.53 ns at tt 1.2 V | all five | extracted core | CI |
+| write_time (stretch) | at most 10 ns at 1.08 V | 8.49 (ff) to 14.09 ns (ss 0 C), not met at eight of ten runs; 8.52 ns at tt 1.2 V | all five | extracted core | CI |
 | read_snm (stretch) | mean - 3 sigma at least 100 mV at 1.08 V | 166.0 mV (50 samples) | tt | schematic bitcell | CI |
 
 Faults planted in copies and caught in CI: the header's weak gate grounded (pd_current), and
 the sequencer's Ready taken from the first synchroniser flop and its drain left unbounded
 (logic_bench); the core's own configuration catches a missing precharge via. The second
-circuit fault, one the model sees, is open (`signoff/pending`).
+circuit fault, one the model sees, is open (`signoff/pending`): the slip found, a predecoder
+NMOS typed 13 um long, is caught only with the read bench at a 0.1 ns step bound, and with
+it the CI passed the hour.
 
 The drawn core on its own (`signoff/core.toml`): zero DRC errors, an LVS match, column 15's
 discharge within its 3 ns at all five corners, and 4668.6 um2 (18.2 um2 a bit), SIGNOFF

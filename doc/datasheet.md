@@ -7,7 +7,7 @@ line sets any of its timing. A power sequencer gates the periphery behind a PMOS
 power-down, while the array keeps its data on the always-on supply.
 
 Unless a figure says otherwise, it comes from the sign-off run of 2026-12-21 ("CI", `.ci/run`
-on a clean clone, commit 3adbb74): ngspice on the schematic periphery with the drawn core's capacitance
+on a clean clone, commit 4880402): ngspice on the schematic periphery with the drawn core's capacitance
 extraction. Figures from the timed model (`doc/model.md`) say so.
 
 ## Block diagram
@@ -78,20 +78,19 @@ write   WR  __/~~~~~~~~~~~~~~~~~~\___________
 | read access at 1.08 V, worst of 0 and 70 C (ns) | 2.62 | 3.35 | 2.08 | 2.63 | 2.67 | at most 6 |
 | read access at the corner's own VDD (ns) | 2.05 | 15.19 | 1.45 | 9.59 | 7.68 | |
 | read margin at RA+ at the corner's own VDD (mV) | 505.7 | 194.7 | 609.4 | 283.3 | 249.9 | at least 150 |
-| write, WR+ to WA+, at 1.08 V, worst of 0 and 70 C (ns) | 10.94 | 14.05 (70 C; 0 C stopped) | 8.52 | 10.76 | 11.23 | at most 10 (stretch) |
-| wake-up, PD- to READY+, at 1.08 V, worst of 0 and 70 C (ns) | 311.7 | 311.2 | 311.7 | 311.6 | 311.5 | at most 400 |
+| write, WR+ to WA+, at 1.08 V, worst of 0 and 70 C (ns) | 10.96 | 14.09 | 8.54 | 10.76 | 11.24 | at most 10 (stretch) |
+| wake-up, PD- to READY+, at 1.08 V, worst of 0 and 70 C (ns) | 311.9 | 311.0 | 311.6 | 311.1 | 311.5 | at most 400 |
 
 The read margin over 20 mismatch samples at tt 1.2 V is 486.2 mV at worst. At tt 1.2 V a
-write takes 8.53 ns. The write run at ss 1.08 V 0 C stopped in the simulator with a timestep
-too small in its first read-back read, after both writes, and has no figure (its row is a
-stretch row; `signoff/pending`, corners-timestep).
+write takes 8.52 ns. The write bench steps at most 0.1 ns, the other benches 0.25 ns
+(`doc/design-notes.md`, "The NaN follows a diverging Newton iteration").
 
 ## Energy and leakage
 
 | figure | value | limit |
 |---|---|---|
-| write energy, all 16 bits flipping, tt 1.2 V (pJ) | 4.38 (not met) | at most 4 |
-| write energy, all 16 bits flipping, 1.08 V, 0 and 70 C (pJ) | 3.48 (ss 70 C) to 3.67 (ff 70 C) | |
+| write energy, all 16 bits flipping, tt 1.2 V (pJ) | 4.39 (not met) | at most 4 |
+| write energy, all 16 bits flipping, 1.08 V, 0 and 70 C (pJ) | 3.44 (ss 0 C) to 3.67 (ff 70 C) | |
 | power-down current at 1.32 V, 70 C (uA) | 0.474 (ff); 0.015 (ss) to 0.122 (sf) | at most 1 |
 
 `make energy` splits the write at tt 1.2 V by block and phase (`doc/design-notes.md`, Write
@@ -127,7 +126,9 @@ extraction, 2026-12-20). The write energy follows a charge of 3.05 pF times VDD 
 write that flips all 16 bits (the line, fitted to the 27 C points): 1.67 pJ at 0.75 V, 2.42
 at 0.9 V, 4.38 at 1.2 V and 5.37 at 1.32 V. The write at 1.08 V 27 C stopped in the
 simulator with a timestep too small, so 1.08 V shows the sign-off's 0 and 70 C runs (3.50
-and 3.55 pJ). The wake-up is set by the sequencer's five CLK edges: 311.6 ns at 0.75 V,
+and 3.55 pJ); with the write bench's present 0.1 ns step bound it runs through, 3.51 pJ and
+10.94 ns (`signoff sim signoff/wattsi.toml write --corner tt --at vdd=1.08 --at temp=27
+--samples 0`, 2026-12-21). The wake-up is set by the sequencer's five CLK edges: 311.6 ns at 0.75 V,
 311.4 ns at 1.08 V and 311.3 ns at 1.32 V.
 
 ![Write energy against VDD](write-energy.png)

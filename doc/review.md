@@ -12,10 +12,10 @@ The runs are named thus:
   at most three runs of these beside each other on a machine shared with other work; each
   row gives its make target and command. Its tables come from `benches/review_runs.tcl`,
   which reads every run of a `signoff sim` folder, also one that ngspice stopped early.
-- "CI" is the sign-off run of `.ci/run` on a clean clone of 2026-12-21 (commit 3adbb74; the
-  run of commit f5c4e8c gave the same figures):
-  the schematic periphery with the extracted core, KLU, the wake bench's step bound lifted
-  between accesses.
+- "CI" is the sign-off run of `.ci/run` on a clean clone of 2026-12-21 (commit 4880402; the
+  runs of commits 3adbb74 and f5c4e8c gave the same read, pd and model figures):
+  the schematic periphery with the extracted core, KLU, the write bench at a 0.1 ns step
+  bound and the others at 0.25 ns, the wake bench's bound lifted between accesses.
 - "make review" is `make review` (`benches/review.mk`), the block decks of DR-3 and DR-5 at
   the locked corners, and "make crossed" is `make crossed`, below; both are block decks on
   the schematic, which the controller's rebuild does not enter.
@@ -46,11 +46,11 @@ yet run stand on `signoff/pending` under a `review-` key.
 | DR-6, power-on | `tests/seq_reset.sv` in Icarus: from unknown registers and inputs, 40 periods of PD high reach off with no unknown output | passes (`make tests`: 215 passed, 0 failed); the logic bench's reset test: 0 unknown bits | `make tests`, 2026-12-20; logic bench, 2026-12-20 |
 | DR-6, drain bound | `tests/seq_reset.sv`: RR held high through a power-down; INIT after 32 periods of draining, off four edges later | passes | `make tests`, 2026-12-20 |
 | DR-6, drain bound on the model | `tests/logic/bench.sv`: a write that never reads back right (WA never rises, the model retries), held through a power-down | passes: off within 40 periods, INIT at the drain bound, WA never rose; the other 15 words intact and the word written again after the wake (143 checks, 0 failures in the whole bench) | logic bench, 2026-12-20 |
-| DR-7 | `benches/wake.sp`: every PD- 1 ns after a CLK edge, t_wake worst of three | t_wake 310.7 to 311.7 ns at all ten runs at 1.08 V (five corners, 0 and 70 C) | CI |
+| DR-7 | `benches/wake.sp`: every PD- 1 ns after a CLK edge, t_wake worst of three | t_wake 310.6 to 311.9 ns at all ten runs at 1.08 V (five corners, 0 and 70 C) | CI |
 | DR-7, logic | `tests/logic/bench.sv`: wakes with PD- 1 ns after, mid-period and 1 ns before an edge | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
 | DR-8 | `benches/wake.sp`: 0xFFFF read before power-down; `i_strong_peak_ma` and `vddp_weak_end_v` | 0.25 to 0.41 mA peak at the strong step; VDDP 1.0788 to 1.0800 V when the weak step ends; all ten runs at 1.08 V | CI |
 | DR-8, pd | `benches/pd.sp` starts from the operating point in power-down, where the output latches sit on the unpowered VDDP; a read before power-down cannot change that state, so the deck does not read | `i_pd_ua` 0.474 uA at ff (1.32 V, 70 C), 0.015 to 0.122 uA at the other corners | CI |
-| DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | CI of 2026-12-21, eight runs side by side, KLU: read 102 to 183 s of analysis a run, write 156 to 185 s, wake 463 to 539 s, pd 30 to 33 s, sine 569 s, the model bench 1,939 s over its five corners, the march stopped after 1 minute a run; the whole run 37 minutes wall, 12,179 CPU-s of ngspice besides the model bench's. Within the hour; the march does not fit it (R3-2) | CI |
+| DR-9 | each run's time printed in the CI log (`.ci/run`), against the plan's budget | CI of 2026-12-21 (commit 4880402), eight runs side by side, KLU: read 100 to 144 s of analysis a run, write 206 to 227 s (at the 0.1 ns bound), wake 468 to 521 s, pd 29 to 33 s, sine 573 s, the model bench 1,940 s over its five corners, the march stopped after 15 seconds a run; the whole run 36 minutes wall, 13,851 CPU-s of ngspice with the model bench's runs | CI |
 | DR-10 | the controller's exhaustive check (`tests/ctrl_explore.tcl`), which resets RB on WA with WR low and on a wrong read-back; one drive pulse a write in back-to-back writes | the check passes (`make tests`: 215 passed, 0 failed); back-to-back writes: 6 drive pulses for 6 writes in the DR-1 run at tt 1.2 V, and 2 for 2 in the DR-6 copy at tt | `make tests`, 2026-12-20; review runs, tt, 2026-12-20 |
 | DR-11 | PQ falls only on PDONE low with RDONE high (`doc/ctrl.md`); `benches/read.sp` holds D at the complement of every word read; the read deck at ss, sf and fs 0.75 V with mismatch | see DR-2 above: every read of the 63 runs resolved all 16 columns (0 untripped) with 0 bit errors, and so did every read of the whole-macro read at the crossings (below) | KLU review runs, 2026-12-20 and 21 |
 | DR-12 | `make energy` (`benches/energy.mk`): a flipping write at tt 1.2 V split by block and phase | 4.38 pJ against 4 pJ: precharge row 1.49, output latches 0.96, completion trees 0.61, controller 0.60, decoder 0.23, wordline sense 0.19 pJ (schematic core, before the completion trees were halved); with the extracted core the write bench gives 4.42 pJ (DR-1 run) and 4.41 pJ (DR-6 copy) at tt | `make energy`, 2026-12-20; review runs; pending `write_energy` |
@@ -61,8 +61,8 @@ yet run stand on `signoff/pending` under a `review-` key.
 | R2-4 | `tests/seq_reset.sv`: a wake with RR still high holds INIT high and Ready low until RR falls | passes | `make tests`, 2026-12-20 |
 | R2-4, logic bench | the same sequence in `tests/logic/bench.sv` | passes (143 checks, 0 failures) | logic bench, 2026-12-20 |
 | R3-1 | stacks at most three devices deep in the controller, the completion trees and the wordline sense (`doc/ctrl.md`, `doc/design-notes.md`) | read from the netlists and the design notes; no check counts stack depth | not a run |
-| R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` (two writes that flip all 16 bits, words 0 and 15, each read back) with 20 fixed-seed mismatch samples at sf 0.75 V 0 C: `make review-write-mismatch`, that is `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`; per sample under Mismatch runs, below | the nominal run and 19 of 20 samples ran to their end: 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.29 to 40.32 ns (worst sample 12), 1.65 to 1.67 pJ. Sample 13 stopped with a timestep too small at 266.49 ns (166 s of analysis), in the second write (word 15), as column 15's precharge turned on after the drive pulse (WE0 down at 265.1 ns, the precharge gate through 0.46 V at 265.7 ns); both writes had driven and written their wordline, and no read was made. Rerun with a largest step of 0.1 ns in place of 0.25 ns (the same deck by hand: the nominal deck of `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 0`, with the kit's `_mismatch` model sections and `.option seed=13`, the seed that signoff gives sample 13; the 0.25 ns copy of it stopped at the same 266.49 ns), sample 13 ran to its end: 0 bit errors of 32 read, 2 drive pulses for 2 writes, write time 39.46 ns, 1.65 pJ. So all 20 samples write and read back right. No sample leaves a cell unwritten, so the retry on a weak cell is not shown here (DR-6) | KLU review run, 2026-12-20 and 21; sample 13 at 0.1 ns, 2026-12-21; the stop at 0.25 ns stays under pending `corners-timestep` |
-| R3-2 | CI time: each run's CPU seconds and the total printed by `.ci/run`; the cost per operation in `doc/design-notes.md` | the whole CI, 37 minutes on 8 cores, 12,179 CPU-s of ngspice and 1,939 s of the model bench, with the march stopped after a minute a run; the march in full (11 runs of 30 to 45 CPU-min) does not fit the hour: out of reach after three recorded attempts (`doc/design-notes.md`, "The march does not fit the sign-off") | CI, 2026-12-21 |
+| R2-5 | 16-bit read-back compare (WOK, WBAD); `benches/write.sp` (two writes that flip all 16 bits, words 0 and 15, each read back) with 20 fixed-seed mismatch samples at sf 0.75 V 0 C: `make review-write-mismatch`, that is `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 20 -j 1 --out build/review-r25`; per sample under Mismatch runs, below | the nominal run and 19 of 20 samples ran to their end: 0 bit errors of 32 bits read in each, 2 drive pulses for 2 writes in each (no retry), 0 unanswered writes, wordline/precharge overlap 0 ps, write time 38.29 to 40.32 ns (worst sample 12), 1.65 to 1.67 pJ. Sample 13 stopped with a timestep too small at 266.49 ns (166 s of analysis), in the second write (word 15), as column 15's precharge turned on after the drive pulse (WE0 down at 265.1 ns, the precharge gate through 0.46 V at 265.7 ns); both writes had driven and written their wordline, and no read was made. Rerun with a largest step of 0.1 ns in place of 0.25 ns (the same deck by hand: the nominal deck of `signoff sim signoff/wattsi.toml write --corner sf --at vdd=0.75 --at temp=0 --samples 0`, with the kit's `_mismatch` model sections and `.option seed=13`, the seed that signoff gives sample 13; the 0.25 ns copy of it stopped at the same 266.49 ns), sample 13 ran to its end: 0 bit errors of 32 read, 2 drive pulses for 2 writes, write time 39.46 ns, 1.65 pJ. So all 20 samples write and read back right. No sample leaves a cell unwritten, so the retry on a weak cell is not shown here (DR-6) | KLU review run, 2026-12-20 and 21; sample 13 at 0.1 ns, 2026-12-21; the write bench now steps at most 0.1 ns |
+| R3-2 | CI time: each run's CPU seconds and the total printed by `.ci/run`; the cost per operation in `doc/design-notes.md` | the whole CI, 36 minutes on 8 cores, 13,851 CPU-s of ngspice with the model bench's, with the march stopped after 15 seconds a run; the march in full (11 runs of 30 to 45 CPU-min) does not fit the hour: out of reach after three recorded attempts (`doc/design-notes.md`, "The march does not fit the sign-off"); every run of the other rows went to its end | CI, 2026-12-21 |
 | R3-3 | the march writes and reads both patterns: the inverse preloaded, the checkerboard written to every word and read, then its inverse written and read (64 operations, `benches/program.tcl`, `tests/program_test.tcl`) | 0 bit errors and 512 bits read at all eleven of its runs, outside CI: tt 1.2 V (2,305 CPU-s), and tt, ss, ff, sf and fs at 0.75 V and at 1.32 V (1,831 to 2,194 s of analysis with KLU) | `signoff sim benches/review.toml march --corner C --at vdd=V --samples 0`, 2026-12-20 and 21 |
 | R3-4 | every access ends its wordline on its own completion and the return precharge follows the wordline's fall (`doc/ctrl.md`; the exhaustive check) | the check passes (44 checks); the write bench gives 0 ps of wordline over an open precharge in every CI run that completed | `make tests`; CI |
 | R3-5 | the sinusoidal-supply bench (`benches/sine.sp`) and the read-SNM bench (`benches/snm.sp`) | SNM: 166.0 mV, mean less three sigma of 50 samples at tt 1.08 V (stretch, met); sine: 0 bit errors, 64 bits read, accesses from 0.77 to 1.30 V (tt) | `signoff sim signoff/wattsi.toml snm --corner tt --at vdd=1.08 --samples 50`, 2026-12-20; CI, 2026-12-20 |
