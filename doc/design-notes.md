@@ -316,7 +316,9 @@ second drive had just started (at 93.3 ns), and reported it unanswered. The boun
 handshake (`benches/program.tcl`) is sized for one attempt, and a write that retries once
 takes 154 ns there. The bound is now 250 ns for every bench, which leaves room for one
 retry at the slowest corner; it only sets how long a client waits for an answer, and costs
-nothing while the macro answers.
+nothing while the macro answers. The read figures at tt came out the same to the last digit;
+the wake times moved by up to 0.2 ns (310.6 to 311.9 ns against 310.7 to 311.7 ns, CI of
+commit 4880402), the deadlines of its reads being the only change to the wake's deck.
 
 **A Ready glitch in the supply ramp voids the read at ss 0.75 V.** In the read bench at ss
 0.75 V 0 C (extracted core, 2026-12-20), Ready crossed half the supply at 3.90 ns and fell
