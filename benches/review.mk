@@ -106,8 +106,9 @@ $(REVIEW_DIR)/snm/%/ok: benches/snm.sp benches/snm.tcl cells/bitcell.sp $(REVIEW
 # own supply and temperature.
 RETRY_CORNER ?= tt
 REVIEW_RETRY := $(REVIEW_DIR)/dr6-retry/$(RETRY_CORNER)
-RETRY_POINT = set -- $(REVIEW_$(RETRY_CORNER)) && test -n "$$5" \
-  || { echo "review-retry: no corner $(RETRY_CORNER)"; exit 1; }
+RETRY_VDD := $(word 4,$(REVIEW_$(RETRY_CORNER)))
+RETRY_TEMP := $(word 5,$(REVIEW_$(RETRY_CORNER)))
+RETRY_POINT = test -n "$(RETRY_TEMP)" || { echo "review-retry: no corner $(RETRY_CORNER)"; exit 1; }
 .PHONY: review-retry review-retry-figures
 review-retry: views
 	@$(RETRY_POINT)
@@ -115,13 +116,14 @@ review-retry: views
 	git ls-files -z | xargs -0 cp --parents -t $(REVIEW_RETRY)/tree
 	cd $(REVIEW_RETRY)/tree && patch -p1 < tests/faults/column15_flipped_back.patch
 	$(MAKE) --no-print-directory -C $(REVIEW_RETRY)/tree views
-	-@$(RETRY_POINT) && echo "review-retry: the copy at $(RETRY_CORNER), $$4 V, $$5 C" \
-	  && cd $(REVIEW_RETRY)/tree && signoff sim signoff/wattsi.toml write --corner $(RETRY_CORNER) \
-	  --samples 0 -j 1 --at vdd=$$4 --at temp=$$5 --out $(CURDIR)/$(REVIEW_RETRY)/signoff \
-	  > $(CURDIR)/$(REVIEW_RETRY)/sim.log 2>&1
-	-@$(RETRY_POINT) && echo "review-retry: this tree at $(RETRY_CORNER), $$4 V, $$5 C" \
-	  && signoff sim signoff/wattsi.toml write --corner $(RETRY_CORNER) --samples 0 -j 1 \
-	  --at vdd=$$4 --at temp=$$5 --out $(REVIEW_RETRY)/baseline > $(REVIEW_RETRY)/baseline.log 2>&1
+	@echo "review-retry: the copy at $(RETRY_CORNER), $(RETRY_VDD) V, $(RETRY_TEMP) C"
+	-cd $(REVIEW_RETRY)/tree && signoff sim signoff/wattsi.toml write --corner $(RETRY_CORNER) \
+	  --samples 0 -j 1 --at vdd=$(RETRY_VDD) --at temp=$(RETRY_TEMP) \
+	  --out $(CURDIR)/$(REVIEW_RETRY)/signoff > $(CURDIR)/$(REVIEW_RETRY)/sim.log 2>&1
+	@echo "review-retry: this tree at $(RETRY_CORNER), $(RETRY_VDD) V, $(RETRY_TEMP) C"
+	-signoff sim signoff/wattsi.toml write --corner $(RETRY_CORNER) --samples 0 -j 1 \
+	  --at vdd=$(RETRY_VDD) --at temp=$(RETRY_TEMP) --out $(REVIEW_RETRY)/baseline \
+	  > $(REVIEW_RETRY)/baseline.log 2>&1
 	@$(MAKE) --no-print-directory -f $(REVIEW_MK) review-retry-figures RETRY_CORNER=$(RETRY_CORNER)
 
 # the figures of both runs, and each write's attempts against the same write without the
@@ -130,11 +132,11 @@ review-retry-figures:
 	@$(RETRY_POINT)
 	@echo "== the copy (signoff)" && cat $(REVIEW_RETRY)/sim.log
 	@echo "== this tree (signoff)" && cat $(REVIEW_RETRY)/baseline.log
-	-@$(RETRY_POINT) && tclsh benches/figures.tcl write $(REVIEW_RETRY)/signoff/spec/write/*/write.dat \
-	  $(REVIEW_RETRY)/tree/build/programs/write/program.txt $$4 > $(REVIEW_RETRY)/figures.txt 2>&1
+	-@tclsh benches/figures.tcl write $(REVIEW_RETRY)/signoff/spec/write/*/write.dat \
+	  $(REVIEW_RETRY)/tree/build/programs/write/program.txt $(RETRY_VDD) > $(REVIEW_RETRY)/figures.txt 2>&1
 	@echo "== the copy (benches/figures.tcl)" && cat $(REVIEW_RETRY)/figures.txt
-	-@$(RETRY_POINT) && tclsh benches/write_attempts.tcl $(REVIEW_RETRY)/signoff/spec/write/*/write.dat \
-	  $(REVIEW_RETRY)/tree/build/programs/write/program.txt $$4 \
+	-@tclsh benches/write_attempts.tcl $(REVIEW_RETRY)/signoff/spec/write/*/write.dat \
+	  $(REVIEW_RETRY)/tree/build/programs/write/program.txt $(RETRY_VDD) \
 	  $(REVIEW_RETRY)/baseline/spec/write/*/write.dat > $(REVIEW_RETRY)/attempts.txt 2>&1
 	@echo "== each write (benches/write_attempts.tcl)" && cat $(REVIEW_RETRY)/attempts.txt
 	@grep -Eq "^retried_writes = [1-9]" $(REVIEW_RETRY)/attempts.txt \
