@@ -548,7 +548,12 @@ known to stop at 0.25 ns (ss 1.08 V 0 C; sample 13 at sf 0.75 V 0 C; tt 1.08 V 2
 to their end at 0.1 ns (14.09 ns, 39.46 ns and 10.94 ns of write time, 0 bit errors in each,
 2026-12-21). The write bench, where every stop recorded at 0.25 ns came, now steps at most
 0.1 ns: 9,495 Newton iterations against 7,338 at tt 1.2 V (+29 %), with the same figures
-(8.52 ns, 4.39 pJ against 4.38). The other benches keep 0.25 ns.
+(8.52 ns, 4.39 pJ against 4.38). The other benches keep 0.25 ns. Counted at every answer
+of the same run (`rusage traniter accept rejected` after each resume, tt 1.2 V, 2026-12-21),
+the whole increase is the power-on: 5,124 iterations and 2,050 accepted time points up to
+Ready, against 2,971 at 0.25 ns. An operation costs what it did: the first write 1,444
+iterations and 196 accepted points (WR+ to WA-), the second 1,350 and 185 (1,437 / 194 and
+1,392 / 186 at 0.25 ns), and each read back 800 / 108 and 777 / 112.
 
 **A mismatch sample of the write stops.** In the write bench with 20 mismatch samples at sf
 0.75 V 0 C (`make review-write-mismatch`, drawn core, 2026-12-21), sample 13 stopped with a
