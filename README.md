@@ -45,7 +45,7 @@ wordline's fall at the far end (`doc/ctrl.md`).
 | RR, RA | in, out | four-phase read handshake; Q is valid from RA+ until the next RR+ or PD |
 | WR, WA | in, out | four-phase write handshake |
 | Q[15:0] | out | read data, held low in power-down |
-| PD | in | power-down request, asynchronous to CLK; high for at least 40 CLK periods from power-on |
+| PD | in | power-down request, asynchronous to CLK; high for at least 40 CLK periods after VDD has reached 0.75 V |
 | CLK | in | 16 MHz clock of the sequencer only |
 | READY | out | powered, precharged and accepting requests |
 

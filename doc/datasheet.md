@@ -26,7 +26,7 @@ latches, completion trees, controller, header and isolation gates are schematic.
 | RR, RA | in, out | four-phase read request and acknowledge |
 | WR, WA | in, out | four-phase write request and acknowledge |
 | Q[15:0] | out | read data, valid from RA+ until the next RR+ or PD; low in power-down |
-| PD | in | power-down request, asynchronous; high for at least 40 CLK periods from power-on |
+| PD | in | power-down request, asynchronous; high for at least 40 CLK periods after VDD has reached 0.75 V |
 | CLK | in | 16 MHz clock of the power sequencer only |
 | READY | out | powered, precharged and accepting requests |
 
